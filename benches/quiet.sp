@@ -9,12 +9,14 @@ rinp sinp inp 50
 vinn sinn 0 0
 rinn sinn inn 50
 
-* supplies ramped in 1 ns
-vvdd vdd_src 0 pwl(0 0 1n {vdd})
+* supplies and range pin
+* They start at their DC values so that the run begins at the operating point.
+* Ramping them would leave the 18 ns local rails charging into the kept window.
+vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.2
-vvdrain vdrain_src 0 pwl(0 0 1n {vdrain_high})
+vvdrain vdrain_src 0 {vdrain_high}
 rvdrain vdrain_src vdrain 0.2
-vrange srange 0 pwl(0 0 1n {vdd})
+vrange srange 0 {vdd}
 rrange srange range 1k
 
 xdut inp inn range vdd vdrain rfout 0 ribe

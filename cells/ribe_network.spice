@@ -7,10 +7,10 @@
 
 * DC feed coils
 * resonates the drain capacitance near 1.4 f0, the finite-feed class-E point at q = 1.41
-Lfeed_p drain_p feed_p 9.56n
-Rfeed_p feed_p vdrain 12.21
-Lfeed_n drain_n feed_n 9.56n
-Rfeed_n feed_n vdrain 12.21
+Lfeed_p drain_p feed_p 8.8n
+Rfeed_p feed_p vdrain 11.24
+Lfeed_n drain_n feed_n 8.8n
+Rfeed_n feed_n vdrain 11.24
 
 * L-match series coils
 * 8 nH keeps the drain inductive at 3f0 (about 300 ohm) for 0.23 dB of its own loss at f0

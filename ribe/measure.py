@@ -12,7 +12,14 @@ from ribe.spectrum import CARRIER_HZ
 
 LOAD_OHM = 50.0
 MIN_CROSSINGS = 100
+MIN_GATE_SWING_V = 0.5
+SETTLE_WINDOW_CYCLES = 40
 QUIET_BAND_HZ = (50e6, 10e9)
+
+# quiet bench at rest: first against last tenth of the kept window
+REST_PARTS = 10
+REST_TOLERANCE = 0.02
+REST_FLOOR_A = 1e-6
 
 SWITCH_COLUMNS = (
     "rfout", "drain_p", "drain_n", "gate_p", "gate_n",
@@ -22,7 +29,7 @@ COLUMNS = {
     "high": SWITCH_COLUMNS + ("vbias",),
     "low": SWITCH_COLUMNS,
     "pushing": ("rfout",),
-    "quiet": ("rfout", "drain_p", "drain_n", "idd", "idrain"),
+    "quiet": ("rfout", "drain_p", "drain_n", "vdd_src", "idd", "vdrain_src", "idrain"),
 }
 
 
@@ -85,6 +92,9 @@ class Run:
     def mean(self, values):
         return float(self.uniform(values).mean())
 
+    def cycles(self, name):
+        return self.uniform(self.table[name]).reshape(spectrum.KEPT_CYCLES, -1)
+
     def window(self, name):
         return self.table[name][self.kept]
 
@@ -96,6 +106,11 @@ def supply_power_mw(run, voltage, current):
     return 1e3 * run.mean(run.column(voltage) * run.column(current))
 
 
+def gate_swing_v(run, name):
+    cycles = run.cycles(name)
+    return float(np.median(cycles.max(axis=1) - cycles.min(axis=1)))
+
+
 def turn_on_pct(run, gate_name, drain_name):
     gate = run.window(gate_name)
     drain = run.window(drain_name)
@@ -105,6 +120,15 @@ def turn_on_pct(run, gate_name, drain_name):
         raise MeasureError(
             f"{gate_name} rises through its middle {rising.size} times, "
             f"fewer than {MIN_CROSSINGS}, so the switch is not switching"
+        )
+
+    # A gate whose driver is stopped still ripples through the switch's
+    # gate-drain capacitance and crosses its own middle every cycle.
+    swing = gate_swing_v(run, gate_name)
+    if swing < MIN_GATE_SWING_V:
+        raise MeasureError(
+            f"{gate_name} swings {swing:.3g} V peak to peak, less than {MIN_GATE_SWING_V:g} V, "
+            f"so it only ripples and the switch is not switching"
         )
 
     fraction = (middle - gate[rising]) / (gate[rising + 1] - gate[rising])
@@ -121,8 +145,25 @@ def zvs_pct(run):
 
 
 def high_level(run, name):
-    cycles = run.uniform(run.column(name)).reshape(spectrum.KEPT_CYCLES, -1)
-    return float(cycles.max(axis=1).mean())
+    return float(run.cycles(name).max(axis=1).mean())
+
+
+def settle_db(run, name="rfout"):
+    span = SETTLE_WINDOW_CYCLES / CARRIER_HZ
+    values = run.column(name)
+    first = spectrum.line_spectrum(run.time, values, run.start, run.start + span).line(CARRIER_HZ)
+    last = spectrum.line_spectrum(run.time, values, run.stop - span, run.stop).line(CARRIER_HZ)
+    if min(first, last) <= 0:
+        raise MeasureError(f"{name} has no carrier in the first or last {SETTLE_WINDOW_CYCLES} kept cycles")
+    return abs(spectrum.dbc(last, first))
+
+
+def drive_figures(run):
+    return {
+        "zvs_pct": zvs_pct(run),
+        "gate_swing_v": min(gate_swing_v(run, "gate_p"), gate_swing_v(run, "gate_n")),
+        "settle_db": settle_db(run),
+    }
 
 
 def switching_figures(run):
@@ -155,7 +196,7 @@ def measure_high(run):
     figures.update({
         "drain_eff_pct": 100 * carrier_mw / figures["pdrain_mw"],
         "vds_peak_v": float(max(run.window("drain_p").max(), run.window("drain_n").max())),
-        "zvs_pct": zvs_pct(run),
+        **drive_figures(run),
         "h2_dbc": spectrum.dbc(rfout.line(2 * CARRIER_HZ), carrier),
         "h3_dbc": spectrum.dbc(rfout.line(3 * CARRIER_HZ), carrier),
         "rfout_dc_mv": 1e3 * run.mean(run.column("rfout")),
@@ -168,7 +209,7 @@ def measure_high(run):
 
 def measure_low(run):
     figures = switching_figures(run)[0]
-    figures["zvs_pct"] = zvs_pct(run)
+    figures.update(drive_figures(run))
     return figures
 
 
@@ -180,7 +221,24 @@ def measure_pushing(run):
     }
 
 
+def check_at_rest(run, name):
+    parts = run.uniform(run.column(name)).reshape(REST_PARTS, -1).mean(axis=1)
+    first, last = parts[0], parts[-1]
+    allowed = max(REST_TOLERANCE * abs(last), REST_FLOOR_A)
+    if abs(first - last) > allowed:
+        raise MeasureError(
+            f"{name} averages {1e3 * first:.5g} mA over the first tenth of the kept window but "
+            f"{1e3 * last:.5g} mA over the last, a change of more than {1e6 * allowed:.3g} uA, "
+            f"so the circuit is not at rest"
+        )
+
+
 def measure_quiet(run):
+    # ngspice falls back to a transient operating point without a word, so a
+    # run that is still settling is refused rather than read as idle current
+    for name in ("idd", "idrain"):
+        check_at_rest(run, name)
+
     load_line = run.lines("rfout").band_peak(*QUIET_BAND_HZ)[1]
     drain_line = max(run.lines(name).band_peak(*QUIET_BAND_HZ)[1] for name in ("drain_p", "drain_n"))
     return {
@@ -188,6 +246,8 @@ def measure_quiet(run):
         "max_drain_line_dbm": spectrum.dbm(drain_line, LOAD_OHM),
         "idle_ma": 1e3 * run.mean(run.column("idd")),
         "idle_drain_ma": 1e3 * run.mean(run.column("idrain")),
+        "idle_vdd_mw": supply_power_mw(run, "vdd_src", "idd"),
+        "idle_drain_mw": supply_power_mw(run, "vdrain_src", "idrain"),
     }
 
 

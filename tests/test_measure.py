@@ -15,13 +15,29 @@ PERIOD = 1 / CARRIER_HZ
 
 HIGH_FIGURES = [
     "pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "drain_eff_pct",
-    "vds_peak_v", "zvs_pct", "h2_dbc", "h3_dbc", "rfout_dc_mv", "gate_high_v",
-    "gate_overdrive_v", "tail_sideband_dbc",
+    "vds_peak_v", "zvs_pct", "gate_swing_v", "settle_db", "h2_dbc", "h3_dbc",
+    "rfout_dc_mv", "gate_high_v", "gate_overdrive_v", "tail_sideband_dbc",
+]
+LOW_FIGURES = ["pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "zvs_pct", "gate_swing_v", "settle_db"]
+QUIET_FIGURES = [
+    "max_line_dbm", "max_drain_line_dbm", "idle_ma", "idle_drain_ma", "idle_vdd_mw", "idle_drain_mw",
 ]
 
 
-def gate_wave(phase, delay):
-    return 0.6 + 0.6 * np.clip(3 * np.sin(phase - delay), -1, 1)
+def uneven_time(cycles, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.4, 1.6, int(1.2 * cycles * 100) + 100) * PERIOD / 100
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[: np.searchsorted(time, cycles * PERIOD) + 1]
+
+
+def write_table(path, columns):
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=" ".join(columns), comments="")
+    return path
+
+
+def gate_wave(phase, delay, swing=1.2):
+    return 0.6 + swing / 2 * np.clip(3 * np.sin(phase - delay), -1, 1)
 
 
 def drain_wave(phase, peak, floor):
@@ -29,29 +45,57 @@ def drain_wave(phase, peak, floor):
     return peak * np.maximum(-np.sin(phase), -floor)
 
 
-def write_high(path, delay_p=-0.1, delay_n=-0.05, peak_p=2.6, peak_n=2.4, floor=0.0, cycles=400):
-    rng = np.random.default_rng(7)
-    steps = rng.uniform(0.4, 1.6, int(1.2 * cycles * 100)) * PERIOD / 100
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[: np.searchsorted(time, cycles * PERIOD) + 1]
+def write_high(path, delay_p=-0.1, delay_n=-0.05, peak_p=2.6, peak_n=2.4, floor=0.0, cycles=400,
+               swing_p=1.2, swing_n=1.2, rfout=None, gates=None):
+    time = uneven_time(cycles)
     phase = 2 * np.pi * CARRIER_HZ * time
     level = np.ones_like(time)
 
     columns = {
         "time": time,
-        "rfout": 0.6 * np.sin(phase + 0.4),
+        "rfout": 0.6 * np.sin(phase + 0.4) if rfout is None else rfout(time),
         "drain_p": drain_wave(phase, peak_p, floor),
         "drain_n": drain_wave(phase + np.pi, peak_n, floor),
-        "gate_p": gate_wave(phase, delay_p),
-        "gate_n": gate_wave(phase + np.pi, delay_n),
+        "gate_p": gate_wave(phase, delay_p, swing_p),
+        "gate_n": gate_wave(phase + np.pi, delay_n, swing_n),
         "vbias": 0.4 * level,
         "vdd_src": 1.2 * level,
         "idd": 2e-3 * level,
         "vdrain_src": 0.85 * level,
         "idrain": 10e-3 * level,
     }
-    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=" ".join(columns), comments="")
-    return path
+    columns.update(gates(time) if gates else {})
+    return write_table(path, columns)
+
+
+def carrier_with_envelope(envelope):
+    # envelope is the amplitude against the carrier cycle count
+    def rfout(time):
+        cycle = time / PERIOD
+        return envelope(cycle) * np.sin(2 * np.pi * cycle + 0.4)
+    return rfout
+
+
+def write_quiet(path, idd=None, idrain=None, cycles=400):
+    time = uneven_time(cycles, seed=11)
+    phase = 2 * np.pi * CARRIER_HZ * time
+    level = np.ones_like(time)
+
+    # kicked drains ring down at the carrier from 25 ns
+    kicked = time > 25e-9
+    ring = np.where(kicked, np.exp(-(time - 25e-9) / 2e-9), 0.0)
+
+    columns = {
+        "time": time,
+        "rfout": 1e-6 * ring * np.sin(phase),
+        "drain_p": 0.85 + 0.02 * ring * np.sin(phase),
+        "drain_n": 0.85 - 0.01 * ring * np.sin(phase),
+        "vdd_src": 1.2 * level,
+        "idd": 1.5e-3 * level if idd is None else idd(time),
+        "vdrain_src": 0.85 * level,
+        "idrain": 0.2e-3 * level if idrain is None else idrain(time),
+    }
+    return write_table(path, columns)
 
 
 def run_module(*arguments, folder=None):
@@ -103,6 +147,140 @@ def test_idle_gate_is_refused(tmp_path):
 
     with pytest.raises(measure.MeasureError, match="not switching"):
         measure.measure("high", path)
+
+
+def test_gate_swing(tmp_path):
+    figures = measure.measure("high", write_high(tmp_path / "high.dat"))
+    assert figures["gate_swing_v"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("swing_p, swing_n", [(1.0, 0.8), (0.8, 1.0)])
+def test_smaller_gate_swing_is_reported(tmp_path, swing_p, swing_n):
+    path = write_high(tmp_path / "high.dat", swing_p=swing_p, swing_n=swing_n)
+    for bench in ("high", "low"):
+        assert measure.measure(bench, path)["gate_swing_v"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("side", ["gate_p", "gate_n"])
+def test_rippling_gate_is_refused(tmp_path, side):
+    # driver stopped: the gate rides at its bias with 0.15 V of drain coupling,
+    # and still crosses its own middle once a cycle
+    def ripple(time):
+        return {side: 0.4 + 0.075 * np.sin(2 * np.pi * CARRIER_HZ * time + 1.0)}
+
+    path = write_high(tmp_path / "high.dat", gates=ripple)
+    for bench in ("high", "low"):
+        with pytest.raises(measure.MeasureError, match=rf"{side} swings 0\.15\d* V"):
+            measure.measure(bench, path)
+
+
+def test_swing_is_median_over_cycles(tmp_path):
+    # a few cycles of a large glitch do not lift a rippling gate above the limit
+    def ripple(time):
+        cycle = time / PERIOD
+        glitch = np.where((cycle > 200) & (cycle < 210), 1.0, 0.0)
+        return {"gate_p": 0.4 + 0.075 * np.sin(2 * np.pi * cycle) + glitch * np.sin(np.pi * (cycle - 200))}
+
+    with pytest.raises(measure.MeasureError, match="swings"):
+        measure.measure("high", write_high(tmp_path / "high.dat", gates=ripple))
+
+
+def test_steady_carrier_settles(tmp_path):
+    def rfout(time):
+        phase = 2 * np.pi * CARRIER_HZ * time
+        return 0.15 + 0.6 * np.sin(phase + 0.4) + 0.1 * np.sin(2 * phase)
+
+    for bench in ("high", "low"):
+        assert measure.measure(bench, write_high(tmp_path / "high.dat", rfout=rfout))["settle_db"] < 0.01
+
+
+@pytest.mark.parametrize("before, after", [(0.6, 0.66), (0.66, 0.6)])
+def test_settle_of_a_step(tmp_path, before, after):
+    envelope = carrier_with_envelope(lambda cycle: np.where(cycle < 200, before, after))
+    path = write_high(tmp_path / "high.dat", rfout=envelope)
+
+    # 10% apart, so 0.828 dB either way
+    for bench in ("high", "low"):
+        assert measure.measure(bench, path)["settle_db"] == pytest.approx(20 * np.log10(1.1), abs=0.01)
+
+
+@pytest.mark.parametrize("start, end", [(0.5, 0.6), (0.6, 0.5)])
+def test_settle_of_a_ramp(tmp_path, start, end):
+    def amplitude(cycle):
+        return start + (end - start) * (cycle - 80) / 320
+
+    path = write_high(tmp_path / "high.dat", rfout=carrier_with_envelope(amplitude))
+
+    # each window reads the amplitude at its centre, cycles 100 and 380
+    expected = abs(20 * np.log10(amplitude(380) / amplitude(100)))
+    assert measure.measure("high", path)["settle_db"] == pytest.approx(expected, abs=0.01)
+    assert expected == pytest.approx(1.385, abs=0.001)
+
+
+def test_settle_needs_cycle_400(tmp_path):
+    path = write_high(tmp_path / "high.dat", cycles=399.5)
+    with pytest.raises(measure.MeasureError, match="run ends"):
+        measure.measure("high", path)
+
+
+def test_low_figures(tmp_path):
+    figures = measure.measure("low", write_high(tmp_path / "low.dat"))
+
+    assert list(figures) == LOW_FIGURES
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(3.6), abs=0.05)
+    assert figures["zvs_pct"] == pytest.approx(100 * np.sin(0.1), abs=0.3)
+
+
+def test_quiet_figures(tmp_path):
+    figures = measure.measure("quiet", write_quiet(tmp_path / "quiet.dat"))
+
+    assert list(figures) == QUIET_FIGURES
+    assert figures["idle_ma"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["idle_drain_ma"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["idle_vdd_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["idle_drain_mw"] == pytest.approx(0.17, rel=1e-6)
+    assert figures["max_line_dbm"] < -150
+    assert figures["max_drain_line_dbm"] < -60
+
+
+@pytest.mark.parametrize("column", ["idd", "idrain"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quiet_still_settling_is_refused(tmp_path, column, sign):
+    # a rail that still charges with an 18 ns time constant through the window
+    def current(time):
+        return 1.5e-3 * (1 + sign * 0.5 * np.exp(-time / 18e-9))
+
+    path = write_quiet(tmp_path / "quiet.dat", **{column: current})
+    with pytest.raises(measure.MeasureError, match=f"{column} averages .* not at rest"):
+        measure.measure("quiet", path)
+
+
+def test_quiet_tolerance(tmp_path):
+    # first and last tenths sit 0.72 of the drift apart: 1.4% and 0.43 uA pass, 2.9% does not
+    def drift(share, level=1.5e-3):
+        return lambda time: level * (1 + share * (1 - time / (400 * PERIOD)))
+
+    measure.measure("quiet", write_quiet(tmp_path / "quiet.dat", idd=drift(0.02)))
+    measure.measure("quiet", write_quiet(tmp_path / "quiet.dat", idrain=drift(6.0, level=0.1e-6)))
+
+    with pytest.raises(measure.MeasureError, match="not at rest"):
+        measure.measure("quiet", write_quiet(tmp_path / "quiet.dat", idd=drift(0.04)))
+
+
+def test_quiet_command_prints_figures(tmp_path):
+    write_quiet(tmp_path / "quiet.dat")
+    result = run_module("quiet", folder=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == QUIET_FIGURES
+
+
+def test_quiet_without_drain_supply_fails(tmp_path):
+    result = run_module("quiet", str(CASES / "quiet_missing_column.dat"))
+
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "missing column vdrain_src" in result.stderr
 
 
 def test_command_prints_figures(tmp_path):

@@ -120,6 +120,18 @@ def test_coarse_then_fine_steps():
     assert error_db(lines.line(2 * CARRIER_HZ), 0.03) < 0.1
 
 
+@pytest.mark.parametrize("first_cycle", [80, 360])
+def test_short_window_of_whole_cycles(first_cycle):
+    time = uneven_time()
+    values = 0.1 + 0.37 * np.sin(2 * np.pi * CARRIER_HZ * time + 0.3) + 0.05 * np.sin(4 * np.pi * CARRIER_HZ * time)
+    start = first_cycle * PERIOD
+    lines = spectrum.line_spectrum(time, values, start, start + 40 * PERIOD)
+
+    assert lines.index(CARRIER_HZ) == 40
+    assert error_db(lines.line(CARRIER_HZ), 0.37) < 0.005
+    assert error_db(lines.line(2 * CARRIER_HZ), 0.05) < 0.05
+
+
 def test_window_ends_on_rounded_stop_time():
     start, stop = spectrum.kept_window(np.array([0.0, 163.93e-9]))
     assert stop == pytest.approx(163.93e-9)
