@@ -8,7 +8,7 @@ IHP_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/ribe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps layout extract sim test signoff check
+.PHONY: deps layout extract sim test signoff check crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,3 +35,16 @@ signoff: extract
 	echo '--- signoff/pending'; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# high and low at the crossing corners, and quiet in the low range, outside CI
+# A run that misses a row exits non-zero, so use make -k -j2 to get every run.
+CROSSINGS_CONFIG := crossings/ribe_crossings.toml
+CROSSING_CORNERS := ff_hot_lowrail ss_cold_bcs ss_hot_bcs ff_cold_wcs
+CROSSING_RUNS := $(foreach bench,high low,$(addprefix $(bench)/,$(CROSSING_CORNERS))) \
+	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold
+
+crossings: $(addprefix crossing/,$(CROSSING_RUNS))
+
+crossing/%: extract deps
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--samples 0 --out build/crossings/$(subst /,_,$*)

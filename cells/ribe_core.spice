@@ -4,7 +4,7 @@
 + drain_p drain_n vss
 
 * last inverters, p side
-* segment 1 is 1.5 times the others, so its chain is too
+* segment 1's chain follows its 136 um switch
 xinv_np1 o_p1 a_p1 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
 xinv_pp1 o_p1 a_p1 vlocal_p vlocal_p sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
 xinv_np2 o_p2 a_p2 vss vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
@@ -22,7 +22,8 @@ xcc_p3 o_p3 g_p3 cap_cmim w=30.1u l=30.1u
 xcc_p4 o_p4 g_p4 cap_cmim w=30.1u l=30.1u
 
 * gate bias returns, p side
-* about 5 ns with the gate node at ss_hot; segment 1 holds its own bias in the low range
+* about 2.5 ns with the gate node, so the charge they carry into the bias when the
+* carrier starts is gone long before cycle 80; segment 1 holds its own bias in the low range
 xrg_p1 g_p1 vbias vss rppd w=2.25u l=10.6u
 xrg_p2 g_p2 vbias_aux vss rppd w=1.7u l=10.6u
 xrg_p3 g_p3 vbias_aux vss rppd w=1.7u l=10.6u
@@ -36,11 +37,12 @@ xsw_p3 drain_p g_p3 vss vss sg13_hv_nmos w=104u l=0.45u ng=52 ad=19.76p as=20.36
 xsw_p4 drain_p g_p4 vss vss sg13_hv_nmos w=104u l=0.45u ng=52 ad=19.76p as=20.36p pd=123.76u ps=128.36u
 
 * segment 1 series resistor, p side
-* 12 ohm, about a third of segment 1's path, to steady the low-range level
+* 6 ohm, which centres the low range in its window
 xrs_p drain_p d1_p vss rppd w=32u l=0.5u
 
 * shunt bank, p side
-* 74 fF, on in the high range only; the low range tunes nearer zero voltage without it
+* about 10 fF, on in the high range only; the core's wiring gives the rest of the
+* drain capacitance that the tuning wants
 xcb_p drain_p bk_p cap_cmim w=2.5u l=2.5u
 * sized for about 0.2 V of overdrive at ss_cold
 xsb_p bk_p bank vss vss sg13_hv_nmos w=80u l=0.45u ng=40 ad=15.2p as=15.8p pd=95.2u ps=99.8u

@@ -1,13 +1,4 @@
-"""Merge the finger-by-finger MOS of Magic's ribe_core netlist into multi-finger devices.
-
-Magic writes each 2 um finger as its own transistor, about 700 in the core, which makes
-a whole-circuit transient eight to ten times slower than the schematic. Fingers that
-share gate, bulk, length and the same pair of diffusion nets are one device: their
-widths, junction areas and perimeters add, and ng counts them. Every wiring capacitance
-and every other device is kept as Magic wrote it.
-
-usage: python3 layout/merge_fingers.py build/extracted/ribe_core.spice OUT
-"""
+"""Merge the finger-by-finger MOS of Magic's ribe_core netlist into multi-finger devices."""
 
 import re
 import sys
@@ -38,6 +29,9 @@ def orient(drain, source, bulk):
 
 
 def merge(lines):
+    # Magic writes each 2 um finger as a transistor of its own, which makes a whole-circuit
+    # transient about eight times slower. Fingers that share gate, bulk, length and both
+    # diffusion nets are one device; every capacitance and every other device is kept.
     devices = OrderedDict()
     kept = []
     for line in lines:
@@ -84,7 +78,7 @@ def merge(lines):
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("usage: python3 layout/merge_fingers.py MAGIC_NETLIST OUT", file=sys.stderr)
         return 2
     source, target = (Path(path) for path in argv)
     try:

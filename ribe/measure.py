@@ -21,19 +21,27 @@ REST_PARTS = 10
 REST_TOLERANCE = 0.02
 REST_FLOOR_A = 1e-6
 
+SIDES = (("gate_p", "drain_p"), ("gate_n", "drain_n"))
+
 SWITCH_COLUMNS = (
     "rfout", "drain_p", "drain_n", "gate_p", "gate_n",
     "vdd_src", "idd", "vdrain_src", "idrain",
 )
+QUIET_COLUMNS = ("rfout", "drain_p", "drain_n", "vdd_src", "idd", "vdrain_src", "idrain")
 COLUMNS = {
     "high": SWITCH_COLUMNS + ("vbias",),
     "low": SWITCH_COLUMNS,
     "pushing": ("rfout",),
-    "quiet": ("rfout", "drain_p", "drain_n", "vdd_src", "idd", "vdrain_src", "idrain"),
+    "quiet": QUIET_COLUMNS,
+    "quiet_low": QUIET_COLUMNS,
 }
 
 
 class MeasureError(Exception):
+    pass
+
+
+class NotSwitching(MeasureError):
     pass
 
 
@@ -81,6 +89,7 @@ class Run:
         except spectrum.WindowError as error:
             raise MeasureError(str(error)) from None
         self.kept = (self.time >= self.start) & (self.time <= self.stop)
+        self.refused = []
 
     def column(self, name):
         return self.table[name]
@@ -117,7 +126,7 @@ def turn_on_pct(run, gate_name, drain_name):
     middle = (gate.max() + gate.min()) / 2
     rising = np.flatnonzero((gate[:-1] < middle) & (gate[1:] >= middle))
     if rising.size < MIN_CROSSINGS:
-        raise MeasureError(
+        raise NotSwitching(
             f"{gate_name} rises through its middle {rising.size} times, "
             f"fewer than {MIN_CROSSINGS}, so the switch is not switching"
         )
@@ -126,7 +135,7 @@ def turn_on_pct(run, gate_name, drain_name):
     # gate-drain capacitance and crosses its own middle every cycle.
     swing = gate_swing_v(run, gate_name)
     if swing < MIN_GATE_SWING_V:
-        raise MeasureError(
+        raise NotSwitching(
             f"{gate_name} swings {swing:.3g} V peak to peak, less than {MIN_GATE_SWING_V:g} V, "
             f"so it only ripples and the switch is not switching"
         )
@@ -138,6 +147,26 @@ def turn_on_pct(run, gate_name, drain_name):
         raise MeasureError(f"{drain_name} never rises above ground")
     # a drain that rang below ground reads negative, and counts by its magnitude
     return 100 * abs(readings.mean()) / peak
+
+
+def turn_on_levels(run, gate_name, drain_name):
+    """Drain at the gate's rising crossing of vbias, and its lowest point in the quarter period before."""
+    time = run.time[run.kept]
+    gate = run.window(gate_name)
+    drain = run.window(drain_name)
+    above = gate - run.window("vbias")
+    rising = np.flatnonzero((above[:-1] < 0) & (above[1:] >= 0))
+    if rising.size < MIN_CROSSINGS:
+        raise NotSwitching(f"{gate_name} rises through vbias {rising.size} times, fewer than {MIN_CROSSINGS}")
+
+    fraction = -above[rising] / (above[rising + 1] - above[rising])
+    crossing = time[rising] + fraction * (time[rising + 1] - time[rising])
+    at_crossing = drain[rising] + fraction * (drain[rising + 1] - drain[rising])
+    lowest = [
+        min(drain[(time > when - 0.25 / CARRIER_HZ) & (time <= when)].min(), level)
+        for when, level in zip(crossing, at_crossing)
+    ]
+    return float(np.mean(lowest)), float(np.mean(at_crossing))
 
 
 def zvs_pct(run):
@@ -158,9 +187,20 @@ def settle_db(run, name="rfout"):
     return abs(spectrum.dbc(last, first))
 
 
+def switching(run, figures):
+    """Figures that need a switching gate; a stopped gate leaves them out and says why."""
+    measured = {}
+    for name, function in figures.items():
+        try:
+            measured[name] = function(run)
+        except NotSwitching as error:
+            run.refused.append(f"{name}: {error}")
+    return measured
+
+
 def drive_figures(run):
     return {
-        "zvs_pct": zvs_pct(run),
+        **switching(run, {"zvs_pct": zvs_pct}),
         "gate_swing_v": min(gate_swing_v(run, "gate_p"), gate_swing_v(run, "gate_n")),
         "settle_db": settle_db(run),
     }
@@ -200,6 +240,10 @@ def measure_high(run):
         "h2_dbc": spectrum.dbc(rfout.line(2 * CARRIER_HZ), carrier),
         "h3_dbc": spectrum.dbc(rfout.line(3 * CARRIER_HZ), carrier),
         "rfout_dc_mv": 1e3 * run.mean(run.column("rfout")),
+        **switching(run, {
+            "drain_min_v": lambda run: max(turn_on_levels(run, *side)[0] for side in SIDES),
+            "bias_cross_v": lambda run: max(turn_on_levels(run, *side)[1] for side in SIDES),
+        }),
         "gate_high_v": gate_high,
         "gate_overdrive_v": gate_high - run.mean(run.column("vbias")),
         "tail_sideband_dbc": spectrum.sideband_dbc(rfout),
@@ -256,10 +300,12 @@ MEASURES = {
     "low": measure_low,
     "pushing": measure_pushing,
     "quiet": measure_quiet,
+    "quiet_low": measure_quiet,
 }
 
 
-def measure(bench, path):
+def read_figures(bench, path):
+    """Every figure of a bench, and the switching figures left out because a gate did not switch."""
     if bench not in MEASURES:
         raise MeasureError(f"unknown bench {bench}, expected one of {', '.join(MEASURES)}")
     run = Run(read_wrdata(path), COLUMNS[bench])
@@ -268,6 +314,13 @@ def measure(bench, path):
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         raise MeasureError("non-finite figure " + ", ".join(broken))
+    return figures, run.refused
+
+
+def measure(bench, path):
+    figures, refused = read_figures(bench, path)
+    if refused:
+        raise NotSwitching(refused[0])
     return figures
 
 
@@ -291,10 +344,15 @@ def main(argv=None):
         return 2
 
     try:
-        figures = measure(bench, path)
+        figures, refused = read_figures(bench, path)
     except MeasureError as error:
         print(f"ribe.measure {bench}: {error}", file=sys.stderr)
         return 1
+
+    # A gate that does not switch leaves its switching figures out, so the rows
+    # that read them fail for want of a value while the others are still judged.
+    for reason in refused:
+        print(f"ribe.measure {bench}: left out {reason}", file=sys.stderr)
 
     # print only once every figure is known, so a failure leaves stdout empty
     for name, value in figures.items():

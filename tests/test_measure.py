@@ -16,7 +16,7 @@ PERIOD = 1 / CARRIER_HZ
 HIGH_FIGURES = [
     "pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "drain_eff_pct",
     "vds_peak_v", "zvs_pct", "gate_swing_v", "settle_db", "h2_dbc", "h3_dbc",
-    "rfout_dc_mv", "gate_high_v", "gate_overdrive_v", "tail_sideband_dbc",
+    "rfout_dc_mv", "drain_min_v", "bias_cross_v", "gate_high_v", "gate_overdrive_v", "tail_sideband_dbc",
 ]
 LOW_FIGURES = ["pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "zvs_pct", "gate_swing_v", "settle_db"]
 QUIET_FIGURES = [
@@ -76,7 +76,7 @@ def carrier_with_envelope(envelope):
     return rfout
 
 
-def write_quiet(path, idd=None, idrain=None, cycles=400):
+def write_quiet(path, idd=None, idrain=None, cycles=400, drain=0.85):
     time = uneven_time(cycles, seed=11)
     phase = 2 * np.pi * CARRIER_HZ * time
     level = np.ones_like(time)
@@ -88,11 +88,11 @@ def write_quiet(path, idd=None, idrain=None, cycles=400):
     columns = {
         "time": time,
         "rfout": 1e-6 * ring * np.sin(phase),
-        "drain_p": 0.85 + 0.02 * ring * np.sin(phase),
-        "drain_n": 0.85 - 0.01 * ring * np.sin(phase),
+        "drain_p": drain + 0.02 * ring * np.sin(phase),
+        "drain_n": drain - 0.01 * ring * np.sin(phase),
         "vdd_src": 1.2 * level,
         "idd": 1.5e-3 * level if idd is None else idd(time),
-        "vdrain_src": 0.85 * level,
+        "vdrain_src": drain * level,
         "idrain": 0.2e-3 * level if idrain is None else idrain(time),
     }
     return write_table(path, columns)
@@ -283,6 +283,18 @@ def test_quiet_without_drain_supply_fails(tmp_path):
     assert "missing column vdrain_src" in result.stderr
 
 
+def test_quiet_low_record_is_read(tmp_path):
+    write_quiet(tmp_path / "quiet_low.dat", idrain=lambda time: 50e-6 * np.ones_like(time), drain=0.3)
+    result = run_module("quiet_low", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == QUIET_FIGURES
+    # 50 uA from the 0.30 V low-range drain supply
+    assert float(figures["idle_drain_mw"]) == pytest.approx(0.015, rel=1e-5)
+    assert float(figures["idle_vdd_mw"]) == pytest.approx(1.8, rel=1e-5)
+
+
 def test_command_prints_figures(tmp_path):
     write_high(tmp_path / "high.dat")
     result = run_module("high", folder=tmp_path)
@@ -327,3 +339,41 @@ def test_non_finite_value_is_refused(tmp_path):
 
     with pytest.raises(measure.MeasureError, match="non-finite"):
         measure.measure("high", path)
+
+
+# the gate rises through vbias (0.4 V) where 3 sin(phase - delay) = -1/3
+BIAS_PHASE = np.arcsin(1 / 9)
+
+
+@pytest.mark.parametrize("delay_p, delay_n", [(-0.1, -0.3), (-0.3, -0.1)])
+def test_drain_at_bias_crossing_worse_side(tmp_path, delay_p, delay_n):
+    path = write_high(tmp_path / "high.dat", delay_p=delay_p, delay_n=delay_n, peak_p=2.5, peak_n=2.5)
+    figures = measure.measure("high", path)
+    expected = 2.5 * np.sin(0.3 + BIAS_PHASE)
+    assert figures["bias_cross_v"] == pytest.approx(expected, abs=0.01)
+    # the drain falls monotonically up to the crossing, so its lowest point is there
+    assert figures["drain_min_v"] == pytest.approx(expected, abs=0.01)
+
+
+def test_drain_minimum_before_late_turn_on(tmp_path):
+    # the drain reaches its -0.3 floor before the gate crosses vbias
+    path = write_high(tmp_path / "high.dat", delay_p=0.8, delay_n=0.8, peak_p=2.5, peak_n=2.5, floor=0.3)
+    figures = measure.measure("high", path)
+    assert figures["drain_min_v"] == pytest.approx(-0.75, abs=0.01)
+    assert figures["bias_cross_v"] == pytest.approx(-0.75, abs=0.01)
+
+
+def test_stopped_gate_leaves_out_switching_figures(tmp_path):
+    path = write_high(tmp_path / "high.dat")
+    table = np.loadtxt(path, skiprows=1)
+    header = path.read_text().split("\n", 1)[0]
+    table[:, header.split().index("gate_p")] = 0.4
+    np.savetxt(path, table, fmt="%.8e", header=header, comments="")
+
+    result = run_module("high", str(path))
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert "pout_dbm" in names and "settle_db" in names
+    for name in ("zvs_pct", "drain_min_v", "bias_cross_v"):
+        assert name not in names
+        assert f"left out {name}" in result.stderr

@@ -2,7 +2,7 @@
 
 Ribe is a differential class-E power amplifier for the 2.4 GHz transmitter of a wearable patch, on IHP SG13G2. It takes a 2.44 GHz CMOS-level carrier and delivers about +5 dBm into 50 ohm in its high range and about -6 dBm in its low range. Its pre-driver runs from the patch's 1.2 V logic rail, and the drain supply (0.80 to 0.90 V, or 0.30 V in the low range) comes from the patch regulator.
 
-We use class-E with a finite DC-feed coil. Each drain has a 9.56 nH feed coil that resonates its own switch capacitance near 1.4 times the carrier, so the switch's drain capacitance supplies most of the shunt capacitance that class-E needs. The load is an L-match per side into a transformer balun, tuned to 170 + j100 ohm at each drain. The inductive part moves the load current so that the drain reaches its minimum just as the switch turns on, which the switch's large gate-drain capacitance would otherwise spoil (design note "Zero-voltage switching at tt").
+We use class-E with a finite DC-feed coil. Each drain has an 8.8 nH feed coil that resonates the drain capacitance near 1.4 times the carrier, so the switch's own capacitance and the drawn core's wiring supply nearly all of the shunt capacitance that class-E needs. The load is an L-match per side into a transformer balun, tuned to 170 + j100 ohm at each drain. The inductive part moves the load current so that the drain is near its minimum when the switch turns on, which the switch's large gate-drain capacitance would otherwise spoil (design note "Zero-voltage switching at tt").
 
 ```
  vdd (1.2 V) --> ribe_rail x2 --> vlocal_p, vlocal_n
@@ -22,71 +22,88 @@ Each block is one SPICE subcircuit in `cells/`. The top level `cells/ribe.spice`
 | Block | Ports | Contents |
 |---|---|---|
 | `ribe` | inp inn range vdd vdrain rfout vss | top level |
-| `ribe_rail` | vdd vlocal vss | 15 ohm rppd and 1.23 nF of cap_cmim, one per side |
-| `ribe_bias` | vlocal range vbias vbias_aux en_aux bank vss | threshold replica, range decode |
+| `ribe_rail` | vdd vlocal vss | 5 ohm rppd and 3.7 nF of cap_cmim, one per side |
+| `ribe_bias` | vlocal_p vlocal_n range vbias vbias_aux en_aux bank vss | two threshold replicas fed from both local rails, range decode |
 | `ribe_predrive` | in en out vlocal vss | NAND of the carrier and a segment enable |
 | `ribe_core` | a_p1..a_p4 a_n1..a_n4 vlocal_p vlocal_n vbias vbias_aux bank drain_p drain_n vss | last inverters, coupling caps, gate returns, switch segments, segment 1 resistors, banks |
 | `ribe_network` | drain_p drain_n vdrain rfout vss | feed coils, L-matches, balun |
 
-Each side has four segments of `sg13_hv_nmos` at L = 0.45 um: segment 1 is 136 um and segments 2 to 4 are 92 um each. Each segment's gate is driven through a 1.2 pF (1.8 pF for segment 1) cap_cmim from a two-stage chain on the local rail and returned to `vbias` through 2.8 kohm of rppd, so it swings about half a volt above and below the bias. Segment 1 has a 12 ohm rppd in its drain to steady the low-range level.
+Each side has four segments of `sg13_hv_nmos` at L = 0.45 um: segment 1 is 136 um and segments 2 to 4 are 104 um each. Each segment's gate is driven through a 1.8 pF (segment 1) or 1.36 pF cap_cmim from a two-stage chain on the local rail and returned to its bias through 1.2 or 1.6 kohm of rppd, so it swings about half a volt above and below the bias. Segment 1 returns to `vbias` and segments 2 to 4 to `vbias_aux`, each from a replica of its own that sits about 0.19 V above the switch threshold at tt. Segment 1 has a 6 ohm rppd in its drain.
 
-| `range` | Segments | Drain supply | Bank (74 fF a side) |
+| `range` | Segments | Drain supply | Bank (2.5 um cap_cmim, about 10 fF a side) |
 |---|---|---|---|
 | 1 (high) | 1 to 4 | `vdrain_high`, 0.80 to 0.90 V | on |
 | 0 (low) | 1 | `vdrain_low`, 0.30 V +/- 5% | off |
 
 The coils are on-chip spirals outside the drawn core. The kit has no inductor model, so each is written as an inductor with the series resistance that gives Q = 12 at 2.44 GHz.
 
+## Drawn core
+
+`ribe_core` is drawn by `layout/ribe_core.py` from the kit's PCells, with the n side the mirror image of the p side. It measures 217.71 x 111.15 um (24,198 um²), passes DRC and LVS in `signoff/ribe_core.toml`, and adds about 70 fF of wiring to each drain. Magic's netlist has every finger as a transistor of its own, so `make extract` merges the fingers back into multi-finger devices (`layout/merge_fingers.py`) and keeps all of Magic's capacitance, and that netlist is simulated in every bench (design note "ribe_core layout").
+
+![ribe_core layout](doc/ribe_core.png)
+
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, from the whole sign-off run of this revision (`signoff run signoff/ribe.toml` in `.ci/run` on a clean clone). The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run of commit 67271e6, with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| high.pout_dbm | at least +4 dBm | 5.62 | 4.81 | **3.55** | 6.50 |
-| high.eff_pct | at least 15% | 21.0 | 20.6 | 16.7 | 21.5 |
-| high.pdc_mw | at most 25 mW (tt) | 17.4 | 14.7 | 13.5 | 20.7 |
-| high.vds_peak_v | at most 3.4 V (ff_cold) | 2.67 | 2.14 | 1.93 | 3.37 |
-| high.zvs_pct | at most 20% | 14.9 | **31.2** | **37.0** | 0.6 |
-| high.drain_eff_pct | | 40.1 | 36.1 | 30.8 | 42.1 |
-| high.pvdd_mw | | 8.28 | 6.31 | 6.18 | 10.11 |
-| high.h2_dbc (no mismatch) | | -69.5 | -71.8 | -73.9 | -69.3 |
-| high.h3_dbc | stretch, at most -30 dBc | -24.8 | -29.2 | -28.9 | -20.0 |
-| high.gate_overdrive_v | | 0.50 | 0.43 | 0.43 | 0.54 |
-| high.tail_sideband_dbc | | -68.0 | -64.6 | -63.4 | -75.0 |
-| low.pout_dbm | -8 to -4 dBm | -6.62 | -7.37 | **-9.10** | -5.33 |
-| low.eff_pct | at least 6% | 6.23 | 6.76 | **4.84** | 6.52 |
-| low.zvs_pct | | 25.9 | 36.1 | 44.5 | 11.0 |
-| pushing.sideband_dbc | at most -30 dBc | -38.0 | -32.4 | -34.2 | -42.1 |
-| quiet.max_line_dbm | at most -60 dBm | -268 | -269 | -270 | -256 |
-| quiet.max_drain_line_dbm | at most -60 dBm (project row) | -94.6 | -129 | -119 | -79.7 |
+| high.pout_dbm | at least +4 dBm | 5.99 | 5.18 | 4.02 | 6.58 |
+| high.eff_pct | at least 15% | 18.9 | 19.4 | 16.0 | 18.1 |
+| high.pdc_mw | at most 25 mW (tt) | 21.0 | 17.0 | 15.7 | 25.1 |
+| high.vds_peak_v | at most 3.4 V (ff_cold) | 2.62 | 2.13 | 1.92 | 3.18 |
+| high.zvs_pct | at most 20% | 16.0 | **27.2** | **32.8** | 3.7 |
+| high.settle_db | at most 0.1 dB (project row) | 0.010 | 0.041 | 0.058 | 0.002 |
+| high.drain_eff_pct | | 43.4 | 38.8 | 33.8 | 45.8 |
+| high.pvdd_mw | | 11.82 | 8.46 | 8.26 | 15.14 |
+| high.h2_dbc (no mismatch) | | -114 | -110 | -111 | -120 |
+| high.h3_dbc | stretch, at most -30 dBc | -27.0 | -31.0 | -31.6 | -22.2 |
+| high.gate_overdrive_v | | 0.49 | 0.42 | 0.41 | 0.53 |
+| low.pout_dbm | -8 to -4 dBm | -5.55 | -6.34 | -7.97 | -4.51 |
+| low.eff_pct | at least 6% | 6.37 | 7.16 | **5.19** | 6.25 |
+| low.zvs_pct | at most 20% (tt, project row) | **34.3** | 41.8 | 50.5 | 20.0 |
+| low.settle_db | at most 0.1 dB (project row) | 0.005 | 0.014 | 0.021 | 0.001 |
+| pushing.sideband_dbc | at most -30 dBc | -38.5 | -33.8 | -35.4 | -41.7 |
+| quiet.max_line_dbm | at most -60 dBm | -255 | -254 | -257 | -257 |
+| quiet.max_drain_line_dbm | at most -60 dBm (project row) | -207 | -206 | -207 | -209 |
+| quiet.idle_vdd_mw | | 0.82 | 0.42 | 0.42 | 1.46 |
+| quiet.idle_drain_mw | | 8.52 | 4.54 | 4.51 | 14.7 |
 
-The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -80.9 to -38.5 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is missed by one sample.
+The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -70.6 to -45.4 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample.
 
-Bold figures miss their row. They and every part not built yet are listed in `signoff/pending`, which CI prints. The high range meets every row at tt, and the whole circuit switches at zero voltage there (`function_typical`). The slow corners lose power and zero-voltage switching because the slower chain turns the switch on late, which is the next piece of work.
+Bold figures miss their row. They, the crossings that miss and every part not built yet are listed in `signoff/pending`, which CI prints. The carrier settles within 0.06 dB by cycle 80 at every corner (design note "Settling after the carrier starts"). The high range switches within 16% of its peak at tt and 4% at ff_cold, but at the slow corners the off-state ring is slower and shallower and the drain is still at 0.56 to 0.61 V when the gate crosses its bias (design note "Zero-voltage switching at tt"). The low range meets its window at every corner with 0.03 dB to spare at ss_hot, and its efficiency at ss_hot is held down by segment 1's pre-driver (design note "Low range at tt"). The crossings outside CI are in the design note "Corner crossings".
+
+With the carrier off the switches sit at their bias, so the drain supply draws 10 mA at tt (8.5 mW) and 16 mA at ff_cold. The drain supply should therefore be off whenever the carrier is.
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, and plants the faults listed in `signoff/ribe.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the drawn core's DRC and LVS, and plants the faults listed in `signoff/ribe.toml` and `signoff/ribe_core.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Three planted faults are each applied to a copy of the project and must fail a row that passes without them. The figures below are from bench runs at the named corner with the patch applied, on the schematic. The `vds_peak` and `pushing` figures were run before the top-level wire loads were added, and the `pout_low` figure after. The first is a listed miss for now: `pout_low` already misses at ss_hot without it, so the check cannot tell it apart, and it stays on the pending list until the corner work.
+Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The circuit figures below are from `signoff run signoff/ribe.toml --only faults` on the circuit of this revision (extracted core).
 
-| Fault | Slip | Row it fails |
+| Fault | Slip | Item it fails |
 |---|---|---|
-| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -69.2 dBm at tt (not caught by the check yet) |
-| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | `vds_peak`, 4.05 V at ff_cold |
-| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -27.7 dBc at tt |
+| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -66.1 dBm at tt |
+| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | none: the 10 fF bank moves the ff_cold peak too little to fail `vds_peak`, so it is a listed miss |
+| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -21.6 dBc at ss_cold |
+| `bank_plate_unconnected` | the bank cap's top plate is drawn without its via to the drain spine | `lvs:ribe_core` |
 
-No start-up row applies, because no block is self-biased: the bias is a diode-connected replica fed from the local rail through a resistor. Stability is shown by the `quiet` bench. With the carrier off and both switches sitting at the bias with gain, it kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides.
+In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
+
+No start-up row applies, because no block is self-biased: each bias is a diode-connected replica fed from the local rails through resistors. Stability is shown by the `quiet` bench. With the carrier off and both switches sitting at the bias with gain, it starts from the DC operating point, kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides. The measurement refuses a `quiet` run whose supply currents still move across the kept window.
 
 ## Use
 
 ```
-make sim      # high range at tt, prints its figures
-make check    # unit tests, then the whole sign-off of every configuration
+make sim        # high range at tt with the extracted core, prints its figures
+make check      # unit tests, then the whole sign-off of every configuration
+make layout     # build/gds/ribe_core.gds
+make extract    # the core's merged extracted netlist in build/extracted/
+make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
 ```
 
-`.ci/run` installs the Python packages in `requirements.txt` and runs `make check`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
+`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
 
 ## Documents
 

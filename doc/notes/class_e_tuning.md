@@ -24,6 +24,46 @@ We took 170 + j100 with the bank on. With segment 1 later made 1.5 times wider (
 
 The shunt capacitor of the L-match also moved from two capacitors to ground to one across the pair. To ground, each side's series coil and capacitor made a series resonance near 2.6 GHz in the common mode, which put a low impedance on the even harmonics at the drains. Across the pair it carries no common-mode current and the differential impedance is unchanged (AC run of the network at cap_typ, before the retune: 199.8 + j0.4 ohm with the capacitors to ground, 199.6 + j0.2 ohm across the pair).
 
-## Still open
+## The slow corners
 
-At ss_cold and ss_hot the slower chain turns the switch on later and `zvs_pct` reads 31.2 and 37.0% (bench `high` in the whole sign-off run, schematic), so the `function` row is on the pending list for the corner work.
+The first cut's pending list said that the slower chain turns the switch on late at ss_cold and ss_hot. The waveforms do not show that. The figures below are from the whole sign-off run of commit 67271e6 with the extracted core (bench `high`, read again with the measurement code of this revision, which adds `drain_min_v` and `bias_cross_v`). `bias_cross_v` is the drain voltage when the gate rises through `vbias`, and `drain_min_v` is the lowest drain voltage in the quarter period before that crossing.
+
+| Corner | vds_peak_v | drain_min_v | bias_cross_v | zvs_pct | gate_high_v | gate_overdrive_v |
+|---|---|---|---|---|---|---|
+| tt | 2.62 | 0.40 | 0.40 | 16.0 | 1.358 | 0.49 |
+| ss_cold | 2.13 | 0.56 | 0.56 | 27.2 | 1.283 | 0.42 |
+| ss_hot | 1.92 | 0.61 | 0.61 | 32.8 | 1.278 | 0.41 |
+| ff_cold | 3.18 | 0.11 | 0.12 | 3.7 | 1.374 | 0.53 |
+
+At tt and at both slow corners the drain is still falling when the gate crosses its bias, so its lowest point before turn-on is the crossing itself. At ss_hot the peak is only 2.4 times the 0.80 V supply (3.5 times at ff_cold), and the drain's excursion is about 20 ps wider than at ff_cold. The switch has the least overdrive there, its on-state drain sits near 0.2 V, and it turns off slowly, so less energy goes into the off-state ring while the larger junction and wcs capacitance slow it down. The load also moves from 170 + j100 ohm to 149 + j74 ohm at cap_wcs (design note "Output network"), which takes away part of the excess reactance that the tuning relies on. At ff_cold the ring completes early and the drain touches ground before the gate crosses. The spread is therefore in the ring, not in the chain's timing: the gate crosses its bias at nearly the same phase of the carrier at every corner once the chain delay is taken out.
+
+A single decomposition at ss_hot on the schematic (first-cut network, drain wire load 12 fF) moved one condition of the corner at a time back to tt: typical passives took `zvs_pct` from 35.8 to 29.9%, tt transistors to 29.8%, 27 C to 32.6% and a 1.20 V rail to 30.3%. No single cause dominates.
+
+### Attempts at the slow corners
+
+Each row is bench `high` at ss_hot with the change named, on copies of the tree, with `signoff sim ... --corner ss_hot --samples 0`. The first four rows are on the schematic with the drain wire load estimated (12 fF, or 76 fF where marked to stand in for the drawn core) and with earlier versions of the bias and rail, the last two on the extracted core as built.
+
+| Attempt | zvs_pct | pout_dbm | Cost |
+|---|---|---|---|
+| last inverters twice as strong | 34.6 | 3.08 | 2 mW more at tt |
+| last inverters and NANDs 1.5 times as strong | 33.0 | 3.39 | 1.5 mW more at tt |
+| switch 1.2 times wider, bank halved | 30.5 | 4.28 | peak 3.49 V at ff_cold |
+| segments 2 to 4 at 104 um, bank 1 um, 76 fF drain load | 27.6 | 4.08 | peak 3.51 V at ff_cold |
+| as built (extracted) | 32.8 | 4.02 | |
+| as built, NAND pull-ups twice as wide (extracted) | 27.8 | 3.53 | output below the row |
+
+Less capacitance or a stronger turn-off helps the slow corners, and each time either the peak at ff_cold passes 3.4 V or the output at ss_hot falls below +4 dBm. With the tuning centred for the peak at ff_cold (3.18 V) and the output at ss_hot (+4.02 dBm), the slow corners miss the `function` row's 20%, and the row stays on the pending list with these figures.
+
+## Re-centred on the extracted core
+
+The drawn core adds about 70 fF of wiring to each drain (design note "ribe_core layout"), against the 12 fF that the schematic had estimated. The tuning was re-centred on the extracted core at tt and ff_cold with the bank and the feed coil (bench `high`, extracted core, with the 10 ohm rail and the lower replica current of an intermediate revision):
+
+| Bank (cap_cmim side) | Feed coil | zvs_pct at tt | pout_dbm at tt | vds_peak_v at ff_cold |
+|---|---|---|---|---|
+| 4 um | 9.1 nH | 22.8 | 5.72 | |
+| 2.5 um | 9.1 nH | 18.9 | 5.78 | 3.10 |
+| 4 um | 8.6 nH | 18.3 | 5.79 | 3.09 |
+| 2.5 um | 8.8 nH | 16.4 | 5.82 | 3.16 |
+
+The core is built with the 2.5 um bank (about 10 fF) and the 8.8 nH feed coil.
+

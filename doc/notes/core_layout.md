@@ -6,7 +6,7 @@
 
 One side is drawn in the cell `ribe_core_side`. The n side is placed as drawn at x > 0, and the p side is its mirror image about the centre line x = 0, so the segment order, drain spine, gate lines and bank wiring are identical on both sides. The top cell adds only the bus pieces across the centre and the labels.
 
-Positions on the n side, in the top cell's um (the p side is the same at -x):
+Positions on the n side, in the top cell's um, as first drawn with 92 um segments 2 to 4, 28.3 um coupling caps and a 7 um bank (the p side is the same at -x). The present sizes move the blocks by a few um:
 
 | Block | x | y |
 |---|---|---|
@@ -30,19 +30,23 @@ Gates: a poly bar over the finger ends with one contact a finger, a Metal1 bar, 
 
 ## Size
 
-210.90 x 111.12 um, 23,435 um² (`doc/plot_layout.py`; signoff's figure ribe_core.area_um2 = 23435).
+217.71 x 111.15 um, 24,198 um² with the present sizes (`doc/plot_layout.py`; signoff's figure ribe_core.area_um2 = 24198 in the whole run of commit 67271e6).
+
+## Extracted netlist
+
+Magic writes every 2 um finger as a transistor of its own, about 700 in the core, and a whole-circuit transient with that netlist took over 12 minutes against under 2 for the schematic. `layout/merge_fingers.py` merges the fingers that share gate, bulk, length and both diffusion nets back into one device each (widths, junction areas and perimeters added, `ng` counted) and keeps every wiring capacitance and every other device as Magic wrote it. `make extract` runs `signoff extract` and then the merge, and `signoff/ribe.toml` names the merged netlist as the core's `extracted` netlist. The merged devices came out with exactly the schematic's widths, finger counts and junction areas.
 
 ## Sign-off
 
-`signoff run signoff/ribe_core.toml -j 2` ends with SIGNOFF PASS:
+`signoff run signoff/ribe_core.toml` ends with SIGNOFF PASS (first with the first sizes, again in the whole run of commit 67271e6):
 
 - drc: no violation (antenna and density rules are not run).
 - lvs: 48 devices and 16 ports match.
-- spec, cdrain_off: 258.35 fF at tt, 263.26 fF at ss_hot, 253.84 fF at ff_cold on the extracted layout, limits 240 to 280 fF.
+- spec, cdrain_off: 264.9 fF at tt, 269.2 fF at ss_hot, 260.9 fF at ff_cold on the extracted layout with the present sizes (`signoff sim signoff/ribe_core.toml core --corner CORNER`), limits 245 to 285 fF. With the first sizes the figures were 258.35, 263.26 and 253.84 fF.
 - faults: bank_plate_unconnected (the bank cap's top plate drawn without its TopVia2) is caught by lvs:ribe_core.
 - lock: signoff notes that this configuration includes no locked limits file, so its limits are its own.
 
-The bench `benches/core_cdrain.sp` gives 182.0 fF at tt on the schematic (`signoff sim signoff/ribe_core.toml core --corner tt --schematic`). The drawn core adds about 76 fF to each drain in this state. The largest wiring capacitances that `signoff extract signoff/ribe_core.toml ribe_core` gives for the p side:
+With the first sizes the bench `benches/core_cdrain.sp` gave 182.0 fF at tt on the schematic (`signoff sim signoff/ribe_core.toml core --corner tt --schematic`), so the drawn core adds about 76 fF to each drain in this state. The largest wiring capacitances that `signoff extract signoff/ribe_core.toml ribe_core` gives for the p side:
 
 | Nets | fF |
 |---|---|

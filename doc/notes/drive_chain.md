@@ -4,21 +4,24 @@ Each side of Ribe drives four switch segments from the 2.44 GHz carrier. A segme
 
 ## Sizes
 
+The table gives the sizes as built. The chain, rail and bias tables further down were run on the first cut's sizes (segments of 92 um, a 12 / 24 um last inverter, a 2.8 kohm return, a 15 ohm rail and one 4 um replica) and were not rerun after the changes in "Later changes".
+
 | Item | Value | Why |
 |---|---|---|
-| NAND (`ribe_predrive`, scale=1) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um | delay target at tt and rail drop together, 9 um pull-up balances the stack |
-| Last inverter | nmos 12 um (6 x 2 um), pmos 24 um (12 x 2 um), L = 0.13 um | 4x the NAND's pull-down, 2.4x its carrier input capacitance |
-| Coupling capacitor | cap_cmim 28.3 x 28.3 um, 1.21 pF at cap_typ | coupling ratio of 0.86 at ff_cold (cap_bcs) |
-| Gate return | rppd w = 1 um, l = 10.6 um, 2.79 kohm at res_typ | gate bias time constant 5.5 ns at ss_hot |
-| Switch segment | sg13_hv_nmos 92 um / 0.45 um, ng = 46 (2 um fingers) | as given |
-| Rail resistor | rppd w = 24 um, l = 1.1 um, 14.8 ohm at res_typ | 44 mV drop at tt, 48 mV at ff_cold |
-| Rail capacitor | 160 x cap_cmim 71.6 x 71.6 um, 1.23 nF at cap_typ | 18.3 ns, 9.76 dB at 30.5 MHz at bcs |
-| Replica | sg13_hv_nmos 4 um / 0.45 um, ng = 2, fed by rppd 20.5 kohm | 2.7 to 7.5 uA/um over the corners |
-| vbias and vbias_aux decoupling | 3 x cap_cmim 66.7 x 66.7 um on each, 20 pF | 6.5 mV p-p on vbias in the side testbench at tt |
+| NAND (`ribe_predrive`) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um, times `scale` (1.5 for segment 1, 1.17 for segments 2 to 4) | delay target at tt and rail drop together, 9 um pull-up balances the stack |
+| Last inverter, segment 1 | nmos 16 um (8 fingers), pmos 36 um (18 fingers), L = 0.13 um | scaled with the 136 um segment |
+| Last inverter, segments 2 to 4 | nmos 14 um (7 fingers), pmos 28 um (14 fingers), L = 0.13 um | scaled with the 104 um segments |
+| Coupling capacitor | cap_cmim 34.7 um square (1.8 pF) for segment 1, 30.1 um square (1.36 pF) for the others | about seven times the gate, coupling at least 0.86 at cap_bcs |
+| Gate return | rppd l = 10.6 um, w = 2.25 um (1.24 kohm) for segment 1 and 1.7 um (1.64 kohm) for the others | gate bias time constant about 2.5 ns, so the returns settle long before cycle 80 (design note "Settling after the carrier starts") |
+| Switch segment | sg13_hv_nmos 136 um (segment 1) and 104 um (segments 2 to 4), L = 0.45 um, 2 um fingers | output at ss_hot |
+| Rail resistor | rppd w = 72 um, l = 1.1 um, 5 ohm at res_typ | a third of the first cut's droop when the chain starts |
+| Rail capacitor | 480 x cap_cmim 71.6 x 71.6 um, 3.7 nF at cap_typ | 18.5 ns, the first cut's rejection at 30.5 MHz |
+| Replicas | sg13_hv_nmos 20 um (`vbias`) and 40 um (`vbias_aux`), L = 0.45 um, 2 um fingers, each fed by two rppd of l = 15 um (w = 1.5 um and 3 um), one from each rail | about 10 uA/um at tt; the settling note has the levels |
+| vbias and vbias_aux decoupling | one cap_cmim 25.8 um square (1 pF) on each | filters the carrier ripple, which the two sides mostly cancel |
 
 For a fingered device the drain and source areas and perimeters follow the kit's own formulas for an even finger count (z1 = 0.34 um, z2 = 0.38 um). For the switch this gives as = 18.08 pm2, ad = 17.48 pm2, ps = 114.08 um and pd = 109.48 um.
 
-The switch's gate capacitance was measured with an AC run at 100 MHz, drain at 0.85 V (`cg_tt.sp`). At tt it rises from 88 fF at 0.4 V to 137 fF at 0.7 V and 175 fF at 1.2 V. The coupling capacitor is 6.9 times the on-state value. A 1.1 pF capacitor (6.3 times) left only 0.853 of coupling at ff_cold, so it was raised to 1.2 pF.
+The switch's gate capacitance was measured with an AC run at 100 MHz, drain at 0.85 V (`cg_tt.sp`, first-cut 92 um segment). At tt it rises from 88 fF at 0.4 V to 137 fF at 0.7 V and 175 fF at 1.2 V. The coupling capacitor was 6.9 times the on-state value, and both have since grown together with the segment. A 1.1 pF capacitor (6.3 times) left only 0.853 of coupling at ff_cold, so it was raised to 1.2 pF.
 
 ## Chain results
 
@@ -108,3 +111,5 @@ Three changes were made after the figures above, in the whole-circuit work, and 
 - The replica now takes 8 um from a 10 kohm feed (the same current density, so the same `vbias`), and `vbias` and `vbias_aux` each have one 2 pF capacitor instead of 20 pF. With 20 pF the bias took about 400 ns to settle after power-up, so the `quiet` bench would have judged the switches off rather than at their bias. The two sides' gate currents cancel at the carrier, and the high range at tt lost no zero-voltage margin (bench `high` at tt: `zvs_pct` 15.1% with 20 pF and 14.9% with 2 pF). The bias current is about 40 uA at tt.
 - Segment 1 is 1.5 times the other segments, with its NAND at `scale=1.5`, a 16 / 36 um last inverter, a 1.8 pF coupling capacitor and a 1.5 um wide gate return (design note "Low range at tt").
 - The bank is on in the high range and off in the low range (`bank` follows `range`).
+
+The bias, gate returns, rail and segments 2 to 4 were changed again so that the circuit settles before the kept window and the slow corners keep their output. The sizes table above is the design as built; the reasons and runs are in the design notes "Settling after the carrier starts" and "Zero-voltage switching at tt".

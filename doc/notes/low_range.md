@@ -36,6 +36,45 @@ The low range runs with the bank off, because that puts the switching nearest ze
 
 The stopped segments keep their junction capacitance at the low range's small swing, so the drain already has more capacitance than the low range wants.
 
-## Still open
+## What sets the level
 
-At ss_hot the low range reads -9.10 dBm and 4.84% (bench `low` in the whole sign-off run, schematic), because segment 1's channel resistance rises with the slow, hot corner. Both rows are on the pending list for the corner work.
+The first cut assumed that the low range's spread over the corners comes from segment 1's channel resistance, and that a larger share of resistor in its path would steady it. The runs below do not bear that out. Bench `low` on copies of the tree (schematic, segments 2 to 4 at 104 um, a 76 fF drain load standing in for the drawn core, an intermediate bias and rail), with only segment 1's series rppd changed:
+
+| Series rppd | tt pout_dbm | ss_hot pout_dbm | ff_cold pout_dbm | Spread (dB) | ss_hot eff_pct |
+|---|---|---|---|---|---|
+| 12 ohm (w = 16 um) | -6.07 | -8.25 | -5.04 | 3.21 | 5.58 |
+| 6 ohm (w = 32 um) | -5.56 | -7.82 | -4.51 | 3.31 | 6.11 |
+| 3 ohm (w = 64 um) | -5.29 | -7.59 | -4.24 | 3.35 | 6.43 |
+
+Halving the resistor twice moves every corner up by about the same 0.8 dB and leaves the spread within 0.15 dB. The drain supply alone accounts for 0.87 dB of the spread (0.285 V at ss_hot against 0.315 V at ff_cold). The rest comes from the drive: at ss_hot segment 1's gate swings 0.91 V and its overdrive is the lowest, and the low-range drain rings through the junction capacitance of all four segments, so the switching is far from zero voltage there (`zvs_pct` 50% at ss_hot against 20% at ff_cold). A resistor spreads less than the channel, but no element in the path sets the level, so the window has to be met by centring.
+
+We took 6 ohm (rppd w = 32 um, l = 0.5 um), which centres the four corners in the window. The 3 ohm resistor would put ff_cold within 0.25 dB of the -4 dBm limit, and the layout has no room for it beside segment 1 as drawn.
+
+## Corners on the extracted core
+
+Bench `low` in the whole sign-off run of commit 67271e6, extracted core:
+
+| Corner | pout_dbm | eff_pct | pdrain_mw | pvdd_mw | zvs_pct | settle_db |
+|---|---|---|---|---|---|---|
+| tt | -5.55 | 6.37 | 0.84 | 3.53 | 34.3 | 0.005 |
+| ss_cold | -6.34 | 7.16 | 0.78 | 2.46 | 41.8 | 0.014 |
+| ss_hot | -7.97 | 5.19 | 0.65 | 2.43 | 50.5 | 0.021 |
+| ff_cold | -4.51 | 6.25 | 0.96 | 4.71 | 20.0 | 0.001 |
+
+The window of -8 to -4 dBm holds at every corner, with 0.03 dB to spare at ss_hot. The spread is 3.46 dB. The crossings are in the design note "Corner crossings".
+
+## Efficiency at ss_hot
+
+The overall efficiency misses 6% at ss_hot. Segment 1's pre-driver and its bias take 2.43 mW of the 3.08 mW there, and the output is at the bottom of the window. Attempts on the extracted core, bench `low` at ss_hot:
+
+| Attempt | pout_dbm | eff_pct |
+|---|---|---|
+| as built | -7.97 | 5.19 |
+| segment 1's NAND at scale 1.1 and its last inverter 12 / 28 um | -8.57 | 5.16 |
+| segment 1's replica at twice the current | -7.55 | 5.43 |
+
+A lighter chain saves as much power as it costs output, and a stronger bias raises the output but also the bias power and the high range's idle current. With the series resistor at 3 ohm (table above, schematic) the figure reached 6.43%, at the cost of the window's top at ff_cold. The row stays on the pending list at 5.19%.
+
+## Bank setting and zero-voltage switching
+
+The bank is now 2.5 um square, about 10 fF, because the drawn core's wiring took over the capacitance it used to add in the high range. It is still off in the low range. At tt the low range turns on with the drain at 34% of its peak (extracted), against the 20% of the project row `function_low`. The drain has the junction capacitance of all four segments (448 um) and only segment 1's current to ring it down. With the 12 ohm and 3 ohm resistors in the table above the figure was 33.9% and 30.5%, and the lighter segment 1 chain gave 36.7% (extracted), so none of these moves it near 20%. Removing capacitance in the low range would need a larger bank in the high range, which takes switch width away from the slow corners' output. The row stays on the pending list.

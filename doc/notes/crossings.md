@@ -1,0 +1,64 @@
+# Corner crossings
+
+The four corners of the sign-off move process, rail, temperature and passives together, so a slow switch always meets slow passives at the low rail and a fast switch meets fast passives at the high rail. The crossings break those pairings apart. We ran the shortest benches of the whole circuit (`high` and `low`) at four crossing corners, and the quiet bench in the low range at three of the locked corners, since CI runs `quiet` in the high range only.
+
+| Corner | Process | Rail | Temperature | Drains, high / low | res, cap, hbt |
+|---|---|---|---|---|---|
+| ff_hot_lowrail | ff | 1.08 V | 85 C | 0.80 / 0.285 V | bcs |
+| ss_cold_bcs | ss | 1.08 V | -20 C | 0.80 / 0.285 V | bcs |
+| ss_hot_bcs | ss | 1.08 V | 85 C | 0.80 / 0.285 V | bcs |
+| ff_cold_wcs | ff | 1.32 V | -20 C | 0.90 / 0.315 V | wcs |
+
+The corners and the `quiet_low` bench live in `crossings/ribe_crossings.toml`, which includes `signoff/ribe.toml` and so judges every row of the sign-off. It sits outside `signoff/`, so CI does not run it. `quiet_low` is `quiet` with the range pin low and the drain at `vdrain_low`. Both decks include `benches/quiet_body.inc` and differ only in those two sources and the name of the data file.
+
+## Running
+
+`make -k -j2 crossings` runs `signoff sim crossings/ribe_crossings.toml BENCH --corner CORNER --samples 0` once for each case, into `build/crossings/BENCH_CORNER`. signoff exits non-zero when a run misses a binding row, rows judged at tt alone included, so the target fails until every crossing holds. Use `-k` to get every run regardless. A run takes about two minutes. In the run below six of the eleven cases exited non-zero (high at ss_hot_bcs and ff_cold_wcs, and low at all four crossings).
+
+## Results
+
+Every figure below is from `make -k -j2 crossings` at commit 67271e6, on the extracted `ribe_core` with the other blocks as schematics. Bold figures miss a row that holds at every corner. Italic figures are beyond the limit of a row that is judged at tt alone, or of a stretch row, so they miss nothing.
+
+| Figure | Row | Limit | ff_hot_lowrail | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|
+| high.pout_dbm | pout_high | at least 4 dBm | 4.33 | 4.31 | **3.32** | 7.70 |
+| high.eff_pct | eff_high | at least 15% | 15.71 | 16.51 | **13.89** | 22.03 |
+| high.vds_peak_v | vds_peak (ff_cold only) | at most 3.4 V | 2.39 | 2.31 | 2.08 | 2.95 |
+| high.zvs_pct | function | at most 20% | 12.7 | 16.6 | **21.3** | 13.0 |
+| high.settle_db | settled | at most 0.1 dB | 0.007 | 0.013 | 0.017 | 0.006 |
+| high.h2_dbc | h2_mismatch (stretch, 8 samples) | at most -40 dBc | -118.4 | -115.1 | -116.8 | -112.2 |
+| high.h3_dbc | h3 (stretch) | at most -30 dBc | *-25.0* | *-27.3* | *-28.3* | *-28.4* |
+| high.pdc_mw | supply_power (tt only) | at most 25 mW | 17.3 | 16.3 | 15.5 | *26.7* |
+| low.pout_dbm | pout_low | -8 to -4 dBm | -7.24 | -6.92 | **-8.42** | **-3.75** |
+| low.eff_pct | eff_low | at least 6% | **5.19** | 6.23 | **4.60** | 7.48 |
+| low.zvs_pct | function_low (tt only) | at most 20% | *29.6* | *30.0* | *38.8* | *30.5* |
+| low.settle_db | settled_low | at most 0.1 dB | 0.003 | 0.004 | 0.006 | 0.004 |
+| **quiet_low at** | | | **tt** | **ss_hot** | **ff_cold** | |
+| quiet_low.max_line_dbm | quiet | at most -60 dBm | -269.4 | -270.9 | -268.8 | |
+| quiet_low.max_drain_line_dbm | quiet_drains | at most -60 dBm | -235.5 | -276.5 | -229.6 | |
+| quiet_low.idle_vdd_mw | none | | 0.298 | 0.153 | 0.524 | |
+| quiet_low.idle_drain_mw | none | | 0.847 | 0.460 | 1.425 | |
+
+The crossings run no mismatch samples, so `h2_dbc` here is the perfectly matched pair and says nothing about the `h2_mismatch` row.
+
+## Misses
+
+The passives decide most of these cases. The L-match shunt capacitor and the balun's secondary capacitor are cap_cmim, which is 10% low at bcs and 10% high at wcs, and the design note "Output network" gives the drain load as 178 + j138 ohm at bcs, 170 + j100 ohm at typical and 149 + j74 ohm at wcs, for about the same network loss. A higher drain load draws less power from the same drain supply. To see this in the waveforms we took the ratio of the carrier at `rfout` to the differential drain fundamental with a scratch script, which is not kept. It is 0.26 at every bcs corner, 0.29 at tt and 0.32 at every wcs corner, whatever the process. The comparisons with the locked corners below use the whole sign-off run (`signoff run signoff/ribe.toml`) of the same commit. In every run the carrier envelope at `rfout` overshoots over the first cycles, is within 1.1% of its final value by cycle 50 and within 0.4% by cycle 80, and then stays flat, so no miss comes from settling or from a slow start.
+
+**high at ss_hot_bcs** (pout_high, eff_high, function). The drain rests at 0.12 to 0.20 V through the on half, and the gate crosses its midpoint with the drain still at 0.45 V on its falling edge, 22% of its 2.07 V peak. Against ss_hot (4.02 dBm, 16.0%, 32.8%) the drain swings further (1.79 V against 1.57 V differential) but draws less power (6.86 mW against 7.47 mW), so the slow, hot switch that ss_hot just carries falls short once the bcs load is higher.
+
+**low at ff_hot_lowrail** (eff_low). The switch switches cleanly, with the gate from 0.34 to 1.25 V and the drain down to 0.06 V, and the output of -7.24 dBm is in range. The efficiency misses because the bcs load gives the 0.285 V drain supply little power to work with (0.66 mW drawn) while the pre-driver still takes 2.97 mW of the 3.63 mW total.
+
+**low at ss_hot_bcs** (pout_low, eff_low). Segment 1 alone pulls the drain only to 0.08 to 0.14 V through the on half, and the drain peaks at 0.60 V. ss_hot already reads -7.97 dBm and 5.19% (eff_low is pending there), and the bcs load takes the output a further 0.5 dB down, under -8 dBm.
+
+**low at ff_cold_wcs** (pout_low, too much power). The fast switch pulls the drain to 0.05 V and the drain peaks at 0.82 V from the 0.315 V supply. The wcs load is lower than the bcs one of ff_cold, so the output rises from -4.51 dBm at ff_cold to -3.75 dBm.
+
+Three more figures are beyond the limits of rows that are not judged at the crossings. `low.zvs_pct` reads 29.6% to 38.8% at all four crossings, and the drain has a shoulder at about 0.2 V on its falling edge on which the gate crosses its midpoint. The same bench reads 34.3% at tt in the sign-off run. `high.pdc_mw` reads 26.7 mW at ff_cold_wcs, where the 1.32 V rail and the wcs load both raise the power, and 25.1 mW at ff_cold. The h3 stretch row is missed at every crossing, as it is at tt (-27.0 dBc).
+
+## Quiet in the low range
+
+With the range pin low and the drains at `vdrain_low`, the kicked drain rings down well before the kept window at tt, ss_hot and ff_cold. The largest lines at the load and at the drains are more than 160 dB under the -60 dBm limits, so the low range shows no parasitic oscillation.
+
+## What is done with the misses
+
+None of the four misses is mended in this revision. Each stands on `signoff/pending` as a project item (`crossing_ss_hot_bcs`, `crossing_ff_hot_lowrail`, `crossing_ff_cold_wcs`) with its figures. The common cause is the network's dependence on the MIM corner. A network whose drain load moves less with the capacitors would also take away the help that the wcs load now gives the slow, hot corner (the output at ss_hot would fall by about 0.5 dB with a load fixed at 170 ohm), so it has to come with more switch or a lower nominal load, and the whole tuning moves with it.
