@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work by reading and arithmetic alone. Each finding below
 names the case that failed, its severity, the fix taken into the design (or the reason for none),
 and the run that covers it. Runs that do not exist yet name the work that brings them. The
-figures are from the schematic, in the whole sign-off run of the current revision.
+figures are from the whole sign-off run of commit 67271e6, whose circuit is the one of this
+revision, with ``ribe_core`` extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -22,45 +23,49 @@ figures are from the schematic, in the whole sign-off run of the current revisio
      - high
      - Two stages per segment (NAND and last inverter) and a 15 ohm, 1.2 nF local rail per side
        (18 ns).
-     - ``pushing`` at the four corners (-38.0, -32.4, -34.2 and -42.1 dBc at tt, ss_cold, ss_hot
+     - ``pushing`` at the four corners (-38.5, -33.8, -35.4 and -41.7 dBc at tt, ss_cold, ss_hot
        and ff_cold); the chain's delay against its rail in the drive chain note (0.7 to 2.5 ps per
-       10 mV at ss); ``high`` prints ``tail_sideband_dbc`` with no tone (-63 to -75 dBc).
+       10 mV at ss, first-cut sizes); ``high`` prints ``tail_sideband_dbc`` with no tone (-88 to
+       -102 dBc).
    * - 2
      - Low-range window. With segment 1 an eighth of the switch, its on-resistance (about 0.5 R)
        spreads 2.5 times over the corners and the low-range power spreads 3.8 to 5.9 dB against a
        4 dB window. Efficiency at ss_hot falls to about 4.5%.
      - high
-     - Segment 1 carries a series rppd, so a resistor that spreads 10% sets part of its path. The
-       plan's quarter-size segment with 35 ohm left the low range at -9.5 dBm at tt, so it is now
-       1.5 times the other segments with 12 ohm (design note "Low range at tt").
-     - ``pout_low`` and ``eff_low`` at the four corners (-5.33 to -9.10 dBm, 4.8 to 6.8%, with
-       ss_hot missing both and listed); the ff_hot crossing at a 1.08 V rail (corner work).
+     - Segment 1 carries a series rppd. The plan's quarter-size segment with 35 ohm left the low
+       range at -9.5 dBm at tt, so segment 1 is now 136 um with 6 ohm. The resistor turned out
+       not to steady the spread (3.2 to 3.35 dB for 12 to 3 ohm), so the window is met by
+       centring (design note "Low range at tt").
+     - ``pout_low`` and ``eff_low`` at the four corners (-4.51 to -7.97 dBm, 5.2 to 7.2%, with
+       ``eff_low`` missed at ss_hot and listed); the crossings in the design note "Corner
+       crossings", three of which miss and are listed.
    * - 3
      - High-range margin at ss_hot. Taking the lossless drain power and only the output losses,
        R = 250 ohm gives +4.09 dBm at ss_hot, and +3.93 dBm with the shunt capacitance spread.
      - high
      - R = 200 ohm per side, with the switch, feed coil and capacitance scaled to it.
-     - ``pout_high`` at ss_cold and ss_hot (+4.81 and +3.55 dBm; ss_hot is listed).
+     - ``pout_high`` at ss_cold and ss_hot (+5.18 and +4.02 dBm); ``crossing_ss_hot_bcs``
+       (+3.32 dBm, listed).
    * - 4
      - DC paths through a lattice balun. One DC block leaves either 0.43 V on the load or about
        19 mA to ground.
      - high
      - A transformer balun, primary across the two sides, which carries no DC to the load.
-     - ``supply_power`` at tt (17.4 mW); ``high`` prints ``rfout_dc_mv`` (under 0.05 mV).
+     - ``supply_power`` at tt (21.0 mW); ``high`` prints ``rfout_dc_mv`` (under 0.01 mV).
    * - 5
      - Second harmonic through a lattice balun. Both drains carry an in-phase second harmonic,
        which a lattice balun passes at about -16 dBc, so pair imbalance could not be seen.
      - medium
      - The transformer balun of finding 4 rejects what the sides share.
-     - ``h2_mismatch`` (eight samples, -80.9 to -38.5 dBc); ``high`` prints ``h2_dbc`` without
-       mismatch (-69.5 dBc at tt).
+     - ``h2_mismatch`` (eight samples, -70.6 to -45.4 dBc); ``high`` prints ``h2_dbc`` without
+       mismatch (-114 dBc at tt).
    * - 6
      - Signed turn-on voltage. At ff_cold the drain rings below zero before turn-on, and a signed
        figure of about -10% would fail a lone maximum by being negative.
      - high
      - ``zvs_pct`` is the magnitude. The tuning sits a few percent above the zero-voltage optimum.
      - unit test of the turn-on measure on a drain that dips below zero; ``function_typical``
-       (14.9% at tt) and ``function`` (0.6% at ff_cold; 31.2 and 37.0% at the slow corners,
+       (16.0% at tt) and ``function`` (3.7% at ff_cold; 27.2 and 32.8% at the slow corners,
        listed).
    * - 7
      - Gate overdrive at ss. A coupling ratio of 0.8 on a loaded 1.03 V rail lifts the gate only
@@ -68,22 +73,22 @@ figures are from the schematic, in the whole sign-off run of the current revisio
      - medium
      - Coupling at least 0.85 (the capacitor about six times the gate) and the switch sized for
        0.40 V of overdrive.
-     - ``high`` prints ``gate_high_v`` and ``gate_overdrive_v`` at each corner (0.43 V above
-       the bias at both slow corners); the drive chain note; ``pout_high`` at ss.
+     - ``high`` prints ``gate_high_v`` and ``gate_overdrive_v`` at each corner (0.42 and 0.41 V
+       above the bias at the slow corners); the drive chain note; ``pout_high`` at ss.
    * - 8
      - Peak drain voltage at ff_cold. The lossless peak is 3.28 V at 0.90 V, and 8% less shunt
        capacitance raises it by about 6%.
      - medium
      - The peak is budgeted at ff_cold with the low capacitance, and the tuning offset of finding 6
        lowers it.
-     - ``vds_peak`` at ff_cold (3.37 V); the ff_hot crossing (corner work).
+     - ``vds_peak`` at ff_cold (3.18 V); the crossings (at most 2.95 V).
    * - 9
      - Bank switch. Its gate is a DC level from the local rail, so at ss_cold it has about 0.2 V of
        overdrive, and with the bank off the node under its capacitor floats.
      - medium
      - The bank switch is sized for 0.2 V of overdrive and an rppd bleed holds the node.
-     - ``low`` prints ``zvs_pct`` at the four corners (11.0 to 44.5%); a block run of the bank's
-       Q at ss_cold (corner work).
+     - ``low`` prints ``zvs_pct`` at the four corners (20.0 to 50.5%). No block run of the
+       bank's Q was made; the bank is now 10 fF, so its loss is small.
    * - 10
      - Bank direction. The stopped segments keep their junction capacitance, which grows by about
        18 fF at the low range's smaller swing, so adding capacitance in the low range may move
@@ -92,14 +97,14 @@ figures are from the schematic, in the whole sign-off run of the current revisio
      - The bank takes whichever low-range setting puts the switching nearest zero voltage. It is
        on in the high range and off in the low range.
      - ``low`` with both bank settings at tt, kept in the low-range note (25.8% with the bank
-       off, 34.9% on, in runs before the top-level wire loads, so the low range runs with it
-       off).
+       off, 34.9% on, in first-cut runs, so the low range runs with it off); ``function_low``
+       at tt (34.3%, listed).
    * - 11
      - Pre-driver power. Gate charge and chain together come to 6.3 to 8 mW for both sides, not
        5.5 mW. No row fails.
      - low
      - Budgeted at 7.5 mW.
-     - ``high`` prints ``pvdd_mw`` apart from ``pdrain_mw`` (8.28 and 9.11 mW at tt).
+     - ``high`` prints ``pvdd_mw`` apart from ``pdrain_mw`` (11.82 and 9.15 mW at tt).
    * - 12
      - Common-mode oscillation. With the input off both switches sit near threshold with gain, and
        an in-phase oscillation of the two sides cancels in the balun, so a bench that reads only
@@ -108,5 +113,74 @@ figures are from the schematic, in the whole sign-off run of the current revisio
      - medium
      - ``quiet`` kicks one drain with 10 fC before the kept window and reads the largest line at
        both drains as well as at the load.
-     - ``quiet`` at the four corners: ``quiet`` (at most -256 dBm) and the project's
-       ``quiet_drains`` row (at most -79.7 dBm).
+     - ``quiet`` at the four corners: ``quiet`` (at most -254 dBm) and the project's
+       ``quiet_drains`` row (at most -206 dBm), both from the operating point; ``quiet_low``
+       at three corners in the design note "Corner crossings".
+
+Second review, of the changed bias, rail and tuning
+---------------------------------------------------
+
+The first cut did not settle before the kept window, so the bias, the gate returns, the local
+rail, segments 2 to 4 and the tuning were changed (design notes "Settling after the carrier
+starts" and "Zero-voltage switching at tt"). One reviewer who had no part in the design was given
+only the specification and a description of the changed plan, after the change had been made
+and before the corner figures were final. The review worked by arithmetic and by small ngspice
+decks of its own (both sides with the plan's devices, each last inverter driven by an ideal
+pulse, and the drain network written as the feed coil and a series R-L load set to the plan's
+impedance at each capacitor corner). Its findings and what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Peak drain voltage at ff_cold. With a series R-L load of 178 + j138 ohm (the network at
+       cap_bcs) the review's deck peaked at 3.60 V against 3.4 V, and at 3.37 V with the tt
+       load, so the larger reactance at cap_bcs raises the peak.
+     - medium
+     - None needed in this revision: with the real L-match and balun, whose harmonic loading
+       the review's deck did not have, the peak at ff_cold is 3.18 V on the extracted core.
+     - ``vds_peak`` at ff_cold (3.18 V); the crossings (2.95 V at ff_cold_wcs).
+   * - 14
+     - Low range between its window and its efficiency floor. With the pre-driver and bias as
+       fixed cost, 6% needs the network to deliver at least 56% of the drain power at ss_hot and
+       69% at ss_hot with bcs passives, while ff_cold with wcs passives allows at most 65%
+       before the output passes -4 dBm. No single network meets both.
+     - medium
+     - Not mended. The misses are on the pending list with their figures. A network whose load
+       moves less with the MIM corner, and less fixed low-range cost, are the next work.
+     - ``eff_low`` at ss_hot (5.19%, listed); crossings ``ss_hot_bcs`` (-8.42 dBm, 4.60%) and
+       ``ff_cold_wcs`` (-3.75 dBm), listed.
+   * - 15
+     - Bias current follows the rail and the resistor corner, because the replicas are fed by
+       rppd. The plan quoted only tt.
+     - low
+     - Stated per corner: 0.63 mA at tt, 0.34 mA at ss_hot and 1.04 mA at ff_cold in the high
+       range. No rail-independent feed was added.
+     - DC operating point of ``ribe_bias`` in the settling note; ``high`` prints ``pvdd_mw``.
+   * - 16
+     - Drain current with the carrier stopped. The switches sit above threshold, so they
+       conduct with no carrier, more at ff_cold than while running.
+     - low
+     - Stated in the README: the drain supply must be off whenever the carrier is. No row
+       covers it.
+     - ``quiet`` prints ``idle_drain_mw`` (8.52 mW at tt, 14.7 mW at ff_cold) and
+       ``idle_vdd_mw``.
+   * - 17
+     - The bank works the other way round from the specification's sentence, which has it add
+       capacitance in the low range. At 10 fF it is about 4% of the drain capacitance.
+     - low
+     - Kept: the low range switches nearer zero voltage with the bank off (first-cut runs in
+       the low-range note), and the plan leaves the direction to the run.
+     - ``low`` with both bank settings in the low-range note; ``function_low`` at tt (34.3%,
+       listed).
+
+Suspicions that the review checked and dropped: the settling itself (0.004 to 0.021 dB in its
+deck), the replicas' headroom and start-up (no loop), the pmos feed switch's drop (56 to 93 mV),
+the rail's rejection at 30.5 MHz (10.8 dB at tt, 9.3 dB at ff_cold), and the range change
+(segments 2 to 4 re-bias in about 7 ns).

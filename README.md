@@ -45,7 +45,7 @@ The coils are on-chip spirals outside the drawn core. The kit has no inductor mo
 
 ## Results
 
-Every figure below is from the whole sign-off run of commit 67271e6, with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run in `.ci/run` on a clean clone of commit 67ed959 (the same figures as the earlier run of commit 67271e6, whose circuit is the same), with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -80,13 +80,13 @@ With the carrier off the switches sit at their bias, so the drain supply draws 1
 
 The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the drawn core's DRC and LVS, and plants the faults listed in `signoff/ribe.toml` and `signoff/ribe_core.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The circuit figures below are from `signoff run signoff/ribe.toml --only faults` on the circuit of this revision (extracted core).
+Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run in `.ci/run` on a clean clone of commit 67ed959 (extracted core).
 
 | Fault | Slip | Item it fails |
 |---|---|---|
-| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -66.1 dBm at tt |
-| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | none: the 10 fF bank moves the ff_cold peak too little to fail `vds_peak`, so it is a listed miss |
-| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -21.6 dBc at ss_cold |
+| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -64.1 to -67.9 dBm at the four corners |
+| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | none: the peak at ff_cold reads 3.19 V against 3.18 V without it, because the bank is only 10 fF; a listed miss |
+| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -21.6 dBc at ss_cold and -27.5 dBc at tt |
 | `bank_plate_unconnected` | the bank cap's top plate is drawn without its via to the drain spine | `lvs:ribe_core` |
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
@@ -103,7 +103,7 @@ make extract    # the core's merged extracted netlist in build/extracted/
 make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
 ```
 
-`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
+`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 67ed959 with an empty HOME it took 1,129 s (18.8 minutes) on 8 cores and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
 
 ## Documents
 

@@ -67,3 +67,16 @@ The drawn core adds about 70 fF of wiring to each drain (design note "ribe_core 
 
 The core is built with the 2.5 um bank (about 10 fF) and the 8.8 nH feed coil.
 
+### Schematic against extracted
+
+The same circuit with `ribe_core` as its schematic has none of the core's wiring, about 70 fF less on each drain, and is tuned well short of class-E's shunt capacitance. Bench `high`, schematic runs with `signoff sim signoff/ribe.toml high --corner CORNER --samples 0 --schematic` on commit 67ed959, against the extracted figures of the whole sign-off run of the same commit:
+
+| Corner | pout_dbm schematic / extracted | zvs_pct schematic / extracted | vds_peak_v schematic / extracted | drain_min_v schematic / extracted | pvdd_mw schematic / extracted |
+|---|---|---|---|---|---|
+| tt | 6.24 / 5.99 | 6.7 / 16.0 | 3.50 / 2.62 | -0.26 / 0.40 | 9.31 / 11.82 |
+| ss_cold | 5.27 / 5.18 | 15.9 / 27.2 | 2.68 / 2.13 | 0.12 / 0.56 | 6.95 / 8.46 |
+| ss_hot | 3.94 / 4.02 | 24.2 / 32.8 | 2.36 / 1.92 | 0.27 / 0.61 | 6.87 / 8.26 |
+| ff_cold | 7.03 / 6.58 | 2.4 / 3.7 | 4.46 / 3.18 | -0.48 / 0.11 | 12.37 / 15.14 |
+
+Without the wiring the drain rings well below ground at tt and ff_cold and peaks at 4.46 V at ff_cold, so the schematic alone would fail `vds_peak`. The extraction adds 1.4 to 2.8 mW of pre-driver power through the gate and inverter wiring. The schematic is only a check of the blocks; every row is judged on the extracted core.
+
