@@ -61,7 +61,7 @@ Bench `low` in the whole sign-off run of commit 67271e6, extracted core:
 | ss_hot | -7.97 | 5.19 | 0.65 | 2.43 | 50.5 | 0.021 |
 | ff_cold | -4.51 | 6.25 | 0.96 | 4.71 | 20.0 | 0.001 |
 
-The window of -8 to -4 dBm holds at every corner, with 0.03 dB to spare at ss_hot. The spread is 3.46 dB. The crossings are in the design note "Corner crossings".
+The window of -8 to -4 dBm holds at every corner, with 0.03 dB to spare at ss_hot. The spread is 3.46 dB over the four corners. With the crossings (design note "Corner crossings", `make crossings` on the same commit) the output spans -8.42 dBm (ss_hot_bcs) to -3.75 dBm (ff_cold_wcs), 4.67 dB, so both ends of the window are missed there and listed.
 
 ## Efficiency at ss_hot
 
