@@ -4,7 +4,7 @@
 
 * segment 1 replica, both ranges
 * Same finger width and length as the switch, at 10 uA/um at tt, so vbias sits about
-* 0.15 V above threshold. Its 1/gm takes back the charge that the gate returns push into
+* 0.19 V above threshold. Its 1/gm takes back the charge that the gate returns push into
 * vbias when the carrier starts. One feed from each local rail, so both sides carry
 * the same bias current and their rails stay matched.
 XRF_P vlocal_p vbias vss rppd w=1.5u l=15u

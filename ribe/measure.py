@@ -169,6 +169,11 @@ def turn_on_levels(run, gate_name, drain_name):
     return float(np.mean(lowest)), float(np.mean(at_crossing))
 
 
+def worse_turn_on_levels(run):
+    levels = [turn_on_levels(run, *side) for side in SIDES]
+    return max(lowest for lowest, _ in levels), max(crossing for _, crossing in levels)
+
+
 def zvs_pct(run):
     return max(turn_on_pct(run, "gate_p", "drain_p"), turn_on_pct(run, "gate_n", "drain_n"))
 
@@ -187,20 +192,19 @@ def settle_db(run, name="rfout"):
     return abs(spectrum.dbc(last, first))
 
 
-def switching(run, figures):
+def switching(run, names, function):
     """Figures that need a switching gate; a stopped gate leaves them out and says why."""
-    measured = {}
-    for name, function in figures.items():
-        try:
-            measured[name] = function(run)
-        except NotSwitching as error:
-            run.refused.append(f"{name}: {error}")
-    return measured
+    try:
+        values = function(run)
+    except NotSwitching as error:
+        run.refused.extend(f"{name}: {error}" for name in names)
+        return {}
+    return dict(zip(names, values))
 
 
 def drive_figures(run):
     return {
-        **switching(run, {"zvs_pct": zvs_pct}),
+        **switching(run, ("zvs_pct",), lambda run: (zvs_pct(run),)),
         "gate_swing_v": min(gate_swing_v(run, "gate_p"), gate_swing_v(run, "gate_n")),
         "settle_db": settle_db(run),
     }
@@ -240,10 +244,7 @@ def measure_high(run):
         "h2_dbc": spectrum.dbc(rfout.line(2 * CARRIER_HZ), carrier),
         "h3_dbc": spectrum.dbc(rfout.line(3 * CARRIER_HZ), carrier),
         "rfout_dc_mv": 1e3 * run.mean(run.column("rfout")),
-        **switching(run, {
-            "drain_min_v": lambda run: max(turn_on_levels(run, *side)[0] for side in SIDES),
-            "bias_cross_v": lambda run: max(turn_on_levels(run, *side)[1] for side in SIDES),
-        }),
+        **switching(run, ("drain_min_v", "bias_cross_v"), worse_turn_on_levels),
         "gate_high_v": gate_high,
         "gate_overdrive_v": gate_high - run.mean(run.column("vbias")),
         "tail_sideband_dbc": spectrum.sideband_dbc(rfout),
