@@ -45,7 +45,7 @@ The coils are on-chip spirals outside the drawn core. The kit has no inductor mo
 
 ## Results
 
-Every figure below is from the whole sign-off run in `.ci/run` on a clean clone of commit 67ed959 (the same figures as the earlier run of commit 67271e6, whose circuit is the same), with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run in `.ci/run` on a clean clone of commit 429bbb8 (the same figures as the earlier runs of commits 67271e6 and 67ed959, whose circuit is the same), with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ With the carrier off the switches sit at their bias, so the drain supply draws 1
 
 The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the drawn core's DRC and LVS, and plants the faults listed in `signoff/ribe.toml` and `signoff/ribe_core.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run in `.ci/run` on a clean clone of commit 67ed959 (extracted core).
+Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run in `.ci/run` on a clean clone of commit 429bbb8 (extracted core).
 
 | Fault | Slip | Item it fails |
 |---|---|---|
@@ -103,7 +103,7 @@ make extract    # the core's merged extracted netlist in build/extracted/
 make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
 ```
 
-`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 67ed959 with an empty HOME it took 1,129 s (18.8 minutes) on 8 cores and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
+`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 429bbb8 with an empty HOME it took 815 s (13.6 minutes) on 8 cores with nothing else running (1,129 s for commit 67ed959 while other jobs shared the cores) and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
 
 ## Documents
 
