@@ -15,13 +15,13 @@ The balun has no centre tap. Both drains sit at the same DC voltage, so no DC fl
 
 Every coil is an inductor with a series resistance of w0 L / 12, which gives Q = 12 at 2.44 GHz. The balun's coupling is k = 0.8.
 
-1. The feed coil is 9.56 nH, the value that resonates the drain capacitance near 1.4 f0 (q = 1.41 in "Analytical design equations for class-E power amplifiers", Acar, Annema and Nauta, IEEE TCAS-I, 2007).
+1. The feed coil was first 9.56 nH, the value that resonates the drain capacitance near 1.4 f0 (q = 1.41 in "Analytical design equations for class-E power amplifiers", Acar, Annema and Nauta, IEEE TCAS-I, 2007). It is now 8.8 nH, chosen on the extracted core together with the bank (design note "Zero-voltage switching at tt").
 2. The balun is set for its best efficiency. For a coupled pair that efficiency depends only on k^2 Q1 Q2 (92 here). Its best value of 81% (0.90 dB) is reached when the secondary is loaded by a series resistance of R2 sqrt(1 + k^2 Q1 Q2) with its own reactance tuned out, where R2 is the secondary's coil resistance. A shunt capacitor across the 50 ohm load turns it into 19.6 ohm in series with a capacitive reactance, and the secondary coil cancels that reactance (1.59 nH, 1.63 pF). Without that capacitor the best network found in a nodal model lost 1.32 dB.
 3. The primary and the shunt capacitor set the drain load. The series coil is held at 8 nH, which keeps the drain inductive and high at the odd harmonics for 0.23 dB of its own loss. The primary and the shunt capacitor were solved in a numpy nodal model of the same circuit for 170 + j100 ohm at each drain in the differential mode. The reason for the inductive part is in the design note "Zero-voltage switching at tt".
 
 | Element | Value | Reason |
 |---|---|---|
-| `Lfeed_p`, `Lfeed_n` | 9.56 nH, 12.21 ohm | q = 1.41 with the drain capacitance |
+| `Lfeed_p`, `Lfeed_n` | 8.8 nH, 11.24 ohm | zero-voltage switching at tt and the peak at ff_cold, on the extracted core |
 | `Lmatch_p`, `Lmatch_n` | 8.0 nH, 10.22 ohm | harmonic impedance at the drain |
 | `Xshunt` | cap_cmim 13.52 x 13.52 um, 0.275 pF at cap_typ | 170 + j100 ohm at the drain |
 | `Lpri` | 10.38 nH, 2 x 6.63 ohm | 170 + j100 ohm at the drain |
@@ -41,7 +41,7 @@ All figures come from one ngspice AC deck that drives one instance with 1 A into
 | Common mode, whole drain, f0 (ohm) | 12.2 + j146.6 | 12.2 + j146.6 | 12.2 + j146.6 |
 | Loss, L-match and balun, f0 (dB) | 1.18 | 1.23 | 1.17 |
 
-In the common mode the drain sees only its feed coil, so the figure is the same at every corner.
+In the common mode the drain sees only its feed coil, so the figure is the same at every corner. The common-mode row was run with the first 9.56 nH feed coil; with 8.8 nH the coil alone is 11.2 + j135 ohm (computed, not run).
 
 ## History
 
