@@ -175,7 +175,7 @@ def worse_turn_on_levels(run):
 
 
 def zvs_pct(run):
-    return max(turn_on_pct(run, "gate_p", "drain_p"), turn_on_pct(run, "gate_n", "drain_n"))
+    return max(turn_on_pct(run, *side) for side in SIDES)
 
 
 def high_level(run, name):

@@ -364,13 +364,9 @@ def test_drain_minimum_before_late_turn_on(tmp_path):
 
 
 def test_stopped_gate_leaves_out_switching_figures(tmp_path):
-    path = write_high(tmp_path / "high.dat")
-    table = np.loadtxt(path, skiprows=1)
-    header = path.read_text().split("\n", 1)[0]
-    table[:, header.split().index("gate_p")] = 0.4
-    np.savetxt(path, table, fmt="%.8e", header=header, comments="")
+    write_high(tmp_path / "high.dat", gates=lambda time: {"gate_p": np.full_like(time, 0.4)})
 
-    result = run_module("high", str(path))
+    result = run_module("high", str(tmp_path / "high.dat"))
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert "pout_dbm" in names and "settle_db" in names
