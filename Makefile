@@ -8,7 +8,7 @@ IHP_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/ribe.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps layout extract sim test signoff check crossings
+.PHONY: deps layout extract sim test signoff check crossings plots
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -48,3 +48,47 @@ crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 crossing/%: extract deps
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 		--samples 0 --out build/crossings/$(subst /,_,$*)
+
+# the model bench at three corners, and the model's load-pull, sweeps and transistor checks
+MODEL_CORNERS := tt ss_hot ff_cold
+model_parameters = build/model/$(1)/spec/model/$(1)/model_parameters.json
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner)))
+MODEL_BENCH = $(SIGNOFF) sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner
+SWEEPS := OPENBLAS_NUM_THREADS=1 $(PYTHON) -m ribe.sweeps
+
+.PHONY: model model-parameters loadpull sweep model-checks
+
+# The old parameter file is removed first, so a failed run leaves none behind for the sweeps.
+model: extract deps
+	status=0; for corner in $(MODEL_CORNERS); do \
+		rm -f $(call model_parameters,$$corner); \
+		$(MODEL_BENCH) || status=1; \
+	done; exit $$status
+
+# the model bench only at a corner without a parameter file
+model-parameters: extract deps
+	status=0; for corner in $(MODEL_CORNERS); do \
+		test -f $(call model_parameters,$$corner) || $(MODEL_BENCH) || status=1; \
+	done; exit $$status
+
+loadpull: model-parameters
+	$(SWEEPS) loadpull --out doc $(MODEL_PARAMETERS)
+
+sweep: model-parameters
+	$(SWEEPS) sweep --out doc $(MODEL_PARAMETERS)
+
+# transistor runs of the high bench at tt, one at a time in build/checks
+model-checks: model-parameters
+	$(SWEEPS) checks --out doc --userinit build/model/tt/spice $(call model_parameters,tt)
+
+# the datasheet's plots and input capacitance, from the benches at tt
+PLOTS := build/plots
+PLOT_BENCHES := high pushing input
+
+plots: extract deps
+	for bench in $(PLOT_BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out $(PLOTS)/$$bench || exit 1; \
+	done
+	$(PYTHON) doc/plot_waveforms.py $(PLOTS)/high/spec/high/tt/high.dat doc/waveforms_tt.png
+	$(PYTHON) doc/plot_spectrum.py $(PLOTS)/high/spec/high/tt/high.dat doc/spectrum_tt.png
+	$(PYTHON) doc/plot_pushing.py $(PLOTS)/pushing/spec/pushing/tt/pushing.dat doc/pushing_tt.png

@@ -45,7 +45,7 @@ class NotSwitching(MeasureError):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     path = Path(path)
     try:
         with path.open() as handle:
@@ -61,8 +61,8 @@ def read_wrdata(path):
     if not header:
         raise MeasureError(f"{path.name} is empty")
     names = [name.lower() for name in header]
-    if names[0] != "time":
-        raise MeasureError(f"{path.name}: first column is {header[0]}, not time")
+    if names[0] != scale:
+        raise MeasureError(f"{path.name}: first column is {header[0]}, not {scale}")
     if data.size == 0:
         raise MeasureError(f"{path.name} has a header but no rows")
     if data.shape[1] != len(names):
@@ -72,7 +72,7 @@ def read_wrdata(path):
     if not finite.all():
         row = int(np.argmin(finite)) + 2
         raise MeasureError(f"{path.name}: non-finite value on line {row}")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if scale == "time" and np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path.name}: time goes backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
 
@@ -329,6 +329,11 @@ def number(value):
     return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {number(value)}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (1, 2):
@@ -356,8 +361,7 @@ def main(argv=None):
         print(f"ribe.measure {bench}: left out {reason}", file=sys.stderr)
 
     # print only once every figure is known, so a failure leaves stdout empty
-    for name, value in figures.items():
-        print(f"{name} = {number(value)}")
+    print_figures(figures)
     return 0
 
 

@@ -69,12 +69,29 @@ Every figure below is from the whole sign-off run in `.ci/run` on a clean clone 
 | quiet.max_drain_line_dbm | at most -60 dBm (project row) | -207 | -206 | -207 | -209 |
 | quiet.idle_vdd_mw | | 0.82 | 0.42 | 0.42 | 1.46 |
 | quiet.idle_drain_mw | | 8.52 | 4.54 | 4.51 | 14.7 |
+| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.30 | | | |
+| model.drain_eff_pct (model) | stretch, at least 40% (tt) | 45.8 | | | |
+| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.7 | | | |
 
 The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -70.6 to -45.4 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample.
 
 Bold figures miss their row. They, the crossings that miss and every part not built yet are listed in `signoff/pending`, which CI prints. The carrier settles within 0.06 dB by cycle 80 at every corner (design note "Settling after the carrier starts"). The high range switches within 16% of its peak at tt and 4% at ff_cold, but at the slow corners the off-state ring is slower and shallower and the drain is still at 0.56 to 0.61 V when the gate crosses its bias (design note "Zero-voltage switching at tt"). The low range meets its window at every corner with 0.03 dB to spare at ss_hot, and its efficiency at ss_hot is held down by segment 1's pre-driver (design note "Low range at tt"). The crossings outside CI are in the design note "Corner crossings".
 
 With the carrier off the switches sit at their bias, so the drain supply draws 10 mA at tt (8.5 mW) and 16 mA at ff_cold. The drain supply should therefore be off whenever the carrier is.
+
+## Model
+
+`ribe/model.py` solves the periodic steady state of the class-E pair from the parameters of block runs at one corner: the extracted core's switch tables, drain capacitance and gate coupling, the pre-drivers' gate waveforms and rail charge against the rail, the output network as a scikit-rf three-port, and the rail filters' response in place. The `model` bench (`ribe/model_bench.py`, decks in `benches/model/`) makes those runs through signoff, writes the parameter file, runs the model, and runs the high-range transient for the comparison. The design note "The model" gives its equations and how it was brought within the specification's 0.5 dB.
+
+| Figure | Row | tt |
+|---|---|---|
+| model.pout_dbm | | 6.29 |
+| model.pout_error_db | -0.5 to +0.5 dB (model_agreement) | +0.30 |
+| model.drain_eff_pct | stretch, at least 40% (drain_eff_model) | 45.8 |
+| model.eff_pct | | 21.1 |
+| model.sideband_dbc | at most -30 dBc (model_pushing, project row) | -39.7 |
+
+The model's load-pull and its sweeps of the drain supply, the rail and the frequency at tt, ss_hot and ff_cold are in the datasheet, with the points that were also run on transistors.
 
 ## Sign-off
 
@@ -91,7 +108,7 @@ Four planted faults are each applied to a copy of the project and must fail an i
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
 
-No start-up row applies, because no block is self-biased: each bias is a diode-connected replica fed from the local rails through resistors. Stability is shown by the `quiet` bench. With the carrier off and both switches sitting at the bias with gain, it starts from the DC operating point, kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides. The measurement refuses a `quiet` run whose supply currents still move across the kept window.
+Ribe has no logic. The range decode is static CMOS inside `ribe_bias`, so no logic bench, reset test or digital flow applies. No start-up row applies, because no block is self-biased: each bias is a diode-connected replica fed from the local rails through resistors. Stability is shown by the `quiet` bench. With the carrier off and both switches sitting at the bias with gain, it starts from the DC operating point, kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides. The measurement refuses a `quiet` run whose supply currents still move across the kept window.
 
 ## Use
 
@@ -101,10 +118,15 @@ make check      # unit tests, then the whole sign-off of every configuration
 make layout     # build/gds/ribe_core.gds
 make extract    # the core's merged extracted netlist in build/extracted/
 make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
+make model      # the model bench at tt, ss_hot and ff_cold into build/model/CORNER
+make loadpull   # the model's load-pull at those corners: doc/loadpull.csv and .png
+make sweep      # the model against drain supply, rail and frequency: doc/sweep_*.csv and .png
+make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
+make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
 ```
 
 `make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 429bbb8 with an empty HOME it took 815 s (13.6 minutes) on 8 cores with nothing else running (1,129 s for commit 67ed959 while other jobs shared the cores) and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
 
 ## Documents
 
-The design review table ("Design review") lists the cases found in the plan and the run that covers each. The design notes under `doc/notes` hold the block designs and every failure met on the way, with its cause and fix.
+The [datasheet](doc/datasheet.md) gives the pins, operating conditions, characteristics over the corners, curves and application notes. The design review table ("Design review") lists the cases found in the plan and the run that covers each. The design notes under `doc/notes` hold the block designs and every failure met on the way, with its cause and fix.

@@ -59,6 +59,25 @@ Three more figures are beyond the limits of rows that are not judged at the cros
 
 With the range pin low and the drains at `vdrain_low`, the kicked drain rings down well before the kept window at tt, ss_hot and ff_cold. The largest lines at the load and at the drains are more than 160 dB under the -60 dBm limits, so the low range shows no parasitic oscillation.
 
+## Attempts on the low-range window
+
+The low-range output spans -8.42 dBm (ss_hot_bcs) to -3.75 dBm (ff_cold_wcs) over the crossings, 4.67 dB against the 4 dB window, so no setting that moves every corner together can bring both ends inside. Segment 1's series resistor is such a setting, and we tried it three times to see how far it moves them. Each attempt changed the resistor's width in a scratch copy, in both the schematic and the merged extracted netlist (its wiring was left as drawn for 6 ohm), and ran `signoff sim crossings/ribe_crossings.toml low --corner CORNER --samples 0` at two locked corners and the two crossings. Bold figures miss a row.
+
+| Resistor | ss_hot | ff_cold | ss_hot_bcs | ff_cold_wcs | eff_low at ff_cold |
+|---|---|---|---|---|---|
+| 5 ohm (w = 38.4 um) | -7.89 | -4.42 | **-8.35** | **-3.63** | 6.37% |
+| 6 ohm (as built) | -7.97 | -4.51 | **-8.42** | **-3.75** | 6.25% |
+| 7 ohm (w = 27.4 um) | **-8.04** | -4.60 | **-8.49** | **-3.86** | 6.12% |
+| 8.5 ohm (w = 22.6 um) | **-8.15** | -4.73 | **-8.59** | -4.03 | **5.95%** |
+
+The resistor moves all four corners by about 0.1 dB per ohm. It brings ff_cold_wcs inside at 8.5 ohm, but by then ss_hot has left the window and the efficiency at ff_cold has dropped under 6%, both locked rows that hold today. The low-range window at the crossings needs a smaller spread rather than another centre, which means a low-range path whose output follows the switch corner less, and that is a new design of segment 1 and its network rather than a retune.
+
+The low-range efficiency misses at ff_hot_lowrail (5.19%) and ss_hot_bcs (4.60%) share their cause with the `eff_low` row at ss_hot: the pre-driver takes most of the power. The attempts on that row are in the design note "Low range at tt" (section "Efficiency at ss_hot").
+
+## The high range at ss_hot_bcs on the model
+
+The model bench also runs at the crossings (`signoff sim crossings/ribe_crossings.toml model --corner ss_hot_bcs --samples 0`). There it reads +3.85 dBm and 16.5% against +3.32 dBm and 13.9% on the transistors, so its error (+0.53 dB) is a little over the 0.5 dB it holds at tt. We used it as a quick load-pull at that corner. The best load within a reflection of 0.3 at the output (0.3 at 270 to 300 degrees, which takes the drain load from 35 + j85 ohm to about 45 + j72 ohm with the feed coil in parallel) raises the model's output by 0.66 dB and its efficiency by 1.6 to 2.4 points. Taking off the model's error at this corner, that would leave the transistors at about +4.0 dBm, with no margin. No network with that load was drawn or run on transistors. Its lower drain load would also raise the low range's output, which is 0.5 dB from its limit at ff_cold, and the model does not cover the low range. The earlier attempts at the slow corners are in the design note "Zero-voltage switching at tt" (section "Attempts at the slow corners").
+
 ## What is done with the misses
 
 None of the four misses is mended in this revision. Each stands on `signoff/pending` as a project item (`crossing_ss_hot_bcs`, `crossing_ff_hot_lowrail`, `crossing_ff_cold_wcs`) with its figures. The common cause is the network's dependence on the MIM corner. A network whose drain load moves less with the capacitors would also take away the help that the wcs load now gives the slow, hot corner (the output at ss_hot would fall by about 0.5 dB with a load fixed at 170 ohm), so it has to come with more switch or a lower nominal load, and the whole tuning moves with it.

@@ -1,0 +1,292 @@
+# Ribe datasheet
+
+Differential class-E power amplifier for the 2.4 GHz transmitter of a wearable patch, IHP SG13G2.
+
+## Description
+
+Ribe turns a complementary 2.44 GHz CMOS carrier into about +6 dBm into 50 ohm in its high range and about -5.5 dBm in its low range (typical corner). Each side has a switch of four `sg13_hv_nmos` segments (136 um for segment 1, 104 um for each of segments 2 to 4, L = 0.45 um). Every segment is driven by a NAND and a last inverter on a filtered local rail, through a coupling capacitor, and its gate is returned to a bias that sits just above the switch threshold. The drains reach the load through 8.8 nH feed coils, an L-match per side and a transformer balun, which present 170 + j100 ohm to each drain at the carrier.
+
+The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. Ribe has no enable pin, so the bias runs whenever the 1.2 V rail is up.
+
+The design notes under `doc/notes` give the reasons for each value, and the design review ("Design review") lists the cases checked and the run that covers each.
+
+## Block diagram
+
+```
+ vdd (1.2 V) ---> ribe_rail (x2) ---> vlocal_p, vlocal_n
+                  ribe_bias --------> vbias, vbias_aux, en_aux, bank
+ range ---------> ribe_bias
+
+ inp --> ribe_predrive (x4) --+                                            vdrain
+                              +--> ribe_core (drawn) --> drain_p, drain_n --> ribe_network --> rfout
+ inn --> ribe_predrive (x4) --+    last inverters, coupling caps,              feed coils, L-matches,
+                                   gate returns, switches, banks               balun
+```
+
+| Block | Contents |
+|---|---|
+| `ribe_rail` | 5 ohm rppd and 3.7 nF of cap_cmim from `vdd` to each side's local rail (18 ns) |
+| `ribe_bias` | two threshold replicas fed from both local rails (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), range decode |
+| `ribe_predrive` | NAND of the carrier and a segment enable, one per segment |
+| `ribe_core` | last inverters, coupling capacitors, gate returns, switch segments, segment 1 series resistors, drain banks (drawn) |
+| `ribe_network` | feed coils, L-match coils, shunt capacitor across the pair, balun with its secondary capacitor |
+
+## Pins
+
+| Pin | Type | Level | Use |
+|---|---|---|---|
+| `inp` | input | 0 to `vdd`, 2.44 GHz | carrier, p side |
+| `inn` | input | 0 to `vdd`, 2.44 GHz | carrier, n side, the complement of `inp` |
+| `range` | input, static | 0 or `vdd` | 1 selects the high range and 0 the low range. It draws only leakage (under 0.1 nA). |
+| `vdd` | supply | 1.2 V | the patch's logic rail, feeds the local rails and the bias |
+| `vdrain` | supply | 0.80 to 0.90 V, or 0.30 V | drain supply, reached only through the two feed coils |
+| `rfout` | output | | single-ended output to the 50 ohm load, DC-grounded through the balun secondary (about 2 ohm) |
+| `vss` | ground | 0 V | ground of every block and the cold end of the balun secondary |
+
+## Absolute maximum ratings
+
+No breakdown, hot-carrier or ageing check against the kit's rules has been run. The ratings below are the specification's stress limit and the extremes at which Ribe has been simulated. Beyond them its behaviour is unknown.
+
+| Item | Limit | Basis |
+|---|---|---|
+| Peak drain-source voltage of the switches (inside, at `drain_p` and `drain_n`) | 3.4 V | the specification's stress limit. The switches reach 3.18 V at ff_cold with the drain at 0.90 V. |
+| `vdd` | 1.32 V | highest rail simulated. The pre-driver uses the kit's thin-oxide devices, which are meant for 1.2 V logic (kit documentation "IHP Open Source PDK", section "SG13G2 Process Node"). |
+| `vdrain`, high range | 0.90 V | highest drain supply simulated. The drain peak above grows with it. |
+| `vdrain`, low range | 0.315 V | highest low-range drain supply simulated |
+| `inp`, `inn`, `range` | 0 to `vdd` | CMOS levels from the 1.2 V logic |
+| DC on `rfout` | none | the balun secondary shorts `rfout` to `vss` at DC |
+| Temperature | -20 to 85 C | corners simulated |
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| `vdd` | 1.08 | 1.20 | 1.32 | V |
+| `vdrain`, high range (`range` = 1) | 0.80 | 0.85 | 0.90 | V |
+| `vdrain`, low range (`range` = 0) | 0.285 | 0.300 | 0.315 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Carrier frequency | 2.400 | 2.44 | 2.4835 | GHz |
+| Carrier edges (10 to 90%) | | 30 | | ps |
+| Carrier source impedance | | 50 | | ohm |
+| Load at `rfout` | | 50 | | ohm |
+
+The transistor benches run the carrier at 2.44 GHz only, with exact complements on `inp` and `inn`. The band edges are covered by the model alone (section "Curves").
+
+## Electrical characteristics
+
+Every figure is taken at the specification's four corners below. Typ is the tt figure, and min and max are the extremes over the four corners, each with its corner. The crossings of these corners (slow transistors with fast passives, and so on) are in the design note "Corner crossings".
+
+| Corner | Process | `vdd` (V) | Temperature (C) | res, cap, hbt | `vdrain` high / low (V) |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 | 27 | typical | 0.85 / 0.300 |
+| ss_cold | ss | 1.08 | -20 | wcs | 0.80 / 0.285 |
+| ss_hot | ss | 1.08 | 85 | wcs | 0.80 / 0.285 |
+| ff_cold | ff | 1.32 | -20 | bcs | 0.90 / 0.315 |
+
+The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged, and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
+
+- S: the whole sign-off run of commit 429bbb8 (`.ci/run` on a clean clone). The circuit has not changed since.
+- S67: the whole sign-off run of commit 67271e6, whose circuit is the same (design note "Low range at tt").
+- P: the runs made for this datasheet on the tree after commit 0bd33e0 (circuit of 429bbb8), each named where it is quoted. The high bench at tt in P gives exactly the figures of S.
+
+Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
+
+| Figure | Bench figure | Min | Typ | Max | Unit | Limit | From | Run |
+|---|---|---|---|---|---|---|---|---|
+| **High range**, `range` = 1 | | | | | | | | |
+| Output power | `high.pout_dbm` | 4.02 (ss_hot) | 5.99 | 6.58 (ff_cold) | dBm | at least 4 | extracted | S |
+| Overall efficiency | `high.eff_pct` | 16.0 (ss_hot) | 18.9 | 19.4 (ss_cold) | % | at least 15 | extracted | S |
+| Drain efficiency | `high.drain_eff_pct` | 33.8 (ss_hot) | 43.4 | 45.8 (ff_cold) | % | | extracted | S |
+| Total DC power | `high.pdc_mw` | 15.7 (ss_hot) | 21.0 | 25.1 (ff_cold) | mW | at most 25 at tt | extracted | S |
+| Power from the 1.2 V rail | `high.pvdd_mw` | 8.26 (ss_hot) | 11.82 | 15.14 (ff_cold) | mW | | extracted | S |
+| Power from the drain supply | `high.pdc_mw` less `high.pvdd_mw` | 7.4 (ss_hot) | 9.15 | 10.0 (ff_cold) | mW | | extracted | S |
+| Peak drain voltage | `high.vds_peak_v` | 1.92 (ss_hot) | 2.62 | 3.18 (ff_cold) | V | at most 3.4 at ff_cold | extracted | S |
+| Drain voltage at turn-on, share of its peak | `high.zvs_pct` | 3.7 (ff_cold) | 16.0 | **32.8** (ss_hot) | % | at most 20 | extracted | S |
+| Second harmonic, matched pair | `high.h2_dbc` | -120 (ff_cold) | -114 | -110 (ss_cold) | dBc | | extracted | S |
+| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -70.6 | | -45.4 | dBc | at most -40 (stretch) | extracted | S |
+| Third harmonic | `high.h3_dbc` | -31.6 (ss_hot) | -27.0 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | S |
+| Carrier change over the kept window | `high.settle_db` | 0.002 (ff_cold) | 0.010 | 0.058 (ss_hot) | dB | at most 0.1 (project) | extracted | S |
+| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.41 (ss_hot) | 0.49 | 0.53 (ff_cold) | V | | extracted | S |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -41.7 (ff_cold) | -38.5 | -33.8 (ss_cold) | dBc | at most -30 | extracted | S |
+| **Low range**, `range` = 0 | | | | | | | | |
+| Output power | `low.pout_dbm` | -7.97 (ss_hot) | -5.55 | -4.51 (ff_cold) | dBm | -8 to -4 | extracted | S |
+| Overall efficiency | `low.eff_pct` | **5.19** (ss_hot) | 6.37 | 7.16 (ss_cold) | % | at least 6 | extracted | S |
+| Power from the 1.2 V rail | `low.pvdd_mw` | 2.43 (ss_hot) | 3.53 | 4.71 (ff_cold) | mW | | extracted | S67 |
+| Power from the drain supply | `low.pdrain_mw` | 0.65 (ss_hot) | 0.84 | 0.96 (ff_cold) | mW | | extracted | S67 |
+| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 20.0 (ff_cold) | **34.3** | 50.5 (ss_hot) | % | at most 20 at tt (project) | extracted | S |
+| Carrier change over the kept window | `low.settle_db` | 0.001 (ff_cold) | 0.005 | 0.021 (ss_hot) | dB | at most 0.1 (project) | extracted | S |
+| **Carrier off**, high range, one drain kicked | | | | | | | | |
+| Largest line at the load, 50 MHz to 10 GHz | `quiet.max_line_dbm` | -257 (ss_hot, ff_cold) | -255 | -254 (ss_cold) | dBm | at most -60 | extracted | S |
+| Largest line at either drain | `quiet.max_drain_line_dbm` | -209 (ff_cold) | -207 | -206 (ss_cold) | dBm | at most -60 (project) | extracted | S |
+| **Carrier input** | | | | | | | | |
+| Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.8 (ss_hot) | 110.4 | 112.9 (ff_cold) | fF | | extracted | P |
+| Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 100.9 (ss_hot) | 103.6 | 106.2 (ff_cold) | fF | | extracted | P |
+
+Two notes on the figures:
+
+- The transient figures are averaged over carrier cycles 80 to 400 of a run that starts the carrier at cycle 0. The carrier is settled by cycle 80, but the current drawn from the 1.2 V rail is not. It rises with the local rail's 18 ns time constant and reaches 99% of its final value only after about 87 ns (cycle 212). In the high bench at tt (P, `signoff sim signoff/ribe.toml high --corner tt --samples 0 --out build/plots/high`) the rail current averages 9.85 mA over the kept window and 10.08 mA over the last 20 cycles. The steady rail power in a long burst is therefore about 2% above `high.pvdd_mw` (12.10 mW against 11.82 mW at tt), and the steady overall efficiency at tt is 18.7% against the 18.9% of `high.eff_pct`. The drain current is steady from cycle 80 on.
+- The second harmonic of the matched pair is as low as the balun's symmetry allows. The mismatch row shows what a real pair gives.
+
+### Input capacitance
+
+The capacitance is the imaginary part of the small-signal admittance at `inp` at 2.44 GHz, divided by the angular frequency, with both carrier inputs held at a DC level through 50 ohm, the high range selected and the drains at `vdrain_high`. `inn` was not measured, but the two sides are the same circuit. It contains the four NAND inputs of one side and the 10 fF wire load estimated for the carrier line. The runs are `signoff sim signoff/ribe.toml input --corner CORNER --samples 0 --out build/plots/input` (tt) and `--out build/plots/input_CORNER` (the others), bench `benches/input.sp`.
+
+| Corner | Carrier held low (fF) | Carrier held high (fF) |
+|---|---|---|
+| tt | 110.4 | 103.6 |
+| ss_cold | 109.1 | 102.2 |
+| ss_hot | 107.8 | 100.9 |
+| ff_cold | 112.9 | 106.2 |
+
+With the 50 ohm source of the benches this is a time constant of under 6 ps, against the carrier's 30 ps edges. The figures are taken at the two static states. While the carrier switches, each NAND input also carries the Miller charge of its output swing, which this bench does not see.
+
+### Idle power with the carrier off
+
+With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (10.0 mA idle against 10.8 mA at tt in the high range). The 1.2 V rail draws only the bias replicas and leakage, and that current does not depend on the drain supply.
+
+| Range | Drain supply | Corner | From `vdd` (mW) | From `vdrain` (mW) | Run |
+|---|---|---|---|---|---|
+| high | on | tt | 0.82 | 8.52 | S |
+| high | on | ss_cold | 0.42 | 4.54 | S |
+| high | on | ss_hot | 0.42 | 4.51 | S |
+| high | on | ff_cold | 1.46 | 14.7 | S |
+| high | off (0 V) | tt | 0.82 | 0 | P, `signoff sim signoff/ribe.toml quiet --corner tt --samples 0 --at vdrain_high=0 --out build/plots/quiet_drain_off` |
+| high | off (0 V) | ss_hot | 0.42 | 0 | P, the same with `--corner ss_hot --out build/plots/quiet_drain_off_ss_hot` |
+| high | off (0 V) | ff_cold | 1.46 | 0 | P, the same with `--corner ff_cold --out build/plots/quiet_drain_off_ff_cold` |
+| low | on | tt | 0.30 | 0.85 | `make -k -j2 crossings` at commit 67271e6 (bench `quiet_low`) |
+| low | on | ss_hot | 0.15 | 0.46 | the same |
+| low | on | ff_cold | 0.52 | 1.43 | the same |
+| low | off (0 V) | tt | 0.30 | 0 | P, `signoff sim crossings/ribe_crossings.toml quiet_low --corner tt --samples 0 --at vdrain_low=0 --out build/plots/quiet_low_drain_off` |
+
+At tt the rail draws 0.68 mA in the high range and 0.25 mA in the low range with the carrier off (the P runs above), because the low range turns off the replica of segments 2 to 4.
+
+## Typical curves
+
+The three plots below are made by `make plots`, which runs the benches `high`, `pushing` and `input` at tt into `build/plots/BENCH` (`signoff sim signoff/ribe.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`, extracted core) and then the plot scripts.
+
+![Drain, gate and bias waveforms, high range, tt](waveforms_tt.png)
+
+*Drains, segment 1 gates and `vbias` over carrier cycles 398 to 400, high range, tt. Made by `doc/plot_waveforms.py` from `build/plots/high/spec/high/tt/high.dat`.* Each drain peaks at 2.61 V and rests at 0.07 to 0.15 V while its switch conducts. On its falling edge the drain levels off near 0.4 V, and the gate rises through `vbias` (0.865 V on average) there, which is the 16% of `high.zvs_pct`. The gate swings from 0.26 to 1.36 V. These two cycles differ from the two before them by under 0.05 mV, so the run is settled.
+
+![Spectrum at the load, high range, tt](spectrum_tt.png)
+
+*Spectrum at the load from 0 to 10 GHz over kept cycles 80 to 400, high range, tt, with the carrier and its harmonics marked. Made by `doc/plot_spectrum.py` from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum` (Hann window, 7.625 MHz bins).* The third harmonic is the largest at -27.0 dBc. The even harmonics of the matched pair cancel in the balun. The floor near -140 dBm is the simulation's numerical floor.
+
+![Supply pushing sidebands, tt](pushing_tt.png)
+
+*Spectrum at the load within 100 MHz of the carrier with 50 mV at 30.5 MHz on `vdd`, high range, tt. Made by `doc/plot_pushing.py` from `build/plots/pushing/spec/pushing/tt/pushing.dat`.* The 30.5 MHz sidebands are at -38.5 and -38.6 dBc, and the second-order ones at 61 MHz near -77 dBc. The Hann window spreads every line into its two neighbouring bins at -6 dB, which gives the lines at 7.6 MHz beside the carrier and at 22.9 and 38.1 MHz beside the sidebands.
+
+## Model figures and curves
+
+The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, and runs one high-range transistor transient to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not. It covers the high range only.
+
+The figures below are from the model bench at each corner (run M: `make model`, which runs `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`). The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
+
+| Figure | Bench figure | tt | ss_hot | ff_cold | Unit | Limit | From |
+|---|---|---|---|---|---|---|---|
+| Output power, high range | `model.pout_dbm` | 6.29 | 4.49 | 6.82 | dBm | | model |
+| Model less transistors, output power | `model.pout_error_db` | +0.30 | +0.47 | +0.25 | dB | -0.5 to 0.5 at tt | model and extracted |
+| Drain efficiency, high range | `model.drain_eff_pct` | 45.8 | 36.5 | 48.2 | % | at least 40 at tt (stretch) | model |
+| Overall efficiency, high range | `model.eff_pct` | 21.1 | 18.3 | 19.7 | % | | model |
+| Peak drain voltage | `model.vds_peak_v` | 2.71 | 2.02 | 3.27 | V | | model |
+| Drain voltage at turn-on, share of its peak | `model.zvs_pct` | 4.5 | 20.5 | 2.0 | % | | model |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `model.sideband_dbc` | -39.7 | -36.9 | -42.1 | dBc | at most -30 at tt (project) | model |
+
+The model reads the output power 0.25 to 0.47 dB high and the overall efficiency 1.5 to 2.3 points high. Its rail power is about 1 mW low, because its drive run holds the drains still (design note "The model").
+
+### Transistor checks
+
+Seven points of the sweeps were also run on transistors at tt: the high bench with the drain supply, the rail or the load changed (`make model-checks`, which writes `doc/model_checks.csv`). The frequency sweep is not checked, because the transistor benches' windows are fixed to 2.44 GHz.
+
+| Point | Model (dBm) | Transistors (dBm) | Error (dB) |
+|---|---|---|---|
+| tt as is | 6.29 | 5.99 | +0.30 |
+| drain supply 0.70 V | 4.60 | 4.37 | +0.23 |
+| drain supply 1.00 V | 7.67 | 7.32 | +0.35 |
+| rail 1.08 V | 5.78 | 5.43 | +0.35 |
+| rail 1.32 V | 6.57 | 6.29 | +0.28 |
+| 150 ohm load (reflection +0.5) | 4.91 | 4.86 | +0.06 |
+| 16.7 ohm load (reflection -0.5) | 4.53 | 4.26 | +0.26 |
+
+### Curves
+
+The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.py` on the parameter files of run M at tt, ss_hot and ff_cold. No point of either failed to converge.
+
+![Output power and efficiency against the drain supply](sweep_vdrain.png)
+
+*Output power, efficiency, peak drain voltage and pushing sidebands against the drain supply, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain.csv`.* From 0.70 to 1.00 V the output rises from +4.60 to +7.67 dBm at tt, about 10 dB per volt, and the peak drain voltage from 2.20 to 3.20 V. At ff_cold the peak reaches 3.4 V at about 0.93 V of drain supply and 3.66 V at 1.00 V, so the drain supply must not exceed its 0.90 V maximum at the fast corner.
+
+![Output power and efficiency against the 1.2 V rail](sweep_rail.png)
+
+*The same against the 1.2 V rail, model, drain supply at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_rail.csv`.* A higher rail drives the switch harder, which raises the output by 0.8 dB at tt from 1.08 to 1.32 V but costs more pre-driver power, so the overall efficiency falls from 21.8 to 19.7%. The pushing sidebands fall from -37.1 to -42.3 dBc over the same range at tt, and read -36.9 to -37.1 dBc at 1.08 V at all three corners.
+
+![Output power and efficiency against the carrier frequency](sweep_frequency.png)
+
+*The same against the carrier frequency over the band, model. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_frequency.csv`.* The output moves by less than 0.25 dB across 2.400 to 2.4835 GHz at every corner. The model keeps the gate waveform's shape in phase at other frequencies, so it ignores the small change of the chain delay as a share of the period.
+
+![Load-pull contours](loadpull.png)
+
+*Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), model, the harmonics at 50 ohm. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +7.0 dBm at a reflection of 0.35 at 275 degrees and falls to +3.3 dBm at 0.5 at 95 degrees. At ff_cold a reflection of 0.5 near 165 degrees raises the peak drain voltage to 3.71 V, above the 3.4 V stress limit.
+
+## Layout
+
+![ribe_core layout](ribe_core.png)
+
+*`ribe_core`, with the p side on the left as the mirror image of the n side. The switch rows are at the top beside the drain spines, the coupling capacitors below them and the last inverters at the outer edges. Made by `doc/plot_layout.py` from `build/gds/ribe_core.gds` (`make layout`).*
+
+The drawn core measures 217.71 x 111.15 um (24,198 um²). It passes DRC and LVS in `signoff/ribe_core.toml` and adds about 70 fF of wiring to each drain. The core is not the whole amplifier. The coils, the pre-drivers, the bias block and the local rails are not drawn yet. The rail filters alone hold 2 x 480 cap_cmim plates of 71.6 um square, about 4.9 mm² (from the cell netlist), so the area of the whole amplifier is set by them and by the coils rather than by the core.
+
+## Application notes
+
+### Burst sequence
+
+Every run starts with the 1.2 V rail, the range pin and the drain supply already at their levels and the circuit at its operating point, and then starts the carrier. The sequence below keeps to that.
+
+1. Bring up the 1.2 V rail. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst.
+2. Set `range` for the burst.
+3. Switch the drain supply on at the range's level (table below).
+4. Start the carrier. The output is within 0.06 dB of its final level by cycle 80 (33 ns) at every corner.
+5. At the end of the burst, stop the carrier and then switch the drain supply off.
+
+The drain supply should be off whenever the carrier is. With the carrier stopped the switches sit at their bias and conduct, so a drain supply left on draws 10.0 mA at tt and 16 mA at ff_cold in the high range while nothing is sent. Keep the time between steps 3 and 4 short for the same reason. The `quiet` bench stands for a stopped carrier by holding both inputs low. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
+
+### Range pin and the two drain levels
+
+| `range` | Segments switching | Drain supply | Bank |
+|---|---|---|---|
+| 1 | 1 to 4 | `vdrain_high`, 0.80 to 0.90 V | on |
+| 0 | 1 | `vdrain_low`, 0.30 V +/- 5% | off |
+
+`range` is a static pin. Change it only while the carrier is stopped, and run the carrier only with the drain supply at the level that belongs to the range. A high-range drain level with the range pin low, or the reverse, has not been run. To go from the high to the low range, stop the carrier, set `range` to 0 and then move the drain supply to 0.30 V. To go back, move the drain supply to its high level first and then set `range` to 1.
+
+No whole-circuit run changes the range with the supplies up. The second design review found with its own decks that segments 2 to 4 re-bias in about 7 ns after a range change, so allowing 100 ns, as after power-up, leaves a wide margin. Parking Ribe in the low range between bursts cuts the rail's idle draw from 0.82 to 0.30 mW at tt, at the cost of a range change before every high-range burst.
+
+### The 1.2 V rail
+
+The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.9 mA at tt and about 11.5 mA at ff_cold, and in the low range about 2.9 mA at tt. When the carrier starts, this current rises from the idle 0.68 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 9 mA with an 18 ns rise rather than a sharp edge.
+
+Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -33.8 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 75 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The second design review put the local filter's rejection at 30.5 MHz at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
+
+Every bench feeds the rail from an ideal source through 0.2 ohm. A regulator with a higher output impedance during the burst start has not been run.
+
+### The drain supply
+
+In the high range at tt the drain supply delivers 10.8 mA on average. Its current also carries 4.1 mA (peak) at 4.88 GHz, because the even harmonics of the two drains are in phase and add at the feed coils' common node (P, read from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum`). `vdrain` has no decoupling inside Ribe. Every bench feeds it from an ideal source through 0.2 ohm, so the chip must decouple `vdrain` close to the feed coils at the carrier's even harmonics. At those harmonics the drains see only the feed coils and the switches, which is what the class-E waveform assumes (design note "Output network"). A `vdrain` node that moves at 4.88 GHz adds to that load, and no run has one.
+
+The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner.
+
+### Carrier input
+
+`inp` and `inn` take full-swing CMOS levels from the 1.2 V logic, exactly complementary. Each input presents 101 to 113 fF over the corners (section "Input capacitance"). Skew between the two inputs and a duty cycle other than 50% have not been run.
+
+### Output
+
+`rfout` is driven by the balun secondary and is DC-grounded through it, so no DC may be applied to it. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner (149 + j74 to 178 + j138 ohm), and the crossings of the corners show the limits this sets (design note "Corner crossings"). The third harmonic at the load is -22 to -32 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.7 to -3 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold a reflection of 0.5 at some phases drives the drain above its 3.4 V stress limit (3.71 V on the model), so an antenna that can be detuned that far needs an isolator or a limit on the drain supply.
+
+## Not covered
+
+- The coils are written as ideal inductors with Q = 12 at 2.44 GHz. Their self-resonance, substrate loss and layout are not modelled.
+- The pre-driver, bias, rail and network are simulated as schematics with estimated wire loads.
+- No ESD, pad or package parasitic is included.
+- At transistor level only 2.44 GHz and a 50 ohm load have been run.
+- No noise analysis has been run.
