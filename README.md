@@ -45,7 +45,7 @@ The coils are on-chip spirals outside the drawn core. The kit has no inductor mo
 
 ## Results
 
-Every figure below is from the whole sign-off run in `.ci/run` on a clean clone of commit 429bbb8 (the same figures as the earlier runs of commits 67271e6 and 67ed959, whose circuit is the same), with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. The circuit of this revision is the same. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run in `.ci/run` on a clean clone of commit 2166ac8, with `ribe_core` extracted (capacitance only, fingers merged) and the other blocks as schematics with junction areas and estimated wire loads. Its transistor figures are the same as those of the earlier runs of commits 429bbb8, 67271e6 and 67ed959, whose circuit is the same. The `model` bench runs at tt only, where its rows are. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -97,14 +97,17 @@ The model's load-pull and its sweeps of the drain supply, the rail and the frequ
 
 The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the drawn core's DRC and LVS, and plants the faults listed in `signoff/ribe.toml` and `signoff/ribe_core.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Four planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run in `.ci/run` on a clean clone of commit 429bbb8 (extracted core).
+Five planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run in `.ci/run` on a clean clone of commit 2166ac8 (extracted core).
 
 | Fault | Slip | Item it fails |
 |---|---|---|
 | `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -64.1 to -67.9 dBm at the four corners |
 | `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | none: the peak at ff_cold reads 3.19 V against 3.18 V without it, because the bank is only 10 fF; a listed miss |
 | `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -21.6 dBc at ss_cold and -27.5 dBc at tt |
+| `rail_ports_swapped_model` | the same slip as `rail_ports_swapped`, judged on the model | `model_pushing`, -28.2 dBc at tt, because the model's in-place run of the rail filters reads their gain at 30.5 MHz as about 1 |
 | `bank_plate_unconnected` | the bank cap's top plate is drawn without its via to the drain spine | `lvs:ribe_core` |
+
+The release check, `signoff run signoff/ribe.toml --release`, was run once on the same clean clone of commit 2166ac8 after `.ci/run` (959 s). At release the pending list excuses nothing, and it ended in `SIGNOFF FAIL`: the spec check fails on `eff_low` (5.19% at ss_hot), `function` (32.8% at ss_hot) and `function_low` (34.3% at tt), and the faults check on `bank_control_inverted`. Every other check passed or did not apply. No release can be cut while these stand.
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
 
@@ -125,7 +128,7 @@ make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
 ```
 
-`make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 429bbb8 with an empty HOME it took 815 s (13.6 minutes) on 8 cores with nothing else running (1,129 s for commit 67ed959 while other jobs shared the cores) and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code is the package `ribe/` (`spectrum.py` and `measure.py`), and its tests are in `tests/`.
+`make loadpull sweep` on the same clean clone of commit 2166ac8 ran the model bench at the three corners and both records in 819 s and rewrote the committed CSVs and PNGs under `doc/` byte for byte. `make model-checks` takes about 15 minutes more. `make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 2166ac8 with an empty HOME it took 850 s (14.2 minutes) on 8 cores with nothing else running and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 
 ## Documents
 

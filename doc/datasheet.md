@@ -87,6 +87,7 @@ The column "From" says what was simulated. "Extracted" means `ribe_core` from it
 
 - S: the whole sign-off run of commit 429bbb8 (`.ci/run` on a clean clone). The circuit has not changed since.
 - S67: the whole sign-off run of commit 67271e6, whose circuit is the same (design note "Low range at tt").
+- S7: the whole sign-off run of commit 2166ac8 (`.ci/run` on a clean clone), which gives the same transistor figures as S and the model's rows at tt.
 - P: the runs made for this datasheet on the tree after commit 0bd33e0 (circuit of 429bbb8), each named where it is quoted. The high bench at tt in P gives exactly the figures of S.
 
 Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
@@ -180,7 +181,7 @@ The three plots below are made by `make plots`, which runs the benches `high`, `
 
 The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, and runs one high-range transistor transient to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not. It covers the high range only.
 
-The figures below are from the model bench at each corner (run M: `make model`, which runs `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`). The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
+The figures below are from the model bench at each corner (run M: `make model`, which runs `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, on the working tree while commit 2166ac8 was prepared). At tt the whole sign-off run S7 of that commit gives the same figures to the printed digit. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
 
 | Figure | Bench figure | tt | ss_hot | ff_cold | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
