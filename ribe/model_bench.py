@@ -19,9 +19,8 @@ ROOT = Path.cwd()
 TEMPLATES = ROOT / "benches" / "model"
 TOP_LEVEL = ROOT / "cells" / "ribe.spice"
 HIGH_BENCH = ROOT / "benches" / "high.sp"
+HIGH_INCLUDE = ".include cells/ribe.spice"
 
-FORMAT = "ribe model parameters 1"
-POINTS = 256
 FIRST_HOLD_CYCLES = 80
 HOLD_CYCLES = 40
 STEP_S = 0.4e-9
@@ -35,6 +34,7 @@ HARMONICS = 128
 Z0_OHM = 50.0
 DRIVE_PORTS = "inp inn range vlocal_p vlocal_n drain_p drain_n vss"
 LEFT_OUT = ("ribe_rail", "ribe_network")
+NETWORK_COLUMNS = ("frequency", "yp_re", "yp_im", "yn_re", "yn_im", "yo_re", "yo_im")
 ERROR_LINE = re.compile(r"^\s*(error|.*simulation interrupted|.*timestep too small)", re.IGNORECASE)
 
 
@@ -96,20 +96,22 @@ class Runner:
         lines += [f".include {TEMPLATES / template}", ".end", ""]
         deck = self.corner.folder / f"{name}.sp"
         deck.write_text("\n".join(lines))
-        return self.ngspice(deck)
+        return ngspice(deck)
 
-    def ngspice(self, deck):
-        log_path = deck.with_suffix(".log")
-        with log_path.open("w") as log:
-            status = subprocess.run(
-                ["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT
-            ).returncode
-        log = log_path.read_text(errors="replace")
-        errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-        if status != 0 or errors:
-            reason = errors[0] if errors else f"exit status {status}"
-            raise BenchError(f"block run {deck.stem} failed: {reason} (see {log_path})")
-        return log
+
+def ngspice(deck, environment=None):
+    """Runs a deck in its own folder; its log, or BenchError on any ngspice error."""
+    log_path = deck.with_suffix(".log")
+    with log_path.open("w") as log:
+        status = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT, env=environment
+        ).returncode
+    log = log_path.read_text(errors="replace")
+    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
+    if status != 0 or errors:
+        reason = errors[0] if errors else f"exit status {status}"
+        raise BenchError(f"ngspice failed on {deck}: {reason}")
+    return log
 
 
 # drive block
@@ -155,7 +157,7 @@ def staircase(rails):
 
 
 def last_period(time, values, end_cycle):
-    grid = (end_cycle - 1 + np.arange(POINTS) / POINTS) / CARRIER_HZ
+    grid = (end_cycle - 1 + np.arange(model.POINTS) / model.POINTS) / CARRIER_HZ
     return np.interp(grid, time, values)
 
 
@@ -178,7 +180,7 @@ def hold_figures(table, static, rail, end):
     if abs(held - rail) > 1e-4:
         raise BenchError(f"the rail reads {held:.5g} V in the cycle that should be at {rail} V")
 
-    grid = np.arange(POINTS) / POINTS / CARRIER_HZ
+    grid = np.arange(model.POINTS) / model.POINTS / CARRIER_HZ
     static_a = float(np.interp(rail, static["v-sweep"], static["static_current"]))
     return {
         "segment1_v": waves["gate1"],
@@ -206,7 +208,7 @@ def gate_parameters(runner):
         raise BenchError("the static sweep does not cover the rails")
     holds = [hold_figures(table, static, rail, end) for rail, end in zip(rails, ends)]
 
-    gate = {"run": "drive", "rail_v": rails, "time_s": (np.arange(POINTS) / POINTS / CARRIER_HZ).tolist()}
+    gate = {"run": "drive", "rail_v": rails, "time_s": (np.arange(model.POINTS) / model.POINTS / CARRIER_HZ).tolist()}
     for key in holds[0]:
         gate[key] = [np.asarray(hold[key]).tolist() for hold in holds]
     return gate
@@ -304,7 +306,8 @@ def network_parameters(runner):
     frequency = None
     columns = []
     for port in ("vp", "vn", "vo"):
-        tables = [read_table(path, ("frequency", "yp_re", "yo_im")) for path in sorted(folder.glob(f"network_{port}_*.dat"))]
+        paths = sorted(folder.glob(f"network_{port}_*.dat"))
+        tables = [read_table(path, NETWORK_COLUMNS) for path in paths]
         if not tables:
             raise BenchError(f"no network_{port}_*.dat")
         stacked = {name: np.concatenate([table[name] for table in tables]) for name in tables[0]}
@@ -345,7 +348,7 @@ def rail_parameters(runner):
 def write_parameters(runner):
     corner = runner.corner
     parameters = {
-        "format": FORMAT,
+        "format": model.FORMAT,
         "corner": corner.name,
         "process": corner.process,
         "temp_c": corner.temp_c,
@@ -365,15 +368,17 @@ def write_parameters(runner):
 
 
 # transistor comparison
+def high_deck(bench, includes):
+    """The high-range bench with its cell include replaced by these netlists."""
+    if bench.count(HIGH_INCLUDE) != 1:
+        raise BenchError(f"{HIGH_BENCH.name} does not have the line '{HIGH_INCLUDE}' once")
+    return bench.replace(HIGH_INCLUDE, "\n".join(f".include {path}" for path in includes))
+
+
 def transistor_figures(runner):
-    text = HIGH_BENCH.read_text()
-    include = ".include cells/ribe.spice"
-    if include not in text:
-        raise BenchError(f"{HIGH_BENCH} no longer has the line '{include}'")
     deck = runner.corner.folder / "high.sp"
-    deck.write_text(text.replace(include, "\n".join(
-        f".include {path}" for path in (runner.corner.header, runner.corner.netlist, TOP_LEVEL))))
-    runner.ngspice(deck)
+    deck.write_text(high_deck(HIGH_BENCH.read_text(), (runner.corner.header, runner.corner.netlist, TOP_LEVEL)))
+    ngspice(deck)
     try:
         return measure.measure("high", runner.corner.folder / "high.dat")
     except measure.MeasureError as error:

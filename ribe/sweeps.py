@@ -4,7 +4,6 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ if __name__ == "__main__":
 
 import numpy as np
 
-from ribe import measure, model
+from ribe import measure, model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 HIGH_BENCH = ROOT / "benches" / "high.sp"
@@ -48,7 +47,6 @@ CHECK_COLUMNS = (
     "pout_error_db", "status",
 )
 CORNER_COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
-ERROR_LINE = re.compile(r"^\s*(error|.*simulation interrupted|.*timestep too small)", re.IGNORECASE)
 
 
 class CheckError(Exception):
@@ -321,10 +319,10 @@ def set_value(deck, element, value):
 
 def check_deck(bench, includes, vdrain_v, rail_v, load_ohm):
     """The high-range bench around the given netlists, with its supplies and load set."""
-    include = ".include cells/ribe.spice"
-    if bench.count(include) != 1:
-        raise CheckError(f"{HIGH_BENCH.name} does not have the line '{include}' once")
-    deck = bench.replace(include, "\n".join(f".include {path}" for path in includes))
+    try:
+        deck = model_bench.high_deck(bench, includes)
+    except model_bench.BenchError as error:
+        raise CheckError(str(error)) from None
 
     # The carrier and the range pin stay at the corner's vdd, as in the model's drive runs.
     deck = set_value(deck, "vvdrain", vdrain_v)
@@ -343,16 +341,11 @@ def netlists(run):
 
 
 def ngspice(deck, userinit):
-    log_path = deck.with_suffix(".log")
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(Path(userinit).resolve())}
-    with log_path.open("w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
-    log = log_path.read_text(errors="replace")
-    errors = [line.strip() for line in log.splitlines() if ERROR_LINE.match(line)]
-    if status != 0 or errors:
-        reason = errors[0] if errors else f"exit status {status}"
-        raise CheckError(f"ngspice failed in {relative(deck.parent)}: {reason}")
+    try:
+        model_bench.ngspice(deck, environment)
+    except model_bench.BenchError as error:
+        raise CheckError(str(error)) from None
 
 
 def transistor_figures(dat, load_ohm):

@@ -40,7 +40,7 @@ The bench also runs the high-range transient of `benches/high.sp` and prints the
 | Drain at turn-on, share of peak | 4.5% | 16.0% |
 | Sidebands, 50 mV at 30.5 MHz | -39.7 dBc | -38.5 dBc (pushing bench) |
 
-The output power agrees within 0.30 dB, inside the specification's 0.5 dB. The model's switch still turns on a little late and hard compared with the transistors (4.5% against 16% at turn-on), and its rail power is about 1 mW low because the drive run holds the drains still, so the inverters never supply the charge that the drain swing pulls through the coupling capacitors. The overall efficiency therefore reads 2.2 points high, which matters for the efficiency curves of the sweeps more than for the output power.
+The output power agrees within 0.30 dB, inside the specification's 0.5 dB. Laid over one cycle of the transistor run at tt (cycle 398), the model's gate of segment 1 follows the transistors' to within a few tens of millivolts, but its drain rings about 20 ps ahead: it peaks near 385 ps against 405 ps, and on its falling edge it passes straight through the 0.4 V shoulder where the transistors' drain waits for the gate. That is the 4.5% against 16% at turn-on. The model's rail power is also about 1 mW low, because the drive run holds the drains still, so the inverters never supply the charge that the drain swing pulls through the coupling capacitors. The overall efficiency therefore reads 2.2 points high, which matters for the efficiency curves of the sweeps more than for the output power.
 
 ## The first cut read 0.73 dB high
 
