@@ -128,7 +128,7 @@ make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
 ```
 
-`make loadpull sweep` on the same clean clone of commit 2166ac8 ran the model bench at the three corners and both records in 819 s and rewrote the committed CSVs and PNGs under `doc/` byte for byte. `make model-checks` takes about 15 minutes more. `make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 2166ac8 with an empty HOME it took 850 s (14.2 minutes) on 8 cores with nothing else running and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
+`make loadpull sweep` on the same clean clone of commit 2166ac8 ran the model bench at the three corners and both records in 819 s and rewrote the committed CSVs and PNGs under `doc/` byte for byte. `make model-checks` takes about 15 minutes more. `make sim` and `make check` install `requirements.txt` first. `.ci/run` checks for ngspice, signoff, KLayout, Magic and Netgen, installs the Python packages and runs `make check`. On a clean clone of commit 2166ac8 with an empty HOME it took 850 s (14.2 minutes) on 8 cores with nothing else running and ended with exit 0, `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`. The same check on a clean clone of commit ebdd123, whose model bench and sweeps share their ngspice runner, gave the same figures and verdicts in 1,157 s. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 
 ## Documents
 
