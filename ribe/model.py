@@ -216,10 +216,6 @@ class Drive:
             for name in ("segment1_v", "segments2to4_v")
         ]
 
-    def rising_middle(self, rail):
-        """Phases where segment 1's gate rises through the middle of its swing."""
-        return rising_middle(self.phase, self.at("segment1_v", rail), f"gate.segment1_v at rail {rail:g} V")
-
     def current(self, rail, frequency):
         """Both local rails' current at this rail and carrier."""
         return self.at("charge_c", rail) * frequency + self.at("static_a", rail)
@@ -512,14 +508,13 @@ def newton(system, drain):
     return None, MAX_STEPS
 
 
-def periodic_drain(params, gates, couplings, admittance, omega, vdrain):
+def periodic_drain(params, gates, followers, admittance, omega, vdrain):
     """Drain waveform of one side at POINTS instants and the Newton steps it took."""
     switch = params.switch
     capacitance = params.drain_capacitance
     order = np.arange(POINTS // 2 + 1)
     derivative = circulant(1j * order * omega)
     network = circulant(admittance)
-    followers = [circulant(coupling) for coupling in couplings]
 
     # The drain capacitance was measured with the gates following the drain, so only the
     # drive's own edges are missing: they push current into the drain through Cgd.
@@ -632,15 +627,15 @@ def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local
     local = local_rail(params, rail, frequency) if local_rail_v is None else float(local_rail_v)
     phase = np.arange(POINTS) / POINTS
     gates = params.drive.gates(local, phase)
-    couplings = params.coupling.spectra(frequency)
+    followers = [circulant(coupling) for coupling in params.coupling.spectra(frequency)]
 
     # drain admittance per harmonic, DC through the feed coil
     harmonics = params.network.harmonics(frequency, gamma)
     admittance = np.concatenate(([1 / params.network.dc_feed_ohm], harmonics.drain_admittance))
     omega = 2 * np.pi * frequency
 
-    drain, steps = periodic_drain(params, gates, couplings, admittance, omega, vdrain)
-    gates = [gate + circulant(coupling) @ drain for gate, coupling in zip(gates, couplings)]
+    drain, steps = periodic_drain(params, gates, followers, admittance, omega, vdrain)
+    gates = [gate + follower @ drain for gate, follower in zip(gates, followers)]
     switch_a = params.switch.current(gates, drain)[0]
 
     # output at rfout, n side half a period later

@@ -162,12 +162,15 @@ def last_period(time, values, end_cycle):
 
 
 def rising_middle(time, values):
-    middle = (values.max() + values.min()) / 2
-    rising = np.flatnonzero((values[:-1] < middle) & (values[1:] >= middle))
-    if rising.size != 1:
-        raise BenchError(f"{rising.size} rising middle crossings in one period, expected one")
-    index = rising[0]
-    return time[index] + (middle - values[index]) / (values[index + 1] - values[index]) * (time[1] - time[0])
+    """Time at which one sampled period rises through its middle, by the model's own reading."""
+    period = (time[1] - time[0]) * len(time)
+    try:
+        crossings = model.rising_middle((time - time[0]) / period, values, "a drive waveform")
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
+    if crossings.size != 1:
+        raise BenchError(f"{crossings.size} rising middle crossings in one period, expected one")
+    return time[0] + crossings[0] * period
 
 
 def hold_figures(table, static, rail, end):
@@ -204,7 +207,7 @@ def gate_parameters(runner):
     table = read_table(folder / "drive.dat", ("time", "inp", "gate1", "gate2", "rail", "rail_current"))
     if table["time"][-1] < ends[-1] / CARRIER_HZ * (1 - 1e-6):
         raise BenchError(f"the drive run stopped at {table['time'][-1]:.4g} s")
-    if not static["v-sweep"][0] <= rails[0] and rails[-1] <= static["v-sweep"][-1]:
+    if not (static["v-sweep"][0] <= rails[0] and rails[-1] <= static["v-sweep"][-1]):
         raise BenchError("the static sweep does not cover the rails")
     holds = [hold_figures(table, static, rail, end) for rail, end in zip(rails, ends)]
 
