@@ -1,6 +1,10 @@
 # Ribe: simulation, layout, tests and sign-off
 
-PYTHON ?= python3
+# The Python packages go into a virtual environment of the project's own, because a
+# system Python may refuse pip outside one.
+SYSTEM_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
@@ -10,15 +14,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps layout extract sim test signoff check crossings plots
 
-deps:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+deps: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # ribe_core's GDS from the kit's PCells: build/gds/ribe_core.gds
 layout:
 	KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/ribe_core.py
 
 # Magic's netlist of the core, fingers merged into multi-finger devices
-extract: layout
+extract: layout deps
 	$(SIGNOFF) extract signoff/ribe_core.toml ribe_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ribe_core.spice build/extracted/ribe_core_merged.spice
 

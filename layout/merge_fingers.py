@@ -6,19 +6,42 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos)\s+(.*)$")
-SIZE = re.compile(r"(\w+)=([-+.\deE]+)([pu]?)")
+SETTING = re.compile(r"^(\w+)=(\S+)$")
+NUMBER = re.compile(r"^([-+]?[.\d]+(?:[eE][-+]?\d+)?)([pu]?)$")
 SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12}
+
+# summed over the fingers
+SUMMED = ("w", "ad", "as", "pd", "ps")
+# the same on every finger of one device, and written back as Magic gave them
+CARRIED = ("l", "pre_layout")
 
 
 class MergeError(Exception):
     pass
 
 
-def parameters(text):
-    values = {}
-    for name, number, unit in SIZE.findall(text):
-        values[name] = float(number) * SCALE[unit]
-    return values
+def parameters(name, text):
+    """Summed sizes as numbers, carried settings as written; any other parameter is an error."""
+    sizes, carried = {}, {}
+    for word in text.split():
+        setting = SETTING.match(word)
+        if not setting:
+            raise MergeError(f"{name}: cannot read '{word}'")
+        key, value = setting.group(1).lower(), setting.group(2)
+        if key in sizes or key in carried:
+            raise MergeError(f"{name} gives {key} twice")
+        if key in SUMMED:
+            number = NUMBER.match(value)
+            if not number:
+                raise MergeError(f"{name}: {key}={value} is not a size")
+            sizes[key] = float(number.group(1)) * SCALE[number.group(2)]
+        elif key in CARRIED:
+            carried[key] = value
+        elif key == "ng":
+            raise MergeError(f"{name} already has ng={value}")
+        else:
+            raise MergeError(f"{name} has {key}={value}, which the merge does not know")
+    return sizes, carried
 
 
 def orient(drain, source, bulk):
@@ -40,16 +63,15 @@ def merge(lines):
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model, rest = match.groups()
-        values = parameters(rest)
-        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in values]
+        values, carried = parameters(name, rest)
+        missing = [key for key in SUMMED + ("l",) if key not in values and key not in carried]
         if missing:
             raise MergeError(f"{name} has no {', '.join(missing)}")
-        if values.get("ng", 1) != 1:
-            raise MergeError(f"{name} already has ng={values['ng']:g}")
 
         new_drain, new_source = orient(drain, source, bulk)
         swapped = new_drain != drain
-        key = (model, gate, bulk, new_drain, new_source, round(values["l"] * 1e9))
+        settings = tuple(sorted(carried.items()))
+        key = (model, gate, bulk, new_drain, new_source, settings)
         device = devices.setdefault(key, {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0})
         device["w"] += values["w"]
         device["ng"] += 1
@@ -57,7 +79,6 @@ def merge(lines):
         device["as"] += values["ad"] if swapped else values["as"]
         device["pd"] += values["ps"] if swapped else values["pd"]
         device["ps"] += values["pd"] if swapped else values["ps"]
-        device["l"] = values["l"]
 
     if not devices:
         raise MergeError("no MOS instance found")
@@ -66,12 +87,14 @@ def merge(lines):
     if len(ends) != 1:
         raise MergeError(f"expected one .ends, found {len(ends)}")
     merged = []
-    for index, ((model, gate, bulk, drain, source, _), device) in enumerate(devices.items()):
+    for index, ((model, gate, bulk, drain, source, settings), device) in enumerate(devices.items()):
+        carried = dict(settings)
+        extra = "".join(f" {key}={value}" for key, value in settings if key != "l")
         merged.append(
             f"XM{index} {drain} {gate} {source} {bulk} {model}"
-            f" w={device['w'] * 1e6:.4g}u l={device['l'] * 1e6:.4g}u ng={device['ng']}"
-            f" ad={device['ad'] * 1e12:.5g}p as={device['as'] * 1e12:.5g}p"
-            f" pd={device['pd'] * 1e6:.5g}u ps={device['ps'] * 1e6:.5g}u"
+            f" w={device['w'] * 1e6:.6g}u l={carried['l']} ng={device['ng']}"
+            f" ad={device['ad'] * 1e12:.6g}p as={device['as'] * 1e12:.6g}p"
+            f" pd={device['pd'] * 1e6:.6g}u ps={device['ps'] * 1e6:.6g}u{extra}"
         )
     return kept[: ends[0]] + merged + kept[ends[0]:]
 
