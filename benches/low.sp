@@ -22,7 +22,8 @@ rload rfout 0 50
 
 .control
 set num_threads=1
-save v(rfout) v(xdut.drain_p) v(xdut.drain_n) v(xdut.xcore.g_p1) v(xdut.xcore.g_n1) v(xdut.vbias)
+save v(rfout) v(xdut.drain_p) v(xdut.drain_n) v(xdut.xcore.g_p1) v(xdut.xcore.g_n1)
++ v(xdut.xcore.g_p2) v(xdut.xcore.g_n2) v(xdut.vbias) v(xdut.vlocal_p) v(xdut.vlocal_n)
 + v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain)
 tran 2p 163.9344n 0 4p
 let rfout = v(rfout)
@@ -30,7 +31,11 @@ let drain_p = v(xdut.drain_p)
 let drain_n = v(xdut.drain_n)
 let gate_p = v(xdut.xcore.g_p1)
 let gate_n = v(xdut.xcore.g_n1)
+let gate_p2 = v(xdut.xcore.g_p2)
+let gate_n2 = v(xdut.xcore.g_n2)
 let vbias = v(xdut.vbias)
+let vlocal_p = v(xdut.vlocal_p)
+let vlocal_n = v(xdut.vlocal_n)
 let vdd_src = v(vdd_src)
 let idd = -i(vvdd)
 let vdrain_src = v(vdrain_src)
@@ -38,7 +43,8 @@ let idrain = -i(vvdrain)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata low.dat rfout drain_p drain_n gate_p gate_n vbias vdd_src idd vdrain_src idrain
+wrdata low.dat rfout drain_p drain_n gate_p gate_n gate_p2 gate_n2 vbias vlocal_p vlocal_n
++ vdd_src idd vdrain_src idrain
 .endc
 
 .end

@@ -30,8 +30,10 @@ ikick 0 xdut.drain_p pulse(0 100u 25n 20p 20p 100p 1)
 
 .control
 set num_threads=1
+* Gear damps a fast ring numerically, so the step is held at 2 ps. Over 30 ns a 5 GHz tank
+* with Q = 320 keeps 0.09% of its amplitude at a 10 ps step against the true 22.9%, and 21.8% at 2 ps.
 save v(rfout) v(xdut.drain_p) v(xdut.drain_n) v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain)
-tran 2p 163.9344n 0 10p
+tran 2p 163.9344n 0 2p
 let rfout = v(rfout)
 let drain_p = v(xdut.drain_p)
 let drain_n = v(xdut.drain_n)

@@ -1,27 +1,61 @@
-* ribe_bias: switch gate bias that tracks the hv threshold, and the range decode
+* ribe_bias: constant-gm switch gate bias and the range decode
 
 .subckt ribe_bias vlocal_p vlocal_n range vbias vbias_aux en_aux bank vss
 
+* constant-gm core
+* XM1 runs at the replicas' current density (the mirror is 1:20 against 1 um:20 um),
+* so vbias copies its gate. XRC sets the gm of XM1, about 1/XRC with XM2 four times
+* XM1. The 34 um rppd puts vbias 0.2 V above threshold at tt, as the resistor feed did.
+XM1 core core vss vss sg13_hv_nmos w=1u l=0.45u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 pgate core tail vss sg13_hv_nmos w=4u l=0.45u ng=4
++ as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XRC tail vss vss rppd w=1u l=34u
+
+* core mirror, one branch on each rail
+* 2 um fingers at L = 0.3 um, so the outputs stay in saturation with 0.14 V across
+* them at ss_hot (vbias 0.92 V on a 1.065 V rail).
+XPD pgate pgate vlocal_p vlocal_p sg13_lv_pmos w=12u l=0.3u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+XPC core pgate vlocal_n vlocal_n sg13_lv_pmos w=12u l=0.3u ng=6
++ as=2.88p ad=2.28p ps=18.88u pd=14.28u
+
+* start-up
+* With no current in XM1, XS1 holds sense high and XS3 pulls pgate down, which turns
+* every mirror on. XS2 is an hv device, so it releases the start-up only once core is
+* above the hv threshold. An lv device here let go at 0.5 V and left the core off at
+* ss_hot.
+XS1 sense vss vlocal_p vlocal_p sg13_lv_pmos w=0.5u l=10u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XS2 sense core vss vss sg13_hv_nmos w=1u l=0.45u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * segment 1 replica, both ranges
-* Same finger width and length as the switch, at 10 uA/um at tt, so vbias sits about
-* 0.19 V above threshold. Its 1/gm takes back the charge that the gate returns push into
-* vbias when the carrier starts. One feed from each local rail, so both sides carry
-* the same bias current and their rails stay matched.
-XRF_P vlocal_p vbias vss rppd w=1.5u l=15u
-XRF_N vlocal_n vbias vss rppd w=1.5u l=15u
+* Twenty times XM1 at the same density. Half its current comes from each rail, so the two
+* sides' rails stay matched. Its 1/gm takes back the gate returns' charge.
+XOP_P vbias pgate vlocal_p vlocal_p sg13_lv_pmos w=120u l=0.3u ng=60
++ as=23.4p ad=22.8p ps=147.4u pd=142.8u
+XOP_N vbias pgate vlocal_n vlocal_n sg13_lv_pmos w=120u l=0.3u ng=60
++ as=23.4p ad=22.8p ps=147.4u pd=142.8u
 XMR vbias vbias vss vss sg13_hv_nmos w=20u l=0.45u ng=10
 + as=4.4p ad=3.8p ps=28.4u pd=23.8u
 XCB1 vbias vss cap_cmim w=25.8u l=25.8u
 
 * segments 2 to 4 replica, high range only
-* A replica of its own rather than a pass gate from vbias, so vbias_aux settles through
-* 1/gm alone and sees no switch resistance.
-XPF_P feed_p range_n vlocal_p vlocal_p sg13_lv_pmos w=8u l=0.13u ng=4
-+ as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XPF_N feed_n range_n vlocal_n vlocal_n sg13_lv_pmos w=8u l=0.13u ng=4
-+ as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XRFA_P feed_p vbias_aux vss rppd w=3u l=15u
-XRFA_N feed_n vbias_aux vss rppd w=3u l=15u
+* The low range turns its mirror off at the gates (XOFF), because a switch in series
+* with the outputs would take the headroom they need.
+XTP gate_aux range_n pgate vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTN gate_aux en_aux pgate vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOFF gate_aux en_aux vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOA_P vbias_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=240u l=0.3u ng=120
++ as=46.2p ad=45.6p ps=290.2u pd=285.6u
+XOA_N vbias_aux gate_aux vlocal_n vlocal_n sg13_lv_pmos w=240u l=0.3u ng=120
++ as=46.2p ad=45.6p ps=290.2u pd=285.6u
 XMRA vbias_aux vbias_aux vss vss sg13_hv_nmos w=40u l=0.45u ng=20
 + as=8.2p ad=7.6p ps=52.2u pd=47.6u
 XCA1 vbias_aux vss cap_cmim w=25.8u l=25.8u

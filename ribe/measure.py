@@ -21,11 +21,22 @@ REST_PARTS = 10
 REST_TOLERANCE = 0.02
 REST_FLOOR_A = 1e-6
 
+# cap_cmim of one ribe_rail (480 x 7.7 pF)
+RAIL_FARAD = 3.7e-9
+RAIL_SHARE_LIMIT = 0.05
+
 SIDES = (("gate_p", "drain_p"), ("gate_n", "drain_n"))
 
+# Segment 2 stands for segments 2 to 4, which share their drive and bias.
+SEGMENT_SIDES = {
+    1: SIDES,
+    2: (("gate_p2", "drain_p"), ("gate_n2", "drain_n")),
+}
+RAILS = ("vlocal_p", "vlocal_n")
+
 SWITCH_COLUMNS = (
-    "rfout", "drain_p", "drain_n", "gate_p", "gate_n",
-    "vdd_src", "idd", "vdrain_src", "idrain",
+    "rfout", "drain_p", "drain_n", "gate_p", "gate_n", "gate_p2", "gate_n2",
+    "vlocal_p", "vlocal_n", "vdd_src", "idd", "vdrain_src", "idrain",
 )
 QUIET_COLUMNS = ("rfout", "drain_p", "drain_n", "vdd_src", "idd", "vdrain_src", "idrain")
 COLUMNS = {
@@ -115,6 +126,37 @@ def supply_power_mw(run, voltage, current):
     return 1e3 * run.mean(run.column(voltage) * run.column(current))
 
 
+def rail_discharge_mw(run):
+    """Power the local rail capacitors give up over the kept window.
+
+    The rails still droop after the carrier starts, so the 1.2 V supply
+    delivers less than its steady current by the charge the capacitors lose.
+    We add that charge at the supply voltage rather than fit the settling,
+    because it needs only the rail voltages and RAIL_FARAD. The first and last
+    cycle means are used so that the carrier ripple on the rails cancels.
+    """
+    charge = 0.0
+    for name in RAILS:
+        means = run.cycles(name).mean(axis=1)
+        charge += RAIL_FARAD * (means[0] - means[-1])
+    span = (spectrum.KEPT_CYCLES - 1) / CARRIER_HZ
+    return 1e3 * run.mean(run.column("vdd_src")) * charge / span
+
+
+def steady_vdd_power_mw(run):
+    measured = supply_power_mw(run, "vdd_src", "idd")
+    discharge = rail_discharge_mw(run)
+    steady = measured + discharge
+
+    # A large share means the rails are far from settled, and a stale RAIL_FARAD would matter.
+    if abs(discharge) > RAIL_SHARE_LIMIT * abs(steady):
+        raise MeasureError(
+            f"the local rails give up {discharge:.3g} mW over the kept window, more than "
+            f"{100 * RAIL_SHARE_LIMIT:g}% of the {steady:.4g} mW drawn from vdd, so they have not settled"
+        )
+    return steady, discharge
+
+
 def gate_swing_v(run, name):
     cycles = run.cycles(name)
     return float(np.median(cycles.max(axis=1) - cycles.min(axis=1)))
@@ -145,8 +187,8 @@ def turn_on_pct(run, gate_name, drain_name):
     peak = drain.max()
     if peak <= 0:
         raise MeasureError(f"{drain_name} never rises above ground")
-    # a drain that rang below ground reads negative, and counts by its magnitude
-    return 100 * abs(readings.mean()) / peak
+    # a drain that rang below ground counts by its magnitude, cycle by cycle
+    return 100 * np.abs(readings).mean() / peak
 
 
 def turn_on_levels(run, gate_name, drain_name):
@@ -174,8 +216,21 @@ def worse_turn_on_levels(run):
     return max(lowest for lowest, _ in levels), max(crossing for _, crossing in levels)
 
 
-def zvs_pct(run):
-    return max(turn_on_pct(run, *side) for side in SIDES)
+def zvs_pct(run, optional=()):
+    """Worst turn-on over both sides and every segment group, and that group's number.
+
+    A stopped gate of a segment in optional (segments 2 to 4 in the low range)
+    is left out, while one of any other segment refuses the figure.
+    """
+    readings = []
+    for segment, sides in SEGMENT_SIDES.items():
+        for gate_name, drain_name in sides:
+            try:
+                readings.append((turn_on_pct(run, gate_name, drain_name), segment))
+            except NotSwitching:
+                if segment not in optional:
+                    raise
+    return max(readings, key=lambda reading: reading[0])
 
 
 def high_level(run, name):
@@ -202,9 +257,9 @@ def switching(run, names, function):
     return dict(zip(names, values))
 
 
-def drive_figures(run):
+def drive_figures(run, optional=()):
     return {
-        **switching(run, ("zvs_pct",), lambda run: (zvs_pct(run),)),
+        **switching(run, ("zvs_pct", "zvs_segment"), lambda run: zvs_pct(run, optional)),
         "gate_swing_v": min(gate_swing_v(run, "gate_p"), gate_swing_v(run, "gate_n")),
         "settle_db": settle_db(run),
     }
@@ -216,7 +271,7 @@ def switching_figures(run):
     carrier_mw = 1e3 * carrier**2 / (2 * LOAD_OHM)
 
     pdrain = supply_power_mw(run, "vdrain_src", "idrain")
-    pvdd = supply_power_mw(run, "vdd_src", "idd")
+    pvdd, discharge = steady_vdd_power_mw(run)
     pdc = pdrain + pvdd
     if pdc <= 0:
         raise MeasureError(f"DC power is {pdc:g} mW, not positive")
@@ -225,6 +280,7 @@ def switching_figures(run):
         "pout_dbm": spectrum.dbm(carrier, LOAD_OHM),
         "pdrain_mw": pdrain,
         "pvdd_mw": pvdd,
+        "rail_discharge_mw": discharge,
         "pdc_mw": pdc,
         "eff_pct": 100 * carrier_mw / pdc,
     }
@@ -254,7 +310,7 @@ def measure_high(run):
 
 def measure_low(run):
     figures = switching_figures(run)[0]
-    figures.update(drive_figures(run))
+    figures.update(drive_figures(run, optional=(2,)))
     return figures
 
 

@@ -1,6 +1,9 @@
 import os
+import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +17,14 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / CARRIER_HZ
 
 HIGH_FIGURES = [
-    "pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "drain_eff_pct",
-    "vds_peak_v", "zvs_pct", "gate_swing_v", "settle_db", "h2_dbc", "h3_dbc",
+    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct", "drain_eff_pct",
+    "vds_peak_v", "zvs_pct", "zvs_segment", "gate_swing_v", "settle_db", "h2_dbc", "h3_dbc",
     "rfout_dc_mv", "drain_min_v", "bias_cross_v", "gate_high_v", "gate_overdrive_v", "tail_sideband_dbc",
 ]
-LOW_FIGURES = ["pout_dbm", "pdrain_mw", "pvdd_mw", "pdc_mw", "eff_pct", "zvs_pct", "gate_swing_v", "settle_db"]
+LOW_FIGURES = [
+    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct",
+    "zvs_pct", "zvs_segment", "gate_swing_v", "settle_db",
+]
 QUIET_FIGURES = [
     "max_line_dbm", "max_drain_line_dbm", "idle_ma", "idle_drain_ma", "idle_vdd_mw", "idle_drain_mw",
 ]
@@ -46,7 +52,8 @@ def drain_wave(phase, peak, floor):
 
 
 def write_high(path, delay_p=-0.1, delay_n=-0.05, peak_p=2.6, peak_n=2.4, floor=0.0, cycles=400,
-               swing_p=1.2, swing_n=1.2, rfout=None, gates=None):
+               swing_p=1.2, swing_n=1.2, rfout=None, gates=None, delay_p2=None, delay_n2=None, supply=None):
+    # segment 2 turns on with segment 1 unless told otherwise
     time = uneven_time(cycles)
     phase = 2 * np.pi * CARRIER_HZ * time
     level = np.ones_like(time)
@@ -63,7 +70,12 @@ def write_high(path, delay_p=-0.1, delay_n=-0.05, peak_p=2.6, peak_n=2.4, floor=
         "idd": 2e-3 * level,
         "vdrain_src": 0.85 * level,
         "idrain": 10e-3 * level,
+        "gate_p2": gate_wave(phase, delay_p if delay_p2 is None else delay_p2, swing_p),
+        "gate_n2": gate_wave(phase + np.pi, delay_n if delay_n2 is None else delay_n2, swing_n),
+        "vlocal_p": 1.19 * level,
+        "vlocal_n": 1.19 * level,
     }
+    columns.update(supply(time) if supply else {})
     columns.update(gates(time) if gates else {})
     return write_table(path, columns)
 
@@ -370,6 +382,186 @@ def test_stopped_gate_leaves_out_switching_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert "pout_dbm" in names and "settle_db" in names
-    for name in ("zvs_pct", "drain_min_v", "bias_cross_v"):
+    for name in ("zvs_pct", "zvs_segment", "drain_min_v", "bias_cross_v"):
         assert name not in names
         assert f"left out {name}" in result.stderr
+
+
+# segment groups
+@pytest.mark.parametrize("side", ["p", "n"])
+@pytest.mark.parametrize("late, expected_segment", [("segment 2", 2), ("segment 1", 1)])
+def test_later_segment_sets_zvs(tmp_path, side, late, expected_segment):
+    # turn-on 0.25 rad after the drain reached ground reads sin(0.25) of the peak, 0.05 rad reads sin(0.05)
+    delays = {"delay_p": 0.05, "delay_n": 0.05, "delay_p2": 0.05, "delay_n2": 0.05}
+    delays[f"delay_{side}" + ("2" if late == "segment 2" else "")] = 0.25
+    path = write_high(tmp_path / "high.dat", peak_p=2.5, peak_n=2.5, floor=0.3, **delays)
+
+    for bench in ("high", "low"):
+        figures = measure.measure(bench, path)
+        assert figures["zvs_pct"] == pytest.approx(100 * np.sin(0.25), abs=0.3)
+        assert figures["zvs_segment"] == expected_segment
+
+
+def test_zvs_is_mean_of_magnitudes(tmp_path):
+    # gate_p turns on 0.2 rad early and 0.2 rad late in turn, so the drain reads
+    # +sin(0.2) and -sin(0.2) of its peak and the signed mean is near zero
+    def alternating(time):
+        phase = 2 * np.pi * CARRIER_HZ * time
+        # cycles counted from the gate's flat top, so the delay changes where the gate is clipped
+        cycle = np.floor((phase - np.pi / 2) / (2 * np.pi))
+        delay = np.where(cycle % 2 == 0, -0.2, 0.2)
+        return {"gate_p": gate_wave(phase, delay)}
+
+    path = write_high(tmp_path / "high.dat", delay_p=0.05, delay_n=0.05, peak_p=2.5, peak_n=2.5,
+                      floor=0.3, gates=alternating)
+    figures = measure.measure("high", path)
+    assert figures["zvs_pct"] == pytest.approx(100 * np.sin(0.2), abs=0.3)
+    assert figures["zvs_segment"] == 1
+
+
+@pytest.mark.parametrize("side", ["gate_p2", "gate_n2"])
+def test_stopped_segment_2(tmp_path, side):
+    # The rippling gate crosses its middle at phase -1, where the drain is at
+    # 0.84 of its peak, so reading it would give 84%.
+    def ripple(time):
+        return {side: 0.4 + 0.075 * np.sin(2 * np.pi * CARRIER_HZ * time + 1.0)}
+
+    # the other side's segment 2 turns on exactly at the drain's minimum and reads 0
+    path = write_high(tmp_path / "high.dat", delay_p=-0.1, delay_n=-0.05, delay_p2=0.0, delay_n2=0.0,
+                      peak_p=2.5, peak_n=2.5, gates=ripple)
+
+    # low range: segments 2 to 4 are off, and segment 1 alone sets the figure
+    figures = measure.measure("low", path)
+    assert figures["zvs_pct"] == pytest.approx(100 * np.sin(0.1), abs=0.3)
+    assert figures["zvs_segment"] == 1
+
+    # high range: every segment must switch
+    figures, refused = measure.read_figures("high", path)
+    assert "zvs_pct" not in figures and "zvs_segment" not in figures
+    assert any(f"{side} swings 0.15" in reason for reason in refused)
+
+
+def test_low_range_needs_segment_1(tmp_path):
+    def stopped(time):
+        level = np.full_like(time, 0.4)
+        return {"gate_p": level, "gate_n": level, "gate_p2": level, "gate_n2": level}
+
+    with pytest.raises(measure.NotSwitching, match="gate_p"):
+        measure.measure("low", write_high(tmp_path / "low.dat", gates=stopped))
+
+
+# vdd power at steady state
+RAIL_TAU = 18e-9
+STEP_TIME = 40 * PERIOD
+
+
+def rail_supply(droop_p, droop_n, ripple_a=2e-3, ripple_v=0.05, load_a=10e-3):
+    """Both rails droop from 1.19 V after a load step at cycle 40, and the 1.2 V source carries the
+    load current less the charge the rail capacitors give up, with a carrier ripple in phase."""
+    def supply(time):
+        after = time > STEP_TIME
+        decay = np.where(after, np.exp(-(time - STEP_TIME) / RAIL_TAU), 1.0)
+        slope = np.where(after, -decay / RAIL_TAU, 0.0)
+        load = np.where(after, load_a, 1e-3)
+        carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
+        return {
+            "vdd_src": 1.2 + ripple_v * carrier,
+            "idd": load + ripple_a * carrier + 3.7e-9 * (droop_p + droop_n) * slope,
+            "vlocal_p": 1.19 - droop_p * (1 - decay),
+            "vlocal_n": 1.19 - droop_n * (1 - decay),
+        }
+    return supply
+
+
+@pytest.mark.parametrize("droop_p, droop_n", [(10e-3, 6e-3), (6e-3, 10e-3)])
+def test_vdd_power_at_steady_state(tmp_path, droop_p, droop_n):
+    path = write_high(tmp_path / "high.dat", supply=rail_supply(droop_p, droop_n))
+    figures = measure.measure("high", path)
+
+    # 1.2 V x 10 mA, and 50 mV x 2 mA / 2 from the ripple
+    assert figures["pvdd_mw"] == pytest.approx(12.05, abs=0.01)
+    assert figures["pdc_mw"] == pytest.approx(8.5 + 12.05, abs=0.01)
+
+    # the rails lose 16 mV x (exp(-40/(18 x 2.44)) - exp(-360/(18 x 2.44))) over 319 cycles
+    start, stop = 80.5 * PERIOD, 399.5 * PERIOD
+    drop = 16e-3 * (np.exp(-(start - STEP_TIME) / RAIL_TAU) - np.exp(-(stop - STEP_TIME) / RAIL_TAU))
+    expected = 1e3 * 1.2 * 3.7e-9 * drop / (stop - start)
+    assert figures["rail_discharge_mw"] == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(0.216, abs=0.001)
+
+
+def test_vdd_power_of_unsettled_rails_is_refused(tmp_path):
+    # 60 mV of droop per rail is about 13% of the vdd power
+    path = write_high(tmp_path / "high.dat", supply=rail_supply(60e-3, 60e-3))
+    with pytest.raises(measure.MeasureError, match="have not settled"):
+        measure.measure("high", path)
+
+
+@pytest.mark.parametrize("column", ["vlocal_p", "vlocal_n", "gate_p2", "gate_n2"])
+def test_new_columns_are_required(tmp_path, column):
+    path = write_high(tmp_path / "high.dat")
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(column)
+    kept = [" ".join(field for number, field in enumerate(line.split()) if number != index) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+
+    for bench in ("high", "low"):
+        with pytest.raises(measure.MeasureError, match=f"missing column {column}"):
+            measure.measure(bench, path)
+
+
+# quiet bench
+@pytest.mark.parametrize("frequency", [5e9, (655 + 0.5) / (320 * PERIOD)])
+@pytest.mark.parametrize("side", ["drain_p", "drain_n"])
+def test_quiet_reads_a_sustained_tone(tmp_path, frequency, side):
+    path = write_quiet(tmp_path / "quiet.dat")
+    table = measure.read_wrdata(path)
+    table[side] = table[side] + 1e-3 * np.sin(2 * np.pi * frequency * table["time"] + 0.3)
+    write_table(path, table)
+
+    # 1 mV into 50 ohm is -50 dBm
+    figures = measure.measure("quiet", path)
+    assert figures["max_drain_line_dbm"] == pytest.approx(-50.0, abs=0.2)
+
+    run = measure.Run(measure.read_wrdata(path), measure.QUIET_COLUMNS)
+    found, level = run.lines(side).band_peak(*measure.QUIET_BAND_HZ)
+    assert found == pytest.approx(frequency, abs=run.lines(side).bin_hz / 2)
+    assert 20 * np.log10(level / 1e-3) == pytest.approx(0.0, abs=0.2)
+
+
+def deck_line(text, keyword):
+    lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{keyword}\b", line, re.IGNORECASE)]
+    assert len(lines) == 1, f"expected one '{keyword}' line, found {lines}"
+    return lines[0]
+
+
+def test_quiet_step_keeps_a_5ghz_ring(tmp_path):
+    # Gear damps a ring numerically, so the quiet bench's step must keep a
+    # lightly damped tank's decay over 30 ns within 10% of the true e^(-t/(2RC)).
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+
+    case = (CASES / "quiet_tank.sp").read_text()
+    bench = (ROOT / "benches" / "quiet_body.inc").read_text()
+    assert deck_line(case, "tran") == deck_line(bench, "tran")
+    assert deck_line(case, "ikick").split()[-7:] == deck_line(bench, "ikick").split()[-7:]
+    options = tomllib.loads((ROOT / "signoff" / "ribe.toml").read_text())["spice"]["options"]
+    assert deck_line(case, r"\.option") == f".option {options}"
+
+    deck = tmp_path / "quiet_tank.sp"
+    deck.write_text(case)
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    table = measure.read_wrdata(tmp_path / "tank.dat")
+    time, drain = table["time"], table["drain"]
+    start, _ = spectrum.kept_window(time)
+    span = 30e-9
+    first = spectrum.line_spectrum(time, drain, start, start + span).band_peak(*measure.QUIET_BAND_HZ)
+    last = spectrum.line_spectrum(time, drain, start + span, start + 2 * span).band_peak(*measure.QUIET_BAND_HZ)
+
+    assert first[0] == pytest.approx(5e9, rel=0.01)
+    true_decay = np.exp(-span / (2 * 10186 * 1e-12))
+    assert true_decay == pytest.approx(0.229, abs=0.001)
+    assert last[1] / first[1] == pytest.approx(true_decay, rel=0.10)

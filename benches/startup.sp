@@ -1,0 +1,86 @@
+* Ribe bias start-up with the carrier off, high range
+.include cells/ribe.spice
+
+.param ramp=1u
+
+* Two copies of ribe. The ramp copy's supply rises over 1 us from an operating point
+* at zero. The up copy has its supply and local rails up, while its core is held off
+* through the operating point (pgate at the rail, so no mirror conducts) and let go
+* at the start. The up case is the harder one, because no rail edge kicks the core.
+* Holding vbias and core at zero as well stops the held operating point converging
+* at ss_cold.
+
+* supply ramps
+vvdd_ramp vdd_ramp_src 0 pwl(0 0 {ramp} {vdd})
+rvdd_ramp vdd_ramp_src vdd_ramp 0.2
+vinp_ramp sinp_ramp 0 0
+rinp_ramp sinp_ramp inp_ramp 50
+vinn_ramp sinn_ramp 0 0
+rinn_ramp sinn_ramp inn_ramp 50
+rrange_ramp vdd_ramp_src range_ramp 1k
+vvdrain_ramp vdrain_ramp_src 0 {vdrain_high}
+rvdrain_ramp vdrain_ramp_src vdrain_ramp 0.2
+xramp inp_ramp inn_ramp range_ramp vdd_ramp vdrain_ramp rfout_ramp 0 ribe
+rload_ramp rfout_ramp 0 50
+
+* supply up, core held off
+vvdd_up vdd_up_src 0 {vdd}
+rvdd_up vdd_up_src vdd_up 0.2
+vinp_up sinp_up 0 0
+rinp_up sinp_up inp_up 50
+vinn_up sinn_up 0 0
+rinn_up sinn_up inn_up 50
+rrange_up vdd_up_src range_up 1k
+vvdrain_up vdrain_up_src 0 {vdrain_high}
+rvdrain_up vdrain_up_src vdrain_up 0.2
+xup inp_up inn_up range_up vdd_up vdrain_up rfout_up 0 ribe
+rload_up rfout_up 0 50
+.ic v(xup.xbias.pgate)={vdd}
+
+.control
+set num_threads=1
+
+* operating point, which .ic does not hold
+op
+let op_vbias = v(xup.vbias)
+let op_vbias_aux = v(xup.vbias_aux)
+set vbias_op = "$&op_vbias"
+set vbias_aux_op = "$&op_vbias_aux"
+echo "vbias_op_v = $vbias_op"
+echo "vbias_aux_op_v = $vbias_aux_op"
+
+save v(xramp.vbias) v(xramp.vbias_aux) v(xup.vbias) v(xup.vbias_aux) v(vdd_ramp)
++ v(xup.vlocal_p) v(xup.vlocal_n) v(xup.xbias.core) v(xup.xbias.pgate)
+tran 1n 2u 0 5n
+
+* A held operating point that fails to converge falls back silently to one without
+* .ic, which would start the up copy at its bias. Its start levels are therefore
+* printed, and a core that was not held off counts in the error.
+meas tran vbias_up_start_v find v(xup.vbias) at=0
+meas tran pgate_up_start_v find v(xup.xbias.pgate) at=0
+meas tran rail_up_start_v find v(xup.vlocal_p) at=0
+meas tran vbias_ramp_v find v(xramp.vbias) at=1.5u
+meas tran vbias_aux_ramp_v find v(xramp.vbias_aux) at=1.5u
+meas tran vbias_up_v find v(xup.vbias) at=1.5u
+meas tran vbias_aux_up_v find v(xup.vbias_aux) at=1.5u
+
+* last entry into 5 mV of the operating point
+let ramp_error = abs(v(xramp.vbias) - $vbias_op)
+let up_error = abs(v(xup.vbias) - $vbias_op)
+meas tran ramp_settle_s when ramp_error=5m fall=last
+meas tran up_settle_s when up_error=5m fall=last
+
+* largest distance at 1.5 us
+let error_ramp = max(abs(vbias_ramp_v - $vbias_op), abs(vbias_aux_ramp_v - $vbias_aux_op))
+let error_up = max(abs(vbias_up_v - $vbias_op), abs(vbias_aux_up_v - $vbias_aux_op))
+let not_held = (rail_up_start_v - pgate_up_start_v) gt 0.02
+let error_mv = 1000 * max(max(error_ramp, error_up), not_held)
+echo "error_mv = $&error_mv"
+
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(xramp.vbias) v(xramp.vbias_aux) v(xup.vbias) v(xup.vbias_aux) v(vdd_ramp)
++ v(xup.vlocal_p) v(xup.xbias.core) v(xup.xbias.pgate)
+.endc
+
+.end

@@ -1,0 +1,84 @@
+# Gate bias
+
+`ribe_bias` sets the switch gates' bias from a constant-gm core. An rppd sets the gm of a small hv replica (XM1) in a beta multiplier, and pmos mirrors copy its current into the two diode-connected hv replicas that make `vbias` (segment 1) and `vbias_aux` (segments 2 to 4) at the same current density. Each replica then sits at the same overdrive as XM1, whose gm the resistor holds, so the switch's strength near its bias moves far less over the corners than it did with the resistor feed. The range decode is unchanged (pin table in the design note "Drive chain, local rail and gate bias").
+
+The resistor feed that came before gave the slow, hot switch the least drive. Its current fell with the rail and rose with the threshold, so at ss_hot the replicas drew 0.37 mA against 1.08 mA at ff_cold, and `vbias` sat 0.15 V above threshold against 0.23 V. A constant-gm current rises when the mobility falls, so the hot corners now get more current and the cold ones less.
+
+## Circuit
+
+The core is a beta multiplier with the hv device on the bottom. XM1 (1 um) is diode-connected and fed from `vlocal_n` by XPC. XM2 (4 um) shares its gate, has the 34 um rppd XRC in its source, and pulls on the pmos diode XPD on `vlocal_p`. With XM2 four times XM1, the gm of XM1 is about 1/XRC in strong inversion. Putting the hv devices in the core rather than lv ones means the replicas copy XM1's gate voltage exactly, with no lv-to-hv tracking in between.
+
+The headroom is what shapes the rest. An hv gate at 0.85 to 0.93 V and a pmos diode above it would need more than the 1.065 V rail that ss leaves after droop. Only XM2's branch has a pmos diode, and XM2's drain sits about 0.5 V below the rail, which is enough for it. Every other pmos (XPC and the outputs) has only the rail less `vbias` across it, 0.14 V at ss_hot, so they are wide (2 um fingers at L = 0.3 um) to stay near saturation.
+
+Each replica is fed by two equal pmos outputs, one on each local rail, so the two sides' rails carry the same bias current. The core's two branches are also split across the rails. In the low range the mirror for `vbias_aux` is turned off at its gates: a transmission gate (XTP, XTN) disconnects `gate_aux` from `pgate` and XOFF pulls it to `vlocal_p`. A switch in series with the outputs would have taken the headroom they need. XND still holds `vbias_aux` at vss.
+
+The start-up is three small devices. XS1, a long lv pmos, pulls `sense` up with about 1 uA. While XM1 carries no current, XS2 is off, `sense` is high and XS3 pulls `pgate` down, which turns every mirror on. Once `core` is above the hv threshold, XS2 takes `sense` to vss and XS3 turns off. XS2 is an hv device so that it lets go only when XM1 really conducts (see "Problems met").
+
+## Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| XM1 | sg13_hv_nmos 1 um, L = 0.45 um | sets the density that the replicas copy, at 1/20 of the `vbias` replica to save current |
+| XM2 | sg13_hv_nmos 4 x 1 um, L = 0.45 um | four times XM1, so gm(XM1) is about 1/XRC |
+| XRC | rppd w = 1 um, l = 34 um (about 9 kohm) | puts `vbias` 0.21 V above threshold at tt, as the resistor feed did |
+| XPD, XPC | sg13_lv_pmos 12 um (6 x 2 um), L = 0.3 um | mirror unit, one on each rail |
+| XOP_P, XOP_N | sg13_lv_pmos 120 um, L = 0.3 um each | 10 units each, so the `vbias` replica runs 20 times XM1's current from both rails |
+| XOA_P, XOA_N | sg13_lv_pmos 240 um, L = 0.3 um each | 20 units each for the 40 um `vbias_aux` replica |
+| XMR, XMRA | sg13_hv_nmos 20 um and 40 um, L = 0.45 um | unchanged, about 10 uA/um at tt, and their 1/gm takes back the gate returns' charge |
+| XS1 | sg13_lv_pmos 0.5 um, L = 10 um | about 1 uA, always on |
+| XS2 | sg13_hv_nmos 1 um, L = 0.45 um | releases the start-up at the hv threshold |
+| XS3 | sg13_lv_nmos 0.5 um, L = 2 um | a kick of the order of the core's own current |
+| XCB1, XCA1 | cap_cmim 1 pF each | unchanged |
+
+## Results
+
+The bias figures come from a DC run of `ribe_bias` alone, with both local rails at the corner's vdd less 15 mV. The threshold is the gate voltage at which a 20 um replica conducts 1 uA/um at a 0.1 V drain. The bias current is the total from both rails. The bench figures come from `signoff sim signoff/ribe.toml BENCH --corner C --samples 0` with `ribe_core` extracted and the other blocks as schematics, on a copy of the tree before and after the change. The in-circuit `vbias` is the mean over cycles 360 to 400 of bench `low`.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| vbias, DC (V) | 0.869 / 0.879 | 0.869 / 0.864 | 0.867 / 0.926 | 0.848 / 0.813 |
+| vbias, in bench `low` (V) | 0.871 / 0.880 | 0.872 / 0.866 | 0.871 / 0.930 | 0.850 / 0.814 |
+| vbias less threshold (V) | 0.196 / 0.206 | 0.108 / 0.103 | 0.149 / 0.208 | 0.232 / 0.196 |
+| Bias current, low range (mA) | 0.241 / 0.286 | 0.137 / 0.146 | 0.136 / 0.229 | 0.388 / 0.337 |
+| Bias current, high range (mA) | 0.664 / 0.801 | 0.373 / 0.408 | 0.371 / 0.642 | 1.084 / 0.946 |
+| Small-signal conductance at `vbias`, low range (mS) | 2.47 / 1.87 | 2.13 / 1.49 | 1.75 / 1.60 | 3.37 / 2.34 |
+| low.pout_dbm | -5.46 / -5.42 | -6.16 / -6.20 | -7.79 / -7.35 | -4.41 / -4.50 |
+| low.eff_pct | 7.00 / 6.95 | 7.84 / 7.76 | 5.68 / 5.88 | 6.90 / 6.92 |
+| low.settle_db | 0.004 / 0.009 | 0.012 / 0.032 | 0.018 / 0.030 | 0.001 / 0.002 |
+| low.zvs_pct | 27.0 / 26.9 | 35.2 / 35.2 | 44.3 / 43.2 | 12.5 / 12.3 |
+| high.pout_dbm | | | 4.37 / 4.81 | 6.79 / 6.78 |
+| high.eff_pct | | | 17.7 / 18.1 | 20.0 / 20.2 |
+| high.zvs_pct | | | 25.7 / 26.8 | 0.8 / 1.2 |
+| high.settle_db | | | 0.046 / 0.046 | 0.002 / 0.003 |
+| high.vds_peak_v | | | 2.08 / 2.09 | 3.385 / 3.387 |
+| high.h2_dbc | | | -111 / -97 | -123 / -107 |
+
+Each cell gives the value before and after. The low range's spread over the four corners fell from 3.38 dB to 2.85 dB, and ss_hot moved from 0.21 dB to 0.65 dB inside the window. The low range's efficiency at ss_hot rose from 5.68% to 5.88%, which still misses the 6% row. The extra output is partly spent on the bias current, which at ss_hot is now 0.23 mA in the low range against 0.14 mA. The bias draws 0.05 mA more than before at tt and 0.05 mA less at ff_cold in the low range.
+
+The constant-gm core does not hold the gm exactly. The conductance at `vbias` still spreads by 1.6 times over the corners (against 1.9 times before), because XRC itself is 10% high at res_wcs and the outputs lose current near the edge of saturation at ss_hot. ss_cold gets slightly less overdrive than before (0.103 V against 0.108 V) because the mobility is highest there, but its output is 1.8 dB inside the window. Zero-voltage switching barely moves, as expected, since the bias sets the levels and not the drain's ring. The mirror lets more of the local rail through to `vbias` than the resistor feed did (about 0.4 V/V at ss_hot in the DC run), but bench `pushing` at ss_hot read -35.85 dBc before and -35.82 dBc after.
+
+## Start-up
+
+The `startup` testbench holds two copies of `ribe` with the carrier off in the high range, so both replicas must come up. In one copy the supply ramps from 0 to vdd over 1 us from an operating point at zero. In the other the supply and local rails are up, and `pgate` is held at the rail through the operating point (no mirror conducts) and let go at the start. The second case is the harder one, because no rail edge kicks the core. The row holds the larger distance of `vbias` and `vbias_aux` from their operating point at 1.5 us to 5 mV. The testbench also prints the start levels of the held copy, and a held operating point that fails to converge counts as an error of 1 V, because ngspice would otherwise start that copy at its bias.
+
+| Corner | startup.error_mv | Ramp: within 5 mV at (us) | Up: within 5 mV after (us) |
+|---|---|---|---|
+| tt | 0.0005 | 0.98 | 0.17 |
+| ss_cold | 1.54 | 1.22 | 0.27 |
+| ss_hot | 0.0007 | 1.05 | 0.21 |
+| ff_cold | 0.0005 | 0.96 | 0.12 |
+
+In the ramp case the core comes up only near the end of the ramp, once the rail leaves the outputs and XM2 enough headroom. At ss_cold `vbias_aux` was still 1.5 mV low at 1.5 us. The figures are from `signoff sim build/h3/ribe.toml startup --corner C --samples 0` on the same netlists as above. The resistor-fed bias had no zero-current state and was not run on this testbench.
+
+## Stability
+
+The core is a positive-feedback loop whose gain is below one at its operating point, set by XRC's degeneration, so it cannot oscillate. The replicas are plain diodes fed by current sources. Bench `quiet` (drain kicked, carrier off, high range) met both of its rows at all four corners after the change: the largest line at the load was -255 to -259 dBm and at the drains -198 to -212 dBm. Those runs used the quiet testbench with a 10 ps maximum step.
+
+## Problems met
+
+- The first start-up had XS3 from `pgate` into `core` and an lv XS2. With the rails already up it stopped at ss_hot with `core` at 0.5 V, because XS3 is a follower and cannot lift `core` above `sense` less an lv threshold, while XS2 (lv) turned `sense` off before the hv XM1 conducted. `vbias` stayed at 0.34 V (startup.error_mv 596 at ss_hot). XS3 now pulls `pgate` to vss and XS2 is an hv device.
+- Holding `core`, `vbias` and `vbias_aux` at zero through the operating point did not converge at ss_cold, and ngspice then started from the unheld operating point without a warning in the figures. The testbench now holds `pgate` alone and checks the start levels.
+- A uic start from zero with the supply up started even the faulty core, because the rails' 20 ns rise kicks it. That case was dropped in favour of the held `pgate`.
+- Pmos outputs at L = 0.15 um lowered `vbias` by 40 mV at ss because of their low output resistance at 0.2 V. L = 0.3 um keeps the mirror within a few millivolts.
+- `vbias` settles somewhat more slowly after the carrier starts. When the gate returns push `vbias` up, the outputs' gate-drain capacitance kicks `pgate`, and the core takes a few tens of nanoseconds to restore it. `low.settle_db` rose to 0.03 dB at the ss corners, against the 0.1 dB row. A core four times larger would halve the tail and cost about 0.03 mA in the low range.
+- A shorter XRC raises the overdrive at tt and ff_cold but hardly at ss_hot, where the outputs run out of headroom (l = 30 um gave +0.03 V at tt and +0.02 V at ss_hot in the DC run).
