@@ -44,6 +44,12 @@ signoff: extract
 
 check: test signoff
 
+# switch on-resistance at tt, resistance-and-capacitance extraction against the schematic, outside CI
+.PHONY: ron
+ron: layout deps
+	$(SIGNOFF) sim benches/core_ron.toml ron --corner tt --samples 0 --out build/ron/extracted
+	$(SIGNOFF) sim benches/core_ron.toml ron --corner tt --samples 0 --schematic --out build/ron/schematic
+
 # high and low at the crossing corners, and quiet in the low range, outside CI
 # A run that misses a row exits non-zero, so use make -k -j2 to get every run.
 CROSSINGS_CONFIG := crossings/ribe_crossings.toml

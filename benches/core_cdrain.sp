@@ -33,7 +33,7 @@ rdn sdn drain_n 1
 
 rvss vss 0 0.01
 xdut a_p1 a_p2 a_p3 a_p4 a_n1 a_n2 a_n3 a_n4 vlocal_p vlocal_n vbias vbias_aux bank
-+ drain_p drain_n vss ribe_core
++ drain_p drain_n vss vss ribe_core
 
 .control
 set num_threads=1

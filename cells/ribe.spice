@@ -22,7 +22,7 @@ xpre_n4 inn en_aux a_n4 vlocal_n vss ribe_predrive scale=1.17
 
 * drawn core
 xcore a_p1 a_p2 a_p3 a_p4 a_n1 a_n2 a_n3 a_n4 vlocal_p vlocal_n vbias vbias_aux bank
-+ drain_p drain_n vss ribe_core
++ drain_p drain_n vss vss ribe_core
 
 * wire loads
 * carrier inputs across four NANDs, and each NAND to its last inverter

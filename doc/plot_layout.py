@@ -3,7 +3,7 @@
 import os
 import pya
 
-WIDTH_PX = 1600   # height follows the layout's aspect
+WIDTH_PX = 1000   # height follows the layout's aspect
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = os.path.join(root, "build", "gds", "ribe_core.gds")

@@ -20,7 +20,7 @@ vbank bank 0 {vdd}
 vdp drain_p 0 0
 vdn drain_n 0 {vdrain_high}
 xdut a_p1 a_p2 a_p3 a_p4 a_n1 a_n2 a_n3 a_n4 vlocal vlocal vbias vbias_aux bank
-+ drain_p drain_n 0 ribe_core
++ drain_p drain_n 0 0 ribe_core
 
 .control
 set num_threads=1
