@@ -4,15 +4,17 @@
 + drain_p drain_n vss vss_drive
 
 * last inverters, p side
-* segment 1's chain follows its 136 um switch
-xinv_np1 o_p1 a_p1 vss_drive vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+* The pull-ups of segments 2 to 4 are 22 um against 14 um of pull-down, so their gates rise
+* later. That holds turn-on back while the drain is still falling at the slow corners.
+* Segment 1's 22 um pull-down sharpens its edges at ss, which the low range runs on.
+xinv_np1 o_p1 a_p1 vss_drive vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_pp1 o_p1 a_p1 vlocal_p vlocal_p sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
 xinv_np2 o_p2 a_p2 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pp2 o_p2 a_p2 vlocal_p vlocal_p sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pp2 o_p2 a_p2 vlocal_p vlocal_p sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_np3 o_p3 a_p3 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pp3 o_p3 a_p3 vlocal_p vlocal_p sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pp3 o_p3 a_p3 vlocal_p vlocal_p sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_np4 o_p4 a_p4 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pp4 o_p4 a_p4 vlocal_p vlocal_p sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pp4 o_p4 a_p4 vlocal_p vlocal_p sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 
 * coupling capacitors, p side
 * about seven times the gate, for at least 0.86 of the swing at cap_bcs
@@ -50,14 +52,14 @@ xsb_p bk_p bank vss vss sg13_hv_nmos w=80u l=0.45u ng=40 ad=15.2p as=15.8p pd=95
 xrb_p bk_p vss vss rppd w=0.5u l=40u
 
 * last inverters, n side
-xinv_nn1 o_n1 a_n1 vss_drive vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u
+xinv_nn1 o_n1 a_n1 vss_drive vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_pn1 o_n1 a_n1 vlocal_n vlocal_n sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
 xinv_nn2 o_n2 a_n2 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pn2 o_n2 a_n2 vlocal_n vlocal_n sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pn2 o_n2 a_n2 vlocal_n vlocal_n sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_nn3 o_n3 a_n3 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pn3 o_n3 a_n3 vlocal_n vlocal_n sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pn3 o_n3 a_n3 vlocal_n vlocal_n sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_nn4 o_n4 a_n4 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-xinv_pn4 o_n4 a_n4 vlocal_n vlocal_n sg13_lv_pmos w=28u l=0.13u ng=14 ad=5.32p as=5.92p pd=33.32u ps=37.92u
+xinv_pn4 o_n4 a_n4 vlocal_n vlocal_n sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 
 * coupling capacitors, n side
 xcc_n1 g_n1 o_n1 cap_cmim w=34.7u l=34.7u
