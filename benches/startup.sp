@@ -3,12 +3,13 @@
 
 .param ramp=1u
 
-* Two copies of ribe. The ramp copy's supply rises over 1 us from an operating point
-* at zero. The up copy has its supply and local rails up, while its core is held off
-* through the operating point (pgate at the rail, so no mirror conducts) and let go
-* at the start. The up case is the harder one, because no rail edge kicks the core.
-* Holding vbias and core at zero as well stops the held operating point converging
-* at ss_cold.
+* Three copies of ribe. The ramp copy's supply rises over 1 us from an operating point
+* at zero. The up copy has its supply and local rails up, while a pmos in the testbench
+* holds its pgate at the rail through the operating point (no mirror conducts) and lets
+* go at 10 ns. The up case is the harder one, because no rail edge kicks the core. The
+* reference copy gives the operating point that both must reach.
+* An .ic on pgate in place of the hold device left the transient's operating point
+* unconverged at ss_hot, and ngspice then starts from the unheld one.
 
 * supply ramps
 vvdd_ramp vdd_ramp_src 0 pwl(0 0 {ramp} {vdd})
@@ -35,15 +36,30 @@ vvdrain_up vdrain_up_src 0 {vdrain_high}
 rvdrain_up vdrain_up_src vdrain_up 0.2
 xup inp_up inn_up range_up vdd_up vdrain_up rfout_up 0 ribe
 rload_up rfout_up 0 50
-.ic v(xup.xbias.pgate)={vdd}
+
+* hold device, on until 10 ns
+vhold hold_gate 0 pwl(0 0 10n 0 10.2n {vdd})
+xhold xup.xbias.pgate hold_gate vdd_up vdd_up sg13_lv_pmos w=10u l=0.13u ng=2
++ as=2.72p ad=1.9p ps=15.36u pd=10.76u
+
+* reference
+vvdd_ref vdd_ref_src 0 {vdd}
+rvdd_ref vdd_ref_src vdd_ref 0.2
+rinp_ref inp_ref 0 50
+rinn_ref inn_ref 0 50
+rrange_ref vdd_ref_src range_ref 1k
+vvdrain_ref vdrain_ref_src 0 {vdrain_high}
+rvdrain_ref vdrain_ref_src vdrain_ref 0.2
+xref inp_ref inn_ref range_ref vdd_ref vdrain_ref rfout_ref 0 ribe
+rload_ref rfout_ref 0 50
 
 .control
 set num_threads=1
 
-* operating point, which .ic does not hold
+* operating point of the reference copy
 op
-let op_vbias = v(xup.vbias)
-let op_vbias_aux = v(xup.vbias_aux)
+let op_vbias = v(xref.vbias)
+let op_vbias_aux = v(xref.vbias_aux)
 set vbias_op = "$&op_vbias"
 set vbias_aux_op = "$&op_vbias_aux"
 echo "vbias_op_v = $vbias_op"
@@ -53,9 +69,7 @@ save v(xramp.vbias) v(xramp.vbias_aux) v(xup.vbias) v(xup.vbias_aux) v(vdd_ramp)
 + v(xup.vlocal_p) v(xup.vlocal_n) v(xup.xbias.core) v(xup.xbias.pgate)
 tran 1n 2u 0 5n
 
-* A held operating point that fails to converge falls back silently to one without
-* .ic, which would start the up copy at its bias. Its start levels are therefore
-* printed, and a core that was not held off counts in the error.
+* start levels of the up copy; a core that was not held off counts in the error
 meas tran vbias_up_start_v find v(xup.vbias) at=0
 meas tran pgate_up_start_v find v(xup.xbias.pgate) at=0
 meas tran rail_up_start_v find v(xup.vlocal_p) at=0

@@ -466,7 +466,7 @@ def rail_supply(droop_p, droop_n, ripple_a=2e-3, ripple_v=0.05, load_a=10e-3):
         carrier = np.sin(2 * np.pi * CARRIER_HZ * time)
         return {
             "vdd_src": 1.2 + ripple_v * carrier,
-            "idd": load + ripple_a * carrier + 3.7e-9 * (droop_p + droop_n) * slope,
+            "idd": load + ripple_a * carrier + measure.RAIL_FARAD * (droop_p + droop_n) * slope,
             "vlocal_p": 1.19 - droop_p * (1 - decay),
             "vlocal_n": 1.19 - droop_n * (1 - decay),
         }
@@ -485,9 +485,9 @@ def test_vdd_power_at_steady_state(tmp_path, droop_p, droop_n):
     # the rails lose 16 mV x (exp(-40/(18 x 2.44)) - exp(-360/(18 x 2.44))) over 319 cycles
     start, stop = 80.5 * PERIOD, 399.5 * PERIOD
     drop = 16e-3 * (np.exp(-(start - STEP_TIME) / RAIL_TAU) - np.exp(-(stop - STEP_TIME) / RAIL_TAU))
-    expected = 1e3 * 1.2 * 3.7e-9 * drop / (stop - start)
+    expected = 1e3 * 1.2 * measure.RAIL_FARAD * drop / (stop - start)
     assert figures["rail_discharge_mw"] == pytest.approx(expected, rel=0.01)
-    assert expected == pytest.approx(0.216, abs=0.001)
+    assert expected / measure.RAIL_FARAD == pytest.approx(0.216 / 3.7e-9, rel=0.001)
 
 
 def test_vdd_power_of_unsettled_rails_is_refused(tmp_path):
@@ -495,6 +495,84 @@ def test_vdd_power_of_unsettled_rails_is_refused(tmp_path):
     path = write_high(tmp_path / "high.dat", supply=rail_supply(60e-3, 60e-3))
     with pytest.raises(measure.MeasureError, match="have not settled"):
         measure.measure("high", path)
+
+
+# rail capacitance against the cell
+CMIM_FARAD_PER_UM2 = 1.5e-15
+CMIM_FARAD_PER_UM = 40e-18
+
+# sg13_hv_nmos in inversion at the 1.18 V rail, tt, 27 C, from an AC run at 30.5 MHz of one
+# 1020 um x 4 um rail unit (17.03 pF)
+HV_GATE_FARAD_PER_UM2 = 4.175e-15
+
+SI_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def si_value(text):
+    match = re.fullmatch(r"([-+0-9.e]+?)(meg|[fpnum]?)", text.lower())
+    if not match or match.group(2) == "meg":
+        raise ValueError(f"value {text!r} does not parse")
+    return float(match.group(1)) * SI_SUFFIX[match.group(2)]
+
+
+def rail_farad(text):
+    """Total capacitance of ribe_rail at tt: cap_cmim by area and perimeter, hv nmos by gate area."""
+    body = []
+    inside = False
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            body[-1] += " " + line[1:]
+            continue
+        words = line.lower().split()
+        if words[:2] == [".subckt", "ribe_rail"]:
+            inside = True
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+
+    farad = 0.0
+    for line in body:
+        words = line.split()
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1].lower()
+        if "m" in params:
+            raise ValueError(f"m= on a rail device: {line}")
+        if model == "cap_cmim":
+            width, length = si_value(params["w"]) / 1e-6, si_value(params["l"]) / 1e-6
+            farad += CMIM_FARAD_PER_UM2 * width * length + CMIM_FARAD_PER_UM * 2 * (width + length)
+        elif model == "sg13_hv_nmos":
+            missing = [key for key in ("ad", "as", "pd", "ps") if key not in params]
+            if missing:
+                raise ValueError(f"no {', '.join(missing)} on {words[0]}")
+            farad += HV_GATE_FARAD_PER_UM2 * (si_value(params["w"]) / 1e-6) * (si_value(params["l"]) / 1e-6)
+        elif model != "rppd":
+            raise ValueError(f"unknown rail device: {line}")
+    if farad == 0.0:
+        raise ValueError("no capacitor in ribe_rail")
+    return farad
+
+
+def test_rail_farad_matches_the_cell():
+    farad = rail_farad((ROOT / "cells" / "ribe_rail.spice").read_text())
+    assert measure.RAIL_FARAD == pytest.approx(farad, rel=0.01), (
+        f"RAIL_FARAD is {measure.RAIL_FARAD:.4g} F but cells/ribe_rail.spice holds {farad:.4g} F at tt"
+    )
+
+
+def test_rail_farad_refuses_a_stray_device():
+    with pytest.raises(ValueError, match="unknown rail device"):
+        rail_farad((CASES / "rail_stray_device.spice").read_text())
+
+
+def test_rail_farad_counts_units():
+    one = "XC1 vlocal vss cap_cmim w=71.6u l=71.6u\nXM1 vss vlocal vss vss sg13_hv_nmos w=1020u l=4u ng=15\n"
+    one += "+ ad=204p as=204p pd=1094u ps=1094u\n"
+    cell = ".subckt ribe_rail vdd vlocal vss\n" + one * 2 + ".ends ribe_rail\n"
+    assert rail_farad(cell) == pytest.approx(2 * (7.7013e-12 + 17.034e-12), rel=1e-3)
 
 
 @pytest.mark.parametrize("column", ["vlocal_p", "vlocal_n", "gate_p2", "gate_n2"])

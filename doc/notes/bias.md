@@ -59,16 +59,16 @@ The constant-gm core does not hold the gm exactly. The conductance at `vbias` st
 
 ## Start-up
 
-The `startup` testbench holds two copies of `ribe` with the carrier off in the high range, so both replicas must come up. In one copy the supply ramps from 0 to vdd over 1 us from an operating point at zero. In the other the supply and local rails are up, and `pgate` is held at the rail through the operating point (no mirror conducts) and let go at the start. The second case is the harder one, because no rail edge kicks the core. The row holds the larger distance of `vbias` and `vbias_aux` from their operating point at 1.5 us to 5 mV. The testbench also prints the start levels of the held copy, and a held operating point that fails to converge counts as an error of 1 V, because ngspice would otherwise start that copy at its bias.
+The `startup` testbench holds three copies of `ribe` with the carrier off in the high range, so both replicas must come up. In the ramp copy the supply rises from 0 to vdd over 1 us from an operating point at zero. In the up copy the supply and local rails are up, and a pmos in the testbench holds `pgate` at the rail through the operating point (no mirror conducts) and lets go at 10 ns. The up case is the harder one, because no rail edge kicks the core. The third copy is an ordinary one whose operating point is the reference. The row holds the larger distance of `vbias` and `vbias_aux` from that reference at 1.5 us to 5 mV. The testbench also prints the start levels of the up copy, and a copy whose `pgate` did not start at the rail counts as an error of 1 V.
 
 | Corner | startup.error_mv | Ramp: within 5 mV at (us) | Up: within 5 mV after (us) |
 |---|---|---|---|
-| tt | 0.0005 | 0.98 | 0.17 |
-| ss_cold | 1.54 | 1.22 | 0.27 |
-| ss_hot | 0.0007 | 1.05 | 0.21 |
-| ff_cold | 0.0005 | 0.96 | 0.12 |
+| tt | 0.0047 | 0.98 | 0.18 |
+| ss_cold | 1.54 | 1.22 | 0.28 |
+| ss_hot | 0.0068 | 1.05 | 0.22 |
+| ff_cold | 0.0037 | 0.96 | 0.13 |
 
-In the ramp case the core comes up only near the end of the ramp, once the rail leaves the outputs and XM2 enough headroom. At ss_cold `vbias_aux` was still 1.5 mV low at 1.5 us. The figures are from `signoff sim build/h3/ribe.toml startup --corner C --samples 0` on the same netlists as above. The resistor-fed bias had no zero-current state and was not run on this testbench.
+In the ramp case the core comes up only near the end of the ramp, once the rail leaves the outputs and XM2 enough headroom. At ss_cold `vbias_aux` was still 1.5 mV low at 1.5 us. The figures are from `signoff sim signoff/ribe.toml startup --corner C --samples 0` on commit 0af3a63 with the testbench's hold device (extracted core; the up copy's settle time counts from its release at 10 ns). The resistor-fed bias had no zero-current state and was not run on this testbench.
 
 ## Stability
 
@@ -77,7 +77,7 @@ The core is a positive-feedback loop whose gain is below one at its operating po
 ## Problems met
 
 - The first start-up had XS3 from `pgate` into `core` and an lv XS2. With the rails already up it stopped at ss_hot with `core` at 0.5 V, because XS3 is a follower and cannot lift `core` above `sense` less an lv threshold, while XS2 (lv) turned `sense` off before the hv XM1 conducted. `vbias` stayed at 0.34 V (startup.error_mv 596 at ss_hot). XS3 now pulls `pgate` to vss and XS2 is an hv device.
-- Holding `core`, `vbias` and `vbias_aux` at zero through the operating point did not converge at ss_cold, and ngspice then started from the unheld operating point without a warning in the figures. The testbench now holds `pgate` alone and checks the start levels.
+- Holding `core`, `vbias` and `vbias_aux` at zero through the operating point did not converge at ss_cold, and ngspice then started from the unheld operating point without a warning in the figures. An `.ic` on `pgate` alone worked until the inverter ground got its own pin and the network and inverters changed, and then its operating point failed at ss_hot (dynamic gmin, true gmin and source stepping all failed, `startup.error_mv` 1000). A pmos in the testbench now holds `pgate` through an ordinary operating point and lets go at 10 ns.
 - A uic start from zero with the supply up started even the faulty core, because the rails' 20 ns rise kicks it. That case was dropped in favour of the held `pgate`.
 - Pmos outputs at L = 0.15 um lowered `vbias` by 40 mV at ss because of their low output resistance at 0.2 V. L = 0.3 um keeps the mirror within a few millivolts.
 - `vbias` settles somewhat more slowly after the carrier starts. When the gate returns push `vbias` up, the outputs' gate-drain capacitance kicks `pgate`, and the core takes a few tens of nanoseconds to restore it. `low.settle_db` rose to 0.03 dB at the ss corners, against the 0.1 dB row. A core four times larger would halve the tail and cost about 0.03 mA in the low range.
