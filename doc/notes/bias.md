@@ -68,7 +68,7 @@ The `startup` testbench holds three copies of `ribe` with the carrier off in the
 | ss_hot | 0.0068 | 1.05 | 0.22 |
 | ff_cold | 0.0037 | 0.96 | 0.13 |
 
-In the ramp case the core comes up only near the end of the ramp, once the rail leaves the outputs and XM2 enough headroom. At ss_cold `vbias_aux` was still 1.5 mV low at 1.5 us. The figures are from `signoff sim signoff/ribe.toml startup --corner C --samples 0` on commit 0af3a63 with the testbench's hold device (extracted core; the up copy's settle time counts from its release at 10 ns). The resistor-fed bias had no zero-current state and was not run on this testbench.
+In the ramp case the core comes up only near the end of the ramp, once the rail leaves the outputs and XM2 enough headroom. At ss_cold `vbias_aux` was still 1.5 mV low at 1.5 us. The figures are from `signoff sim signoff/ribe.toml startup --corner C --samples 0` on commit 0af3a63 with the testbench's hold device (extracted core; the up copy's time runs from the start of the transient and so includes the 10 ns hold). The resistor-fed bias had no zero-current state and was not run on this testbench.
 
 ## Stability
 
