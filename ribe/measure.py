@@ -21,10 +21,9 @@ REST_PARTS = 10
 REST_TOLERANCE = 0.02
 REST_FLOOR_A = 1e-6
 
-# charge store of one ribe_rail at tt: 200 cap_cmim of 7.70 pF and 200 sg13_hv_nmos of 17.03 pF
-# The MOS part is the small-signal capacitance of one unit at the 1.18 V rail, read from an
-# AC run at 30.5 MHz (4.175 fF per um2 of gate). tests/test_measure.py holds this to the cell.
-RAIL_FARAD = 4.95e-9
+# charge store of one ribe_rail at tt: 240 cap_cmim of 7.70 pF
+# tests/test_measure.py holds this to the cell.
+RAIL_FARAD = 1.85e-9
 RAIL_SHARE_LIMIT = 0.05
 
 SIDES = (("gate_p", "drain_p"), ("gate_n", "drain_n"))
