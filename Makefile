@@ -55,7 +55,7 @@ ron: layout deps
 CROSSINGS_CONFIG := crossings/ribe_crossings.toml
 CROSSING_CORNERS := ff_hot_lowrail ss_cold_bcs ss_hot_bcs ff_cold_wcs
 CROSSING_RUNS := $(foreach bench,high low,$(addprefix $(bench)/,$(CROSSING_CORNERS))) \
-	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold
+	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold range_up/tt range_up/ss_cold
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 

@@ -59,13 +59,17 @@ set num_threads=1
 * operating point of the reference copy
 op
 let op_vbias = v(xref.vbias)
+let op_sense = v(xref.xbias.sense)
 let op_vbias_aux = v(xref.vbias_aux)
 set vbias_op = "$&op_vbias"
 set vbias_aux_op = "$&op_vbias_aux"
 echo "vbias_op_v = $vbias_op"
 echo "vbias_aux_op_v = $vbias_aux_op"
+set sense_op = "$&op_sense"
+echo "sense_op_v = $sense_op"
 
 save v(xramp.vbias) v(xramp.vbias_aux) v(xup.vbias) v(xup.vbias_aux) v(vdd_ramp)
++ v(xramp.xbias.sense) v(xup.xbias.sense)
 + v(xup.vlocal_p) v(xup.vlocal_n) v(xup.xbias.core) v(xup.xbias.pgate)
 tran 1n 2u 0 5n
 
@@ -88,7 +92,18 @@ meas tran up_settle_s when up_error=5m fall=last
 let error_ramp = max(abs(vbias_ramp_v - $vbias_op), abs(vbias_aux_ramp_v - $vbias_aux_op))
 let error_up = max(abs(vbias_up_v - $vbias_op), abs(vbias_aux_up_v - $vbias_aux_op))
 let not_held = (rail_up_start_v - pgate_up_start_v) gt 0.02
-let error_mv = 1000 * max(max(error_ramp, error_up), not_held)
+
+* The reference is an operating point of the same netlist, so a broken start-up could
+* agree with it in a wrong state. Every copy must therefore have let go of its start-up
+* (sense low) and the reference must conduct (vbias well above the held 0.3 V).
+meas tran sense_ramp_v find v(xramp.xbias.sense) at=1.5u
+meas tran sense_up_v find v(xup.xbias.sense) at=1.5u
+let ramp_held = sense_ramp_v gt 0.1
+let up_held = sense_up_v gt 0.1
+let reference_held = $sense_op gt 0.1
+let not_released = max(max(ramp_held, up_held), reference_held)
+let reference_off = $vbias_op lt 0.6
+let error_mv = 1000 * max(max(error_ramp, error_up), max(not_held, max(not_released, reference_off)))
 echo "error_mv = $&error_mv"
 
 set wr_singlescale

@@ -44,12 +44,19 @@ XMR vbias vbias vss vss sg13_hv_nmos w=20u l=0.45u ng=10
 XCB1 vbias vss cap_cmim w=25.8u l=25.8u
 
 * segments 2 to 4 replica, high range only
-* The low range turns its mirror off at the gates (XOFF), because a switch in series
-* with the outputs would take the headroom they need.
-XTP gate_aux range_n pgate vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTN gate_aux en_aux pgate vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Its mirror has a gate of its own (XPA), fed by a copy of XM1 (XMA) that en_aux switches
+* at its source. XMA is 1.2 um so that vbias_aux meets vbias at the slow corners, where
+* its higher drain voltage and the switch's drop leave a 1 um copy 27 mV low. A pass gate from pgate put the 480 um mirror's charge onto the core's
+* loop node on every change to the high range and dropped the core to zero current.
+XMA gate_aux core tail_aux vss sg13_hv_nmos w=1.2u l=0.45u ng=1
++ as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XSA tail_aux en_aux vss vss sg13_lv_nmos w=4u l=0.13u ng=2
++ as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XPA_P gate_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=6u l=0.3u ng=3
++ as=1.62p ad=1.02p ps=10.62u pd=6.02u
+XPA_N gate_aux gate_aux vlocal_n vlocal_n sg13_lv_pmos w=6u l=0.3u ng=3
++ as=1.62p ad=1.02p ps=10.62u pd=6.02u
+* holds the mirror fully off in the low range
 XOFF gate_aux en_aux vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOA_P vbias_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=240u l=0.3u ng=120

@@ -10,7 +10,7 @@ The core is a beta multiplier with the hv device on the bottom. XM1 (1 um) is di
 
 The headroom is what shapes the rest. An hv gate at 0.85 to 0.93 V and a pmos diode above it would need more than the 1.065 V rail that ss leaves after droop. Only XM2's branch has a pmos diode, and XM2's drain sits about 0.5 V below the rail, which is enough for it. Every other pmos (XPC and the outputs) has only the rail less `vbias` across it, 0.14 V at ss_hot, so they are wide (2 um fingers at L = 0.3 um) to stay near saturation.
 
-Each replica is fed by two equal pmos outputs, one on each local rail, so the two sides' rails carry the same bias current. The core's two branches are also split across the rails. In the low range the mirror for `vbias_aux` is turned off at its gates: a transmission gate (XTP, XTN) disconnects `gate_aux` from `pgate` and XOFF pulls it to `vlocal_p`. A switch in series with the outputs would have taken the headroom they need. XND still holds `vbias_aux` at vss.
+Each replica is fed by two equal pmos outputs, one on each local rail, so the two sides' rails carry the same bias current. The core's two branches are also split across the rails. The mirror for `vbias_aux` has a gate node of its own, `gate_aux`, held by a small pmos diode (XPA_P, XPA_N) that a copy of XM1 (XMA) feeds. In the low range `en_aux` opens XMA's source switch (XSA) and XOFF pulls `gate_aux` to `vlocal_p`, so the mirror is off at its gates. A switch in series with the outputs would have taken the headroom they need. XND still holds `vbias_aux` at vss.
 
 The start-up is three small devices. XS1, a long lv pmos, pulls `sense` up with about 1 uA. While XM1 carries no current, XS2 is off, `sense` is high and XS3 pulls `pgate` down, which turns every mirror on. Once `core` is above the hv threshold, XS2 takes `sense` to vss and XS3 turns off. XS2 is an hv device so that it lets go only when XM1 really conducts (see "Problems met").
 
@@ -24,6 +24,9 @@ The start-up is three small devices. XS1, a long lv pmos, pulls `sense` up with 
 | XPD, XPC | sg13_lv_pmos 12 um (6 x 2 um), L = 0.3 um | mirror unit, one on each rail |
 | XOP_P, XOP_N | sg13_lv_pmos 120 um, L = 0.3 um each | 10 units each, so the `vbias` replica runs 20 times XM1's current from both rails |
 | XOA_P, XOA_N | sg13_lv_pmos 240 um, L = 0.3 um each | 20 units each for the 40 um `vbias_aux` replica |
+| XPA_P, XPA_N | sg13_lv_pmos 6 um, L = 0.3 um each | the aux mirror's own unit, split over the two rails |
+| XMA | sg13_hv_nmos 1.2 um, L = 0.45 um | copy of XM1; 1.2 um puts `vbias_aux` within 3 mV of `vbias` at the slow corners (0.928 against 0.931 V at ss_hot, 15 mV high at tt and 28 mV high at ff_cold) |
+| XSA | sg13_lv_nmos 4 um | switches XMA with `en_aux` |
 | XMR, XMRA | sg13_hv_nmos 20 um and 40 um, L = 0.45 um | unchanged, about 10 uA/um at tt, and their 1/gm takes back the gate returns' charge |
 | XS1 | sg13_lv_pmos 0.5 um, L = 10 um | about 1 uA, always on |
 | XS2 | sg13_hv_nmos 1 um, L = 0.45 um | releases the start-up at the hv threshold |
@@ -75,6 +78,8 @@ In the ramp case the core comes up only near the end of the ramp, once the rail 
 The core is a positive-feedback loop whose gain is below one at its operating point, set by XRC's degeneration, so it cannot oscillate. The replicas are plain diodes fed by current sources. Bench `quiet` (drain kicked, carrier off, high range) met both of its rows at all four corners after the change: the largest line at the load was -255 to -259 dBm and at the drains -198 to -212 dBm. Those runs used the quiet testbench with a 10 ps maximum step.
 
 ## Problems met
+
+- The first cut switched the aux mirror onto `pgate` through a transmission gate. A change of the range pin from low to high with the carrier running then put the 480 um mirror's gate charge onto the core's loop node: `pgate` jumped from 0.74 to 1.04 V, the core fell to zero current, the start-up fired, `vbias` sagged from 0.88 to 0.68 V and the carrier took 87 ns (tt) and over 120 ns (ss_cold) to come within 0.1 dB (a copy of bench `high` with the range pin rising at 40 ns, commit cb52cd0). The design review found it by reading. The aux mirror now has its own gate node, and the same run shows `pgate` and `sense` unmoved and the carrier within 0.1 dB after 51 ns (tt) and 106 ns (ss_cold), set by `vbias_aux` charging the gates of segments 2 to 4. Bench `range_up` in the crossings keeps the case (design note "Corner crossings").
 
 - The first start-up had XS3 from `pgate` into `core` and an lv XS2. With the rails already up it stopped at ss_hot with `core` at 0.5 V, because XS3 is a follower and cannot lift `core` above `sense` less an lv threshold, while XS2 (lv) turned `sense` off before the hv XM1 conducted. `vbias` stayed at 0.34 V (startup.error_mv 596 at ss_hot). XS3 now pulls `pgate` to vss and XS2 is an hv device.
 - Holding `core`, `vbias` and `vbias_aux` at zero through the operating point did not converge at ss_cold, and ngspice then started from the unheld operating point without a warning in the figures. An `.ic` on `pgate` alone worked until the inverter ground got its own pin and the network and inverters changed, and then its operating point failed at ss_hot (dynamic gmin, true gmin and source stepping all failed, `startup.error_mv` 1000). A pmos in the testbench now holds `pgate` through an ordinary operating point and lets go at 10 ns.

@@ -80,3 +80,22 @@ The same circuit with `ribe_core` as its schematic has none of the core's wiring
 
 Without the wiring the drain rings well below ground at tt and ff_cold and peaks at 4.46 V at ff_cold, so the schematic alone would fail `vds_peak`. The extraction adds 1.4 to 2.8 mW of pre-driver power through the gate and inverter wiring. The schematic is only a check of the blocks; every row is judged on the extracted core.
 
+
+## Each capacitance counted once
+
+signoff's extraction gives every MOS `pre_layout=0`, which turns off the kit model's own estimate of overlap and fringe capacitance, since Magic's wiring capacitance already holds it. The finger merge wrote only w, l, ng and the junction terms, so every merged device fell back to the kit's default `pre_layout=1` and the core's drains and gates carried both estimates. The merge now carries every parameter that it does not sum onto the merged device, keeps fingers with different settings apart, and fails on a parameter it does not know (tests in `tests/test_merge_fingers.py`, among them a finger written with its diffusions swapped and unequal areas).
+
+The same circuit before and after the fix, benches `high` and `low`, extracted core. "Before" is the whole sign-off run of commit 2166ac8 (the circuit of abe0016), and "after" is `signoff sim signoff/ribe.toml BENCH --corner C --samples 0` on commit d4f94f8, which changes only the merge. Both read with the measurement code of abe0016.
+
+| Figure | tt before / after | ss_cold before / after | ss_hot before / after | ff_cold before / after |
+|---|---|---|---|---|
+| high.pout_dbm | 5.99 / 6.22 | 5.18 / 5.53 | 4.02 / 4.37 | 6.58 / 6.79 |
+| high.eff_pct | 18.9 / 20.9 | 19.4 / 21.3 | 16.0 / 17.7 | 18.1 / 20.0 |
+| high.zvs_pct | 16.0 / 8.6 | 27.2 / 19.3 | 32.8 / 25.7 | 3.7 / 0.8 |
+| high.vds_peak_v | 2.62 / 2.80 | 2.13 / 2.31 | 1.92 / 2.08 | 3.18 / 3.385 |
+| high.pvdd_mw | 11.82 / 10.33 | 8.46 / 7.71 | 8.26 / 7.56 | 15.14 / 13.23 |
+| low.pout_dbm | -5.55 / -5.46 | -6.34 / -6.16 | -7.97 / -7.79 | -4.51 / -4.41 |
+| low.eff_pct | 6.37 / 7.00 | 7.16 / 7.84 | 5.19 / 5.68 | 6.25 / 6.90 |
+| low.zvs_pct | 34.3 / 27.0 | 41.8 / 35.2 | 50.5 / 44.3 | 20.0 / 12.5 |
+
+About 1.5 mW of the drive power and a good part of the slow corners' miss came from the double count. It also took 0.2 V of margin from the ff_cold peak, which sat 15 mV under its limit. The design was then changed where the corners spread (design note "Switching over the corners").

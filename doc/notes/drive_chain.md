@@ -9,19 +9,23 @@ The table gives the sizes as built. The chain, rail and bias tables further down
 | Item | Value | Why |
 |---|---|---|
 | NAND (`ribe_predrive`) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um, times `scale` (1.5 for segment 1, 1.17 for segments 2 to 4) | delay target at tt and rail drop together, 9 um pull-up balances the stack |
-| Last inverter, segment 1 | nmos 16 um (8 fingers), pmos 36 um (18 fingers), L = 0.13 um | scaled with the 136 um segment |
-| Last inverter, segments 2 to 4 | nmos 14 um (7 fingers), pmos 28 um (14 fingers), L = 0.13 um | scaled with the 104 um segments |
+| Last inverter, segment 1 | nmos 22 um (11 fingers), pmos 36 um (18 fingers), L = 0.13 um | scaled with the 136 um segment, pull-down strengthened for the low range (design note "Switching over the corners") |
+| Last inverter, segments 2 to 4 | nmos 14 um (7 fingers), pmos 22 um (11 fingers), L = 0.13 um | scaled with the 104 um segments, pull-up weakened to hold the turn-on back at the slow corners |
 | Coupling capacitor | cap_cmim 34.7 um square (1.8 pF) for segment 1, 30.1 um square (1.36 pF) for the others | about seven times the gate, coupling at least 0.86 at cap_bcs |
 | Gate return | rppd l = 10.6 um, w = 2.25 um (1.24 kohm) for segment 1 and 1.7 um (1.64 kohm) for the others | gate bias time constant about 2.5 ns, so the returns settle long before cycle 80 (design note "Settling after the carrier starts") |
 | Switch segment | sg13_hv_nmos 136 um (segment 1) and 104 um (segments 2 to 4), L = 0.45 um, 2 um fingers | output at ss_hot |
-| Rail resistor | rppd w = 72 um, l = 1.1 um, 5 ohm at res_typ | a third of the first cut's droop when the chain starts |
-| Rail capacitor | 480 x cap_cmim 71.6 x 71.6 um, 3.7 nF at cap_typ | 18.5 ns, the first cut's rejection at 30.5 MHz |
-| Replicas | sg13_hv_nmos 20 um (`vbias`) and 40 um (`vbias_aux`), L = 0.45 um, 2 um fingers, each fed by two rppd of l = 15 um (w = 1.5 um and 3 um), one from each rail | about 10 uA/um at tt; the settling note has the levels |
+| Rail resistor | rppd w = 36 um, l = 1.1 um, 10 ohm at res_typ | 18.5 ns with half the capacitor (design note "Local rail filter") |
+| Rail capacitor | 240 x cap_cmim 71.6 x 71.6 um, 1.85 nF at cap_typ | half the area of the 3.7 nF before |
+| Replicas | sg13_hv_nmos 20 um (`vbias`) and 40 um (`vbias_aux`), L = 0.45 um, 2 um fingers, fed by pmos mirrors of a constant-gm core, half from each rail | design note "Gate bias" |
 | vbias and vbias_aux decoupling | one cap_cmim 25.8 um square (1 pF) on each | filters the carrier ripple, which the two sides mostly cancel |
 
 For a fingered device the drain and source areas and perimeters follow the kit's own formulas for an even finger count (z1 = 0.34 um, z2 = 0.38 um). For the switch this gives as = 18.08 pm2, ad = 17.48 pm2, ps = 114.08 um and pd = 109.48 um.
 
 The switch's gate capacitance was measured with an AC run at 100 MHz, drain at 0.85 V (`cg_tt.sp`, first-cut 92 um segment). At tt it rises from 88 fF at 0.4 V to 137 fF at 0.7 V and 175 fF at 1.2 V. The coupling capacitor was 6.9 times the on-state value, and both have since grown together with the segment. A 1.1 pF capacitor (6.3 times) left only 0.853 of coupling at ff_cold, so it was raised to 1.2 pF.
+
+## Where the drive power goes
+
+POWER_TABLE
 
 ## Chain results
 

@@ -78,3 +78,23 @@ A lighter chain saves as much power as it costs output, and a stronger bias rais
 ## Bank setting and zero-voltage switching
 
 The bank is now 2.5 um square, about 10 fF, because the drawn core's wiring took over the capacitance it used to add in the high range. It is still off in the low range. At tt the low range turns on with the drain at 34% of its peak (extracted), against the 20% of the project row `function_low`. The drain has the junction capacitance of all four segments (448 um) and only segment 1's current to ring it down. With the 12 ohm and 3 ohm resistors in the table above the figure was 33.9% and 30.5%, and the lighter segment 1 chain gave 36.7% (extracted), so none of these moves it near 20%. Removing capacitance in the low range would need a larger bank in the high range, which takes switch width away from the slow corners' output. The row stays on the pending list.
+
+## After the corner rework
+
+The network, bias and drive changes of the design note "Switching over the corners" moved the low range as well. The constant-gm bias lifts `vbias` at ss_hot (0.93 V against 0.87 V), which gave the low range 0.44 dB there on the first build's network and narrowed its spread over the four corners from 3.38 to 2.85 dB (design note "Gate bias"). The network whose reactance holds over the MIM corner took part of that back, because the first build's load had drawn more power at cap_wcs, which the slow corners use, and less at cap_bcs. The low-range output now spans about 3.5 dB, inside the -8 to -4 dBm window with little to spare at either end, and the efficiency at ss_hot is still under 6%.
+
+### Attempts on the efficiency at ss_hot
+
+Each row is bench `low` with the change named, on copies of the tree with the constant-gm bias, the reference network of the design note "Switching over the corners" and the layout with the source bands, `signoff sim signoff/ribe.toml low --corner C --samples 0`, extracted core.
+
+| Attempt | pout_dbm ss_hot | eff_pct ss_hot | pout_dbm ff_cold | pout_dbm tt | eff_pct tt |
+|---|---|---|---|---|---|
+| reference (pull-ups of all last inverters 0.75 times) | -7.93 | 5.18 | -4.14 | -5.59 | 6.62 |
+| segment 1's replica twice as wide (`vbias` about 40 mV lower) | -8.63 | 4.61 | -4.37 | -6.00 | 6.22 |
+| segment 1's replica four times as wide | -9.34 | 4.07 | -4.57 | -6.38 | 5.84 |
+| segment 1's last inverter 1.33 times (22 / 36 um) | -7.58 | 5.26 | -4.06 | -5.44 | 6.54 |
+| the same and segment 1's NAND at scale 2.0 | -7.50 | 5.21 | -4.04 | -5.40 | 6.48 |
+
+At ss_hot segment 1's gate is a slow triangle (about 250 ps from low to high) that stays above threshold for most of the period, and the low range behaves like a resistive path: a lower bias lowers the output and the efficiency together, and a stronger chain buys output at the same efficiency. We kept the 22 / 36 um last inverter, which narrows the spread by 0.27 dB. Segment 1's chain and bias take about 2.6 mW at ss_hot against 0.18 mW of output, so a 6% efficiency there needs either about 0.6 dB more output, which the window's top at ff_cold does not leave, or a quarter less drive, which costs the output. `eff_low` stays on the pending list with these attempts and those of "Efficiency at ss_hot" above.
+
+The project row `function_low` (at most 20% at tt) moved from 34.3% to about 20% with the weaker pull-ups and the new network, and sits on its limit (figure in the README).

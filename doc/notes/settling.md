@@ -42,3 +42,7 @@ Bench `high` at ss_hot on the schematic, with the drain wire load then estimated
 Removing the pass gate and stiffening the replicas brought the bias within a few millivolts by cycle 80, and the last two rows show that the rail then made up the rest. The output at ss_hot before the fix read higher only because it was averaged over the pumped bias.
 
 On the extracted core at ss_hot the choice of rail was made in the same way (`high`, ss_hot, the replicas as built): a 10 ohm, 1.85 nF rail left `settle_db` at 0.099 and the output at 3.77 dBm, a 5 ohm rail with 1.85 nF gave 0.022 dB and 4.01 dBm, and the 5 ohm, 3.7 nF rail that keeps the 18 ns filter gives 0.058 dB and 4.02 dBm.
+
+## Later changes
+
+The bias and the rail have since been replaced, and the rows `settled` and `settled_low` held through both changes. The replicas are now fed by a constant-gm core (design note "Gate bias"), which keeps their 1/gm low at every corner. The rail is now 10 ohm and 1.85 nF, the same 18 ns on half the area, so its droop when the carrier starts is about twice what it was (design note "Local rail filter"). The figures at every corner are in the README.
