@@ -4,11 +4,12 @@
 + drain_p drain_n vss vss_drive
 
 * last inverters, p side
-* The pull-ups of segments 2 to 4 are 22 um against 14 um of pull-down, so their gates rise
-* later. That holds turn-on back while the drain is still falling at the slow corners.
-* Segment 1's 22 um pull-down sharpens its edges at ss, which the low range runs on.
+* The pull-ups are weak against the pull-downs (22 / 14 um for segments 2 to 4, 30 / 22 um
+* for segment 1), so the gates rise later. That holds turn-on back while the drain is still
+* falling at the slow corners and in the low range. Segment 1's 22 um pull-down sharpens
+* its falling edge at ss, which the low range runs on.
 xinv_np1 o_p1 a_p1 vss_drive vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
-xinv_pp1 o_p1 a_p1 vlocal_p vlocal_p sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
+xinv_pp1 o_p1 a_p1 vlocal_p vlocal_p sg13_lv_pmos w=30u l=0.13u ng=15 ad=6p as=6p pd=38u ps=38u
 xinv_np2 o_p2 a_p2 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
 xinv_pp2 o_p2 a_p2 vlocal_p vlocal_p sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_np3 o_p3 a_p3 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
@@ -53,7 +54,7 @@ xrb_p bk_p vss vss rppd w=0.5u l=40u
 
 * last inverters, n side
 xinv_nn1 o_n1 a_n1 vss_drive vss sg13_lv_nmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
-xinv_pn1 o_n1 a_n1 vlocal_n vlocal_n sg13_lv_pmos w=36u l=0.13u ng=18 ad=6.84p as=7.44p pd=42.84u ps=47.44u
+xinv_pn1 o_n1 a_n1 vlocal_n vlocal_n sg13_lv_pmos w=30u l=0.13u ng=15 ad=6p as=6p pd=38u ps=38u
 xinv_nn2 o_n2 a_n2 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
 xinv_pn2 o_n2 a_n2 vlocal_n vlocal_n sg13_lv_pmos w=22u l=0.13u ng=11 ad=4.48p as=4.48p pd=28.48u ps=28.48u
 xinv_nn3 o_n3 a_n3 vss_drive vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u

@@ -184,3 +184,121 @@ Suspicions that the review checked and dropped: the settling itself (0.004 to 0.
 deck), the replicas' headroom and start-up (no loop), the pmos feed switch's drop (56 to 93 mV),
 the rail's rejection at 30.5 MHz (10.8 dB at tt, 9.3 dB at ff_cold), and the range change
 (segments 2 to 4 re-bias in about 7 ns).
+
+Third review, of the extracted figures and the corner rework
+------------------------------------------------------------
+
+A review of the built design read its extracted figures, measurement code and CI script against
+the circuit, on copies of the tree with ``signoff sim ... --samples 0``. Its findings 18 to 25 are
+below with the change each brought. After the bias, drive, network and rail were reworked, a
+reviewer who had only the specification and the changed cells and benches read them for faults
+between the blocks (start-up, range change, the corners' crossings) by reading and arithmetic
+alone, for about ten minutes; its findings are 26 to 29. Figures without a named run are from the
+whole sign-off run of commit FINAL_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The merged core carried the kit's pre-layout capacitance on top of Magic's. The merge
+       wrote only w, l, ng and the junction terms, so the merged devices fell back to
+       ``pre_layout=1``. With it restored the ff_cold peak had 15 mV of margin and the slow
+       corners' ``zvs_pct`` fell by 7 points.
+     - high
+     - The merge carries every parameter that it does not sum, keeps fingers with different
+       settings apart and fails on one it does not know.
+     - ``tests/test_merge_fingers.py`` (a dropped parameter, a swapped finger with unequal areas,
+       unknown and unreadable parameters, every other line and the totals unchanged); the
+       figures before and after in the tuning note ("Each capacitance counted once").
+   * - 19
+     - The bias amplified the switch's corner spread: replicas fed by rppd from the local rail
+       drew 0.34 mA at ss_hot against 1.04 mA at ff_cold.
+     - medium
+     - A constant-gm core mirrored into the replicas (design note "Gate bias"), with a start-up
+       shown by a bench.
+     - ``startup`` at the four corners (STARTUP_WORST mV worst, limit 5 mV); ``low`` at the four
+       corners; the switch's on-resistance per corner in the design note "Switching over the
+       corners".
+   * - 20
+     - The drive took 11.8 of the 21.0 mW at tt, and its current step set the two rail filters
+       at 2 x 3.7 nF (4.9 mm2).
+     - medium
+     - Weaker pull-ups on segments 2 to 4, and a 10 ohm, 1.85 nF rail on half the area. A rail
+       of MIM stacked over MOS capacitors met the rows on 42% of the area, but made every
+       transient six times slower and was not kept (design note "Local rail filter").
+     - The power table in the drive note; ``pushing`` (PUSH_WORST dBc worst) and ``settled``
+       (SETTLE_WORST dB worst) at the four corners.
+   * - 21
+     - The switch sources returned on 0.26 um of Metal1 up to 59 um long (about 25 ohm), the
+       inverters shared a 1 um ground strap, and there were no guard rings. No bench held any
+       of that resistance.
+     - medium
+     - Metal2 and Metal3 source bands tied at both ends to a ptap guard ring, the inverters'
+       ground on a pin of its own (``vss_drive``), a guard ring around the inverters.
+     - The power-path table in the layout note; ``make ron`` (on-resistance 9.74 ohm extracted
+       with routing resistance against 8.32 ohm on the schematic, 16.04 ohm on the old layout);
+       ``signoff/ribe_core.toml`` (DRC, LVS, ``bank_plate_unconnected`` caught).
+   * - 22
+     - ``zvs_pct`` read segment 1's gate only and took the magnitude of the mean.
+     - medium
+     - Every segment group's gate on both sides, the mean of the magnitudes, the worst side
+       and segment (``zvs_segment``).
+     - Known-answer tests in ``tests/test_measure.py`` (segment 2 later than segment 1 in both
+       orders and on both sides, readings of alternating sign); ``function`` rows.
+   * - 23
+     - ``pvdd_mw`` was averaged while the local rails were still discharging (2% at tt).
+     - low
+     - The charge the rail capacitors give up over the window is added back; a test holds the
+       rail capacitance in the measurement to the cell.
+     - ``high`` and ``low`` print ``rail_discharge_mw``; tests with a step before cycle 80 and a
+       ripple in phase with ``vdd_src``.
+   * - 24
+     - ``quiet`` ran gear at a 10 ps step, which damps a 5 GHz ring to 0.2% of its true decay
+       over 30 ns.
+     - medium
+     - The step is 2 ps, at which a planted tank reads its decay within 5%.
+     - ``tests/cases/quiet_tank.sp`` run by the tests under the bench's method and step;
+       ``quiet`` and ``quiet_drains`` at the four corners; the new ``zdrain`` rows (real part of
+       the drain impedance, carrier off, ZDRAIN_WORST ohm lowest).
+   * - 25
+     - ``.ci/run`` and ``make deps`` installed into the first ``python3`` on the PATH, which a
+       fresh Debian system Python refuses.
+     - high
+     - The Makefile creates a virtual environment (``.venv``) and every bench's post step uses
+       it; ``.ci/run`` installs python3-venv where it is missing.
+     - ``make deps`` and ``.ci/run`` with a PATH of the system's directories alone and an
+       empty HOME (README).
+   * - 26
+     - A change of the range pin from low to high put the 480 um aux mirror's gate charge onto
+       the constant-gm core's loop node through its pass gate. The core fell to zero current
+       and the carrier took over 100 ns to settle at ss_cold.
+     - medium
+     - The aux mirror has a gate node of its own, fed by a copy of the core's diode that
+       ``en_aux`` switches at its source.
+     - ``range_up`` in the crossings (``vbias`` dips RANGE_DROP mV, the start-up stays
+       released); the run before and after in the bias note.
+   * - 27
+     - ``startup`` compared each copy with an operating point of the same netlist, so a
+       start-up that never lets go, or a wrong state that the operating point also finds,
+       could pass.
+     - medium
+     - Every copy must have let go of its start-up (``sense`` low) at 1.5 us, and the reference
+       must conduct.
+     - ``startup`` at the four corners.
+   * - 28
+     - The bias mirror's outputs have about 0.12 V of headroom at ss_hot with the 10 ohm rail's
+       droop, and about 0.08 V at ss with bcs passives.
+     - low
+     - None: the estimate moves ``vbias`` by about 5 mV.
+     - The crossings (design note "Corner crossings").
+   * - 29
+     - The bank is on in the high range, the opposite of the specification's sentence.
+     - low
+     - Kept, as in finding 17.
+     - ``low`` at the crossings with bcs and wcs passives.

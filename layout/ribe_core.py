@@ -9,7 +9,7 @@ SW_NG = [68, 52, 52, 52]
 SW_L = 0.45
 SB_W, SB_NG = 80.0, 40                     # bank switch, sg13_hv_nmos
 INV_N_W, INV_N_NG = [22.0, 14.0, 14.0, 14.0], [11, 7, 7, 7]     # last inverters, sg13_lv
-INV_P_W, INV_P_NG = [36.0, 22.0, 22.0, 22.0], [18, 11, 11, 11]
+INV_P_W, INV_P_NG = [30.0, 22.0, 22.0, 22.0], [15, 11, 11, 11]
 INV_L = 0.13
 CC_SIDE = [34.7, 30.1, 30.1, 30.1]         # coupling caps, cap_cmim w = l
 CB_SIDE = 2.5                              # bank cap, cap_cmim w = l

@@ -26,7 +26,8 @@ HOLD_CYCLES = 40
 STEP_S = 0.4e-9
 SETTLED_V = 0.002
 FIT_RMS = 0.01
-RAIL_SWEEP_V = (1.02, 1.08, 1.14, 1.20, 1.26, 1.32)
+# down to 0.96 V, because the 10 ohm local rail sits near 1.02 V at ss_hot
+RAIL_SWEEP_V = (0.96, 1.02, 1.08, 1.14, 1.20, 1.26, 1.32)
 PUSH_STEP_V = 0.025
 TONE_V = 0.05
 TONE_HZ = 30.5e6

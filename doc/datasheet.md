@@ -4,7 +4,7 @@ Differential class-E power amplifier for the 2.4 GHz transmitter of a wearable p
 
 ## Description
 
-Ribe turns a complementary 2.44 GHz CMOS carrier into about +6 dBm into 50 ohm in its high range and about -5.5 dBm in its low range (typical corner). Each side has a switch of four `sg13_hv_nmos` segments (136 um for segment 1, 104 um for each of segments 2 to 4, L = 0.45 um). Every segment is driven by a NAND and a last inverter on a filtered local rail, through a coupling capacitor, and its gate is returned to a bias that sits just above the switch threshold. The drains reach the load through 8.8 nH feed coils, an L-match per side and a transformer balun, which present 170 + j100 ohm to each drain at the carrier.
+Ribe turns a complementary 2.44 GHz CMOS carrier into about +6 dBm into 50 ohm in its high range and about -5.5 dBm in its low range (typical corner). Each side has a switch of four `sg13_hv_nmos` segments (136 um for segment 1, 104 um for each of segments 2 to 4, L = 0.45 um). Every segment is driven by a NAND and a last inverter on a filtered local rail, through a coupling capacitor, and its gate is returned to a bias that a constant-gm core holds about 0.2 V above the switch threshold. The drains reach the load through 8.5 nH feed coils, an L-match per side and a transformer balun with its secondary capacitor in series with the load, which present 158 + j104 ohm to each drain at the carrier and hold the reactance within 9 ohm over the MIM corner.
 
 The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. Ribe has no enable pin, so the bias runs whenever the 1.2 V rail is up.
 
@@ -25,11 +25,11 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 
 | Block | Contents |
 |---|---|
-| `ribe_rail` | 5 ohm rppd and 3.7 nF of cap_cmim from `vdd` to each side's local rail (18 ns) |
-| `ribe_bias` | two threshold replicas fed from both local rails (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), range decode |
+| `ribe_rail` | 10 ohm rppd and 1.85 nF of cap_cmim from `vdd` to each side's local rail (18 ns) |
+| `ribe_bias` | constant-gm core with its start-up, mirrored from both local rails into two threshold replicas (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), range decode |
 | `ribe_predrive` | NAND of the carrier and a segment enable, one per segment |
-| `ribe_core` | last inverters, coupling capacitors, gate returns, switch segments, segment 1 series resistors, drain banks (drawn) |
-| `ribe_network` | feed coils, L-match coils, shunt capacitor across the pair, balun with its secondary capacitor |
+| `ribe_core` | last inverters, coupling capacitors, gate returns, switch segments, segment 1 series resistors, drain banks (drawn, with the last inverters' ground on a pin of its own, `vss_drive`, tied to `vss` at the top level) |
+| `ribe_network` | feed coils, L-match coils, shunt capacitor across the pair, balun with its secondary capacitor in series with the load |
 
 ## Pins
 
@@ -40,7 +40,7 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 | `range` | input, static | 0 or `vdd` | 1 selects the high range and 0 the low range. It draws only leakage (under 0.1 nA). |
 | `vdd` | supply | 1.2 V | the patch's logic rail, feeds the local rails and the bias |
 | `vdrain` | supply | 0.80 to 0.90 V, or 0.30 V | drain supply, reached only through the two feed coils |
-| `rfout` | output | | single-ended output to the 50 ohm load, DC-grounded through the balun secondary (about 2 ohm) |
+| `rfout` | output | | single-ended output to the 50 ohm load, DC-blocked by the balun secondary's series capacitor (1.2 pF) |
 | `vss` | ground | 0 V | ground of every block and the cold end of the balun secondary |
 
 ## Absolute maximum ratings
@@ -49,12 +49,12 @@ No breakdown, hot-carrier or ageing check against the kit's rules has been run. 
 
 | Item | Limit | Basis |
 |---|---|---|
-| Peak drain-source voltage of the switches (inside, at `drain_p` and `drain_n`) | 3.4 V | the specification's stress limit. The switches reach 3.18 V at ff_cold with the drain at 0.90 V. |
+| Peak drain-source voltage of the switches (inside, at `drain_p` and `drain_n`) | 3.4 V | the specification's stress limit. The switches reach 3.28 V at ff_cold with the drain at 0.90 V. |
 | `vdd` | 1.32 V | highest rail simulated. The pre-driver uses the kit's thin-oxide devices, which are meant for 1.2 V logic (kit documentation "IHP Open Source PDK", section "SG13G2 Process Node"). |
 | `vdrain`, high range | 0.90 V | highest drain supply simulated. The drain peak above grows with it. |
 | `vdrain`, low range | 0.315 V | highest low-range drain supply simulated |
 | `inp`, `inn`, `range` | 0 to `vdd` | CMOS levels from the 1.2 V logic |
-| DC on `rfout` | none | the balun secondary shorts `rfout` to `vss` at DC |
+| DC on `rfout` | none simulated | the balun secondary's series capacitor blocks DC; its voltage rating was not checked |
 | Temperature | -20 to 85 C | corners simulated |
 
 ## Recommended operating conditions
@@ -83,50 +83,55 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 | ss_hot | ss | 1.08 | 85 | wcs | 0.80 / 0.285 |
 | ff_cold | ff | 1.32 | -20 | bcs | 0.90 / 0.315 |
 
-The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged, and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
+The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- S: the whole sign-off run of commit 429bbb8 (`.ci/run` on a clean clone). The circuit has not changed since.
-- S67: the whole sign-off run of commit 67271e6, whose circuit is the same (design note "Low range at tt").
-- S7: the whole sign-off run of commit 2166ac8 (`.ci/run` on a clean clone), which gives the same transistor figures as S and the model's rows at tt.
-- P: the runs made for this datasheet on the tree after commit 0bd33e0 (circuit of 429bbb8), each named where it is quoted. The high bench at tt in P gives exactly the figures of S.
+- W: the whole sign-off run of commit 3324dd0 (`signoff run signoff/ribe.toml` on a clean clone). The commits after it change only documents.
+- P: the runs made for this datasheet on commit 3324dd0, each named where it is quoted.
 
 Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
 
 | Figure | Bench figure | Min | Typ | Max | Unit | Limit | From | Run |
 |---|---|---|---|---|---|---|---|---|
 | **High range**, `range` = 1 | | | | | | | | |
-| Output power | `high.pout_dbm` | 4.02 (ss_hot) | 5.99 | 6.58 (ff_cold) | dBm | at least 4 | extracted | S |
-| Overall efficiency | `high.eff_pct` | 16.0 (ss_hot) | 18.9 | 19.4 (ss_cold) | % | at least 15 | extracted | S |
-| Drain efficiency | `high.drain_eff_pct` | 33.8 (ss_hot) | 43.4 | 45.8 (ff_cold) | % | | extracted | S |
-| Total DC power | `high.pdc_mw` | 15.7 (ss_hot) | 21.0 | 25.1 (ff_cold) | mW | at most 25 at tt | extracted | S |
-| Power from the 1.2 V rail | `high.pvdd_mw` | 8.26 (ss_hot) | 11.82 | 15.14 (ff_cold) | mW | | extracted | S |
-| Power from the drain supply | `high.pdc_mw` less `high.pvdd_mw` | 7.4 (ss_hot) | 9.15 | 10.0 (ff_cold) | mW | | extracted | S |
-| Peak drain voltage | `high.vds_peak_v` | 1.92 (ss_hot) | 2.62 | 3.18 (ff_cold) | V | at most 3.4 at ff_cold | extracted | S |
-| Drain voltage at turn-on, share of its peak | `high.zvs_pct` | 3.7 (ff_cold) | 16.0 | **32.8** (ss_hot) | % | at most 20 | extracted | S |
-| Second harmonic, matched pair | `high.h2_dbc` | -120 (ff_cold) | -114 | -110 (ss_cold) | dBc | | extracted | S |
-| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -70.6 | | -45.4 | dBc | at most -40 (stretch) | extracted | S |
-| Third harmonic | `high.h3_dbc` | -31.6 (ss_hot) | -27.0 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | S |
-| Carrier change over the kept window | `high.settle_db` | 0.002 (ff_cold) | 0.010 | 0.058 (ss_hot) | dB | at most 0.1 (project) | extracted | S |
-| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.41 (ss_hot) | 0.49 | 0.53 (ff_cold) | V | | extracted | S |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -41.7 (ff_cold) | -38.5 | -33.8 (ss_cold) | dBc | at most -30 | extracted | S |
+| Output power | `high.pout_dbm` | 4.17 (ss_hot) | 6.22 | 7.21 (ff_cold) | dBm | at least 4 | extracted | W |
+| Overall efficiency | `high.eff_pct` | 15.9 (ss_hot) | 20.0 | 21.3 (ff_cold) | % | at least 15 | extracted | W |
+| Drain efficiency | `high.drain_eff_pct` | 31.4 (ss_hot) | 41.4 | 46.3 (ff_cold) | % |  | extracted | W |
+| Total DC power | `high.pdc_mw` | 16.4 (ss_hot) | 20.9 | 24.7 (ff_cold) | mW | at most 25 at tt | extracted | W |
+| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.87 (ss_cold) | 10.81 | 13.33 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `high.pdrain_mw` | 8.32 (ss_hot) | 10.13 | 11.38 (ff_cold) | mW |  | extracted | W |
+| Peak drain voltage | `high.vds_peak_v` | 2.16 (ss_hot) | 2.82 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold | extracted | W |
+| Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.6 (ff_cold) | 5.4 | 15.7 (ss_hot) | % | at most 20 | extracted | W |
+| Second harmonic, matched pair | `high.h2_dbc` | -93 (tt) | -93 | -72 (ff_cold) | dBc |  | extracted | W |
+| Third harmonic | `high.h3_dbc` | -30.6 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
+| Carrier change over the kept window | `high.settle_db` | 0.004 (ff_cold) | 0.015 | 0.071 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.46 (ss_hot) | 0.50 | 0.53 (ff_cold) | V |  | extracted | W |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.4 (ff_cold) | -39.0 | -33.8 (ss_cold) | dBc | at most -30 | extracted | W |
 | **Low range**, `range` = 0 | | | | | | | | |
-| Output power | `low.pout_dbm` | -7.97 (ss_hot) | -5.55 | -4.51 (ff_cold) | dBm | -8 to -4 | extracted | S |
-| Overall efficiency | `low.eff_pct` | **5.19** (ss_hot) | 6.37 | 7.16 (ss_cold) | % | at least 6 | extracted | S |
-| Power from the 1.2 V rail | `low.pvdd_mw` | 2.43 (ss_hot) | 3.53 | 4.71 (ff_cold) | mW | | extracted | S67 |
-| Power from the drain supply | `low.pdrain_mw` | 0.65 (ss_hot) | 0.84 | 0.96 (ff_cold) | mW | | extracted | S67 |
-| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 20.0 (ff_cold) | **34.3** | 50.5 (ss_hot) | % | at most 20 at tt (project) | extracted | S |
-| Carrier change over the kept window | `low.settle_db` | 0.001 (ff_cold) | 0.005 | 0.021 (ss_hot) | dB | at most 0.1 (project) | extracted | S |
-| **Carrier off**, high range, one drain kicked | | | | | | | | |
-| Largest line at the load, 50 MHz to 10 GHz | `quiet.max_line_dbm` | -257 (ss_hot, ff_cold) | -255 | -254 (ss_cold) | dBm | at most -60 | extracted | S |
-| Largest line at either drain | `quiet.max_drain_line_dbm` | -209 (ff_cold) | -207 | -206 (ss_cold) | dBm | at most -60 (project) | extracted | S |
+| Output power | `low.pout_dbm` | -7.61 (ss_hot) | -5.47 | -4.12 (ff_cold) | dBm | -8 to -4 | extracted | W |
+| Overall efficiency | `low.eff_pct` | **5.22** (ss_hot) | 6.49 | 7.12 (ff_cold) | % | at least 6 | extracted | W |
+| Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.48 (ss_cold) | 3.47 | 4.38 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `low.pdrain_mw` | 0.71 (ss_hot) | 0.90 | 1.05 (ff_cold) | mW |  | extracted | W |
+| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 14.0 (ff_cold) | **20.4** | 27.9 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
+| Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.011 | 0.035 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| **Carrier off**, high range | | | | | | | | |
+| Largest line at the load, 50 MHz to 10 GHz, one drain kicked | `quiet.max_line_dbm` | -273 (ff_cold) | -272 | -272 (tt) | dBm | at most -60 | extracted | W |
+| Largest line at either drain | `quiet.max_drain_line_dbm` | -208 (ss_cold) | -202 | -202 (tt) | dBm | at most -60 (project) | extracted | W |
+| Lowest real part at the drains, differential, 10 MHz to 10 GHz | `zdrain.min_real_diff_ohm` | 13.7 (ff_cold) | 13.7 | 13.8 (ss_cold) | ohm | at least 0 (project) | extracted | W |
+| Lowest real part at the drains, common mode | `zdrain.min_real_cm_ohm` | 5.52 (ff_cold) | 5.54 | 5.57 (ss_cold) | ohm | at least 0 (project) | extracted | W |
+| Power from the 1.2 V rail | `quiet.idle_vdd_mw` | 0.46 (ss_cold) | 1.06 | 1.46 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `quiet.idle_drain_mw` | 4.67 (ss_cold) | 10.42 | 14.17 (ff_cold) | mW |  | extracted | W |
+| **Bias start-up** | | | | | | | | |
+| `vbias` | `startup.vbias_op_v` | 0.815 (ff_cold) | 0.880 | 0.931 (ss_hot) | V |  | extracted | W |
+| Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0003 (ss_cold) | 0.0039 | 0.0063 (ss_hot) | mV | at most 5 (project) | extracted | W |
+| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -62.5 | | -43.2 | dBc | at most -40 (stretch) | extracted | W |
 | **Carrier input** | | | | | | | | |
-| Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.8 (ss_hot) | 110.4 | 112.9 (ff_cold) | fF | | extracted | P |
-| Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 100.9 (ss_hot) | 103.6 | 106.2 (ff_cold) | fF | | extracted | P |
+| Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.9 (ss_hot) | 110.5 | 112.9 (ff_cold) | fF | | extracted | P |
+| Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 101.0 (ss_hot) | 103.7 | 106.3 (ff_cold) | fF | | extracted | P |
 
 Two notes on the figures:
 
-- The transient figures are averaged over carrier cycles 80 to 400 of a run that starts the carrier at cycle 0. The carrier is settled by cycle 80, but the current drawn from the 1.2 V rail is not. It rises with the local rail's 18 ns time constant and reaches 99% of its final value only after about 87 ns (cycle 212). In the high bench at tt (P, `signoff sim signoff/ribe.toml high --corner tt --samples 0 --out build/plots/high`) the rail current averages 9.85 mA over the kept window and 10.08 mA over the last 20 cycles. The steady rail power in a long burst is therefore about 2% above `high.pvdd_mw` (12.10 mW against 11.82 mW at tt), and the steady overall efficiency at tt is 18.7% against the 18.9% of `high.eff_pct`. The drain current is steady from cycle 80 on.
-- The second harmonic of the matched pair is as low as the balun's symmetry allows. The mismatch row shows what a real pair gives.
+- The transient figures are averaged over carrier cycles 80 to 400 of a run that starts the carrier at cycle 0. The carrier is settled by cycle 80 (`settle_db`), but the local rails are still drooping, so the power from the 1.2 V rail adds back the charge that the rail capacitors give up over the window (`high.rail_discharge_mw`, 0.21 mW at tt). The figures above are therefore the steady rail power of a long burst.
+- The second harmonic of the matched pair is as low as the balun's symmetry and the bias mirrors allow. The mismatch row shows what a real pair gives.
 
 ### Input capacitance
 
@@ -134,32 +139,28 @@ The capacitance is the imaginary part of the small-signal admittance at `inp` at
 
 | Corner | Carrier held low (fF) | Carrier held high (fF) |
 |---|---|---|
-| tt | 110.4 | 103.6 |
-| ss_cold | 109.1 | 102.2 |
-| ss_hot | 107.8 | 100.9 |
-| ff_cold | 112.9 | 106.2 |
+| tt | 110.5 | 103.7 |
+| ss_cold | 109.2 | 102.3 |
+| ss_hot | 107.9 | 101.0 |
+| ff_cold | 112.9 | 106.3 |
 
 With the 50 ohm source of the benches this is a time constant of under 6 ps, against the carrier's 30 ps edges. The figures are taken at the two static states. While the carrier switches, each NAND input also carries the Miller charge of its output swing, which this bench does not see.
 
 ### Idle power with the carrier off
 
-With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (10.0 mA idle against 10.8 mA at tt in the high range). The 1.2 V rail draws only the bias replicas and leakage, and that current does not depend on the drain supply.
+With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (12.3 mA idle against 11.9 mA at tt in the high range). The 1.2 V rail draws the bias and leakage. The figures are from the `quiet` bench in run W and from `quiet_low` in `make -k -j2 crossings` at commit 3324dd0.
 
-| Range | Drain supply | Corner | From `vdd` (mW) | From `vdrain` (mW) | Run |
-|---|---|---|---|---|---|
-| high | on | tt | 0.82 | 8.52 | S |
-| high | on | ss_cold | 0.42 | 4.54 | S |
-| high | on | ss_hot | 0.42 | 4.51 | S |
-| high | on | ff_cold | 1.46 | 14.7 | S |
-| high | off (0 V) | tt | 0.82 | 0 | P, `signoff sim signoff/ribe.toml quiet --corner tt --samples 0 --at vdrain_high=0 --out build/plots/quiet_drain_off` |
-| high | off (0 V) | ss_hot | 0.42 | 0 | P, the same with `--corner ss_hot --out build/plots/quiet_drain_off_ss_hot` |
-| high | off (0 V) | ff_cold | 1.46 | 0 | P, the same with `--corner ff_cold --out build/plots/quiet_drain_off_ff_cold` |
-| low | on | tt | 0.30 | 0.85 | `make -k -j2 crossings` at commit 67271e6 (bench `quiet_low`) |
-| low | on | ss_hot | 0.15 | 0.46 | the same |
-| low | on | ff_cold | 0.52 | 1.43 | the same |
-| low | off (0 V) | tt | 0.30 | 0 | P, `signoff sim crossings/ribe_crossings.toml quiet_low --corner tt --samples 0 --at vdrain_low=0 --out build/plots/quiet_low_drain_off` |
+| Range | Corner | From `vdd` (mW) | From `vdrain` (mW) | Run |
+|---|---|---|---|---|
+| high | tt | 1.06 | 10.42 | W |
+| high | ss_cold | 0.46 | 4.67 | W |
+| high | ss_hot | 0.72 | 7.26 | W |
+| high | ff_cold | 1.46 | 14.17 | W |
+| low | tt | 0.35 | 0.89 | crossings (`quiet_low`) |
+| low | ss_hot | 0.26 | 0.68 | crossings (`quiet_low`) |
+| low | ff_cold | 0.45 | 1.12 | crossings (`quiet_low`) |
 
-At tt the rail draws 0.68 mA in the high range and 0.25 mA in the low range with the carrier off (the P runs above), because the low range turns off the replica of segments 2 to 4.
+The constant-gm bias draws more at ss_hot than the resistor-fed replicas did (0.72 mW against 0.42 mW), on purpose, since that is where the switch needs the drive. The runs with the drain supply off were made on the earlier circuit and were not repeated; with no drain supply the drains draw nothing and the rail's figure is unchanged.
 
 ## Typical curves
 

@@ -17,33 +17,37 @@ The corners and the `quiet_low` bench live in `crossings/ribe_crossings.toml`, w
 
 ## Results
 
-Every figure below is from `make -k -j2 crossings` at commit 67271e6, on the extracted `ribe_core` with the other blocks as schematics. Bold figures miss a row that holds at every corner. Italic figures are beyond the limit of a row that is judged at tt alone, or of a stretch row, so they miss nothing.
+Every figure below is from `make -k -j2 crossings` at commit 3324dd0, on the extracted `ribe_core` with the other blocks as schematics. Bold figures miss a row that holds at every corner. Italic figures are beyond the limit of a row that is judged at tt alone, or of a stretch row, so they miss nothing.
 
 | Figure | Row | Limit | ff_hot_lowrail | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| high.pout_dbm | pout_high | at least 4 dBm | 4.33 | 4.31 | **3.32** | 7.70 |
-| high.eff_pct | eff_high | at least 15% | 15.71 | 16.51 | **13.89** | 22.03 |
-| high.vds_peak_v | vds_peak (ff_cold only) | at most 3.4 V | 2.39 | 2.31 | 2.08 | 2.95 |
-| high.zvs_pct | function | at most 20% | 12.7 | 16.6 | **21.3** | 13.0 |
-| high.settle_db | settled | at most 0.1 dB | 0.007 | 0.013 | 0.017 | 0.006 |
-| high.h2_dbc | h2_mismatch (stretch, 8 samples) | at most -40 dBc | -118.4 | -115.1 | -116.8 | -112.2 |
-| high.h3_dbc | h3 (stretch) | at most -30 dBc | *-25.0* | *-27.3* | *-28.3* | *-28.4* |
-| high.pdc_mw | supply_power (tt only) | at most 25 mW | 17.3 | 16.3 | 15.5 | *26.7* |
-| low.pout_dbm | pout_low | -8 to -4 dBm | -7.24 | -6.92 | **-8.42** | **-3.75** |
-| low.eff_pct | eff_low | at least 6% | **5.19** | 6.23 | **4.60** | 7.48 |
-| low.zvs_pct | function_low (tt only) | at most 20% | *29.6* | *30.0* | *38.8* | *30.5* |
-| low.settle_db | settled_low | at most 0.1 dB | 0.003 | 0.004 | 0.006 | 0.004 |
+| high.pout_dbm | pout_high | at least 4 dBm | 4.89 | 5.02 | 4.11 | 7.45 |
+| high.eff_pct | eff_high | at least 15% | 16.77 | 19.21 | 15.82 | 22.12 |
+| high.vds_peak_v | vds_peak (ff_cold only) | at most 3.4 V | 2.39 | 2.44 | 2.17 | 3.27 |
+| high.zvs_pct | function | at most 20% | 12.0 | 9.6 | 15.0 | 1.2 |
+| high.settle_db | settled | at most 0.1 dB | 0.005 | 0.022 | 0.023 | 0.011 |
+| high.h3_dbc | h3 (stretch) | at most -30 dBc | *-25.7* | *-26.0* | *-28.1* | *-25.3* |
+| high.pdc_mw | supply_power (tt only) | at most 25 mW | 18.4 | 16.5 | 16.3 | *25.1* |
+| low.pout_dbm | pout_low | -8 to -4 dBm | -6.49 | -6.28 | -7.40 | -4.17 |
+| low.eff_pct | eff_low | at least 6% | **5.83** | 7.06 | **5.39** | 7.21 |
+| low.zvs_pct | function_low (tt only) | at most 20% | *22.0* | *20.8* | *25.8* | 14.5 |
+| low.settle_db | settled_low | at most 0.1 dB | 0.006 | 0.012 | 0.011 | 0.010 |
 | **quiet_low at** | | | **tt** | **ss_hot** | **ff_cold** | |
-| quiet_low.max_line_dbm | quiet | at most -60 dBm | -269.4 | -270.9 | -268.8 | |
-| quiet_low.max_drain_line_dbm | quiet_drains | at most -60 dBm | -235.5 | -276.5 | -229.6 | |
-| quiet_low.idle_vdd_mw | none | | 0.298 | 0.153 | 0.524 | |
-| quiet_low.idle_drain_mw | none | | 0.847 | 0.460 | 1.425 | |
+| quiet_low.max_line_dbm | quiet | at most -60 dBm | -285.4 | -283.3 | -285.5 | |
+| quiet_low.max_drain_line_dbm | quiet_drains | at most -60 dBm | -225.5 | -197.0 | -321.5 | |
+| quiet_low.idle_vdd_mw | none | | 0.348 | 0.256 | 0.451 | |
+| quiet_low.idle_drain_mw | none | | 0.890 | 0.675 | 1.124 | |
+| **range_up at** | | | **tt** | **ss_cold** | | |
+| range_up.vbias_drop_mv | none | | 8.1 | 11.5 | | |
+| range_up.sense_highest_v | none | | 0.019 | 0.021 | | |
+
+The high range now meets every row at every crossing. The network change of the design note "Switching over the corners" took ss_hot_bcs from +3.32 dBm, 13.9% and 21.3% (the run at commit 67271e6) to +4.11 dBm, 15.8% and 15.0%, because the drain's reactance no longer grows at cap_bcs. The low range's window now holds at every crossing (-7.40 dBm at ss_hot_bcs and -4.17 dBm at ff_cold_wcs, against -8.42 and -3.75 dBm before). Its efficiency still misses at ff_hot_lowrail (5.83%) and ss_hot_bcs (5.39%), for the cause of `eff_low` at ss_hot (design note "Low range at tt"), and both stand on the pending list. `range_up` is bench `high` with the range pin rising at 40 ns while the carrier runs. `vbias` dips by about 10 mV and the bias core's start-up stays released (`sense` near 0.02 V), which is the check of the fault that the third design review found in the first cut of the constant-gm bias.
 
 The crossings run no mismatch samples, so `h2_dbc` here is the perfectly matched pair and says nothing about the `h2_mismatch` row.
 
-## Misses
+## Misses at commit 67271e6
 
-The passives decide most of these cases. The L-match shunt capacitor and the balun's secondary capacitor are cap_cmim, which is 10% low at bcs and 10% high at wcs, and the design note "Output network" gives the drain load as 178 + j138 ohm at bcs, 170 + j100 ohm at typical and 149 + j74 ohm at wcs, for about the same network loss. A higher drain load draws less power from the same drain supply. To see this in the waveforms we took the ratio of the carrier at `rfout` to the differential drain fundamental with a scratch script, which is not kept. It is 0.26 at every bcs corner, 0.29 at tt and 0.32 at every wcs corner, whatever the process. The comparisons with the locked corners below use the whole sign-off run (`signoff run signoff/ribe.toml`) of the same commit. In every run the carrier envelope at `rfout` overshoots over the first cycles, is within 1.1% of its final value by cycle 50 and within 0.4% by cycle 80, and then stays flat, so no miss comes from settling or from a slow start.
+The sections from here to "What is done with the misses" describe the run at commit 67271e6, before the corner rework, and are kept because they found the cause. The passives decided most of those cases. The L-match shunt capacitor and the balun's secondary capacitor are cap_cmim, which is 10% low at bcs and 10% high at wcs, and the design note "Output network" gives the drain load as 178 + j138 ohm at bcs, 170 + j100 ohm at typical and 149 + j74 ohm at wcs, for about the same network loss. A higher drain load draws less power from the same drain supply. To see this in the waveforms we took the ratio of the carrier at `rfout` to the differential drain fundamental with a scratch script, which is not kept. It is 0.26 at every bcs corner, 0.29 at tt and 0.32 at every wcs corner, whatever the process. The comparisons with the locked corners below use the whole sign-off run (`signoff run signoff/ribe.toml`) of the same commit. In every run the carrier envelope at `rfout` overshoots over the first cycles, is within 1.1% of its final value by cycle 50 and within 0.4% by cycle 80, and then stays flat, so no miss comes from settling or from a slow start.
 
 **high at ss_hot_bcs** (pout_high, eff_high, function). The drain rests at 0.12 to 0.20 V through the on half, and the gate crosses its midpoint with the drain still at 0.45 V on its falling edge, 22% of its 2.07 V peak. Against ss_hot (4.02 dBm, 16.0%, 32.8%) the drain swings further (1.79 V against 1.57 V differential) but draws less power (6.86 mW against 7.47 mW), so the slow, hot switch that ss_hot just carries falls short once the bcs load is higher.
 
@@ -80,4 +84,4 @@ The model bench also runs at the crossings (`signoff sim crossings/ribe_crossing
 
 ## What is done with the misses
 
-None of the four misses is mended in this revision. Each stands on `signoff/pending` as a project item (`crossing_ss_hot_bcs`, `crossing_ff_hot_lowrail`, `crossing_ff_cold_wcs`) with its figures. The common cause is the network's dependence on the MIM corner. A network whose drain load moves less with the capacitors would also take away the help that the wcs load now gives the slow, hot corner (the output at ss_hot would fall by about 0.5 dB with a load fixed at 170 ohm), so it has to come with more switch or a lower nominal load, and the whole tuning moves with it.
+The common cause that the run at commit 67271e6 found, the network's dependence on the MIM corner, is mended: the balun's secondary capacitor sits in series with the load, so the drain's reactance holds within 9 ohm over the cap corner while its resistance still falls at cap_wcs (design note "Switching over the corners"). That closed the high range at ss_hot_bcs and the low range's window at ss_hot_bcs and ff_cold_wcs, and `crossing_ff_cold_wcs` came off the pending list. The two efficiency misses of the low range remain on `signoff/pending` (`crossing_ff_hot_lowrail`, `crossing_ss_hot_bcs`) with the figures above.
