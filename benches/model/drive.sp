@@ -29,7 +29,7 @@ set wr_vecnames
 option numdgt=8
 
 * The pulse sources sit at 0 V in DC, so this is the carrier stopped.
-dc vrail 1.0 1.35 0.005
+dc vrail 0.94 1.35 0.005
 let static_current = -i(vrail)
 wrdata drive_static.dat static_current
 destroy

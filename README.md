@@ -41,7 +41,7 @@ The coils are on-chip spirals outside the drawn core. The kit has no inductor mo
 
 | Part | Area | Source |
 |---|---|---|
-| Drawn core (`ribe_core`) | 0.032 mm2 (234.17 x 138.32 um) | `signoff/ribe_core.toml` |
+| Drawn core (`ribe_core`) | 0.032 mm2 (231.11 x 138.32 um) | `signoff/ribe_core.toml` |
 | Rail filters, both sides | 2.46 mm2 (480 cap_cmim plates of 71.6 um) | cell, plates only |
 | Bias | about 0.004 mm2 (two 1 pF plates and about 1,000 um2 of devices) | estimate from the cell |
 | Pre-drivers, eight NANDs | about 0.002 mm2 | estimate from the cell |
@@ -52,7 +52,7 @@ The coils were sized as square spirals by the modified Wheeler formula, with 10 
 
 ## Drawn core
 
-`ribe_core` is drawn by `layout/ribe_core.py` from the kit's PCells, with the n side the mirror image of the p side. It measures 234.17 x 138.32 um (32,390 um²) and passes DRC and LVS in `signoff/ribe_core.toml`. The switch sources return on Metal2 and Metal3 bands tied at both ends to a ptap guard ring, the last inverters have a ground of their own (`vss_drive`) inside a second ring, and the coupling capacitors' bottom plates sit on the inverter side. The layout note gives each power path's resistance and current density against the kit's limits, and `make ron` checks the on-resistance once on a resistance-and-capacitance extraction (9.74 ohm for the whole switch at tt against 8.32 ohm on the schematic).
+`ribe_core` is drawn by `layout/ribe_core.py` from the kit's PCells, with the n side the mirror image of the p side. It measures 231.11 x 138.32 um (31,967 um²) and passes DRC and LVS in `signoff/ribe_core.toml`. The switch sources return on Metal2 and Metal3 bands tied at both ends to a ptap guard ring, the last inverters have a ground of their own (`vss_drive`) inside a second ring, and the coupling capacitors' bottom plates sit on the inverter side. The layout note gives each power path's resistance and current density against the kit's limits, and `make ron` checks the on-resistance once on a resistance-and-capacitance extraction (9.74 ohm for the whole switch at tt against 8.32 ohm on the schematic).
 
 Magic's netlist has every finger as a transistor of its own, so `make extract` merges the fingers back into multi-finger devices (`layout/merge_fingers.py`). The merge keeps all of Magic's capacitance and carries every device parameter that it does not sum, `pre_layout=0` among them, so each capacitance is counted once. That netlist is simulated in every bench (design note "ribe_core layout").
 

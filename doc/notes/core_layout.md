@@ -70,7 +70,7 @@ The first drawing was run from the script and schematic before this change, with
 
 ## Size
 
-234.17 x 138.32 um, 32,390 um² with the present sizes (`doc/plot_layout.py`, and signoff's figure ribe_core.area_um2 = 32390). The first drawing with these sizes was 217.71 x 111.15 um, 24,198 um². The rings, the taller rows and the lanes that TopMetal1 needs beside the caps take the difference.
+231.11 x 138.32 um, 31,967 um² with the present sizes (signoff's figure ribe_core.area_um2 = 31967, commit 623b491). The layout with the ground rework and the first inverter sizes measured 234.17 x 138.32 um; the lighter pull-ups of the corner rework (design note "Switching over the corners") took 3 um off the width. The first drawing with these sizes was 217.71 x 111.15 um, 24,198 um². The rings, the taller rows and the lanes that TopMetal1 needs beside the caps take the difference.
 
 ## Extracted netlist
 

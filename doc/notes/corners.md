@@ -16,7 +16,7 @@ The gate of segment 1 sat above `vbias` for 51.7% of the period at tt, 54.0% at 
 | L-match and balun | 8 nH, 0.275 pF, 10.38 nH primary, 1.59 nH secondary, for 170 + j100 ohm | 8 nH, 0.208 pF, 13.98 nH primary, 5.02 nH secondary, for 158 + j104 ohm | resolved for a resistance that still falls at cap_wcs (more output at the slow corners) and a flat reactance |
 | Feed coil | 8.8 nH | 8.5 nH | the drawn core's source bands added 12 fF to each drain |
 | Last inverters of segments 2 to 4 | 14 / 28 um | 14 / 22 um | a slower rise holds their turn-on back at the slow corners |
-| Last inverter of segment 1 | 16 / 36 um | 22 / 36 um | sharper edges at ss for the low range, which runs on segment 1 alone |
+| Last inverter of segment 1 | 16 / 36 um | 22 / 30 um | a sharper fall at ss for the low range, which runs on segment 1 alone, and a later rise for its turn-on |
 | Bias | replicas fed through rppd | constant-gm core mirrored into the replicas (design note "Gate bias") | holds the switch's strength over process and temperature |
 
 The network was solved in a numpy nodal model of the same circuit, at cap_typ and at 0.9 and 1.1 times every MIM, with the drain load at each corner as the target and the loss and the third harmonic's impedance as constraints, and then checked by the `network` bench. The L-match's 8 nH series coil was kept for the impedance it gives the third harmonic.
@@ -57,9 +57,9 @@ On the layout with the source bands (12 fF more on each drain), with the pull-up
 | the same, feed coil 8.4 nH | 14.5 | 4.17 | 3.21 | 20.9 |
 | segments 2 to 4 at 120 um, feed coil 8.2 nH | 15.0 | 4.42 | 3.17 | 21.6 |
 | 8 nH L-match network, feed coil 8.4 nH, segment 1 inverter 22 / 36 um | 14.4 | 4.35 | 3.31 | 21.1 |
-| as built (feed coil 8.5 nH), 5 ohm rail | 14.5 | 4.36 | 3.29 | 21.0 |
+| the same with feed coil 8.5 nH (commit 0af3a63), 5 ohm rail | 14.5 | 4.36 | 3.29 | 21.0 |
 
-We kept the 8 nH L-match, which the specification's network has, and which also takes the third harmonic at ss_hot from -23 to -30 dBc. Wider segments 2 to 4 gave 0.25 dB more at ss_hot for 0.6 mW more drive at tt, and were not taken, because the drive was to get lighter. The rail was then halved (design note "Local rail filter"), which lowered the output at ss_hot by 0.17 dB.
+We kept the 8 nH L-match, which the specification's network has, and which also takes the third harmonic at ss_hot from -23 to -30 dBc. Wider segments 2 to 4 gave 0.25 dB more at ss_hot for 0.6 mW more drive at tt, and were not taken, because the drive was to get lighter. The rail was then halved (design note "Local rail filter"), which lowered the output at ss_hot by 0.17 dB and raised `zvs_pct` there to 15.7% (commit 3324dd0). Last, segment 1's pull-up went from 36 to 30 um, which holds its turn-on back in both ranges. On a copy of commit 3324dd0 (bench `high` and `low`, extracted core) it moved `zvs_pct` at ss_hot from 15.7 to 15.0%, the low range's `zvs_pct` at tt from 20.4 to 18.6%, and the output at ss_hot from +4.17 to +4.12 dBm, with the ff_cold peak unchanged at 3.28 V.
 
 ## Per corner, before and after
 

@@ -9,7 +9,7 @@ The table gives the sizes as built. The chain, rail and bias tables further down
 | Item | Value | Why |
 |---|---|---|
 | NAND (`ribe_predrive`) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um, times `scale` (1.5 for segment 1, 1.17 for segments 2 to 4) | delay target at tt and rail drop together, 9 um pull-up balances the stack |
-| Last inverter, segment 1 | nmos 22 um (11 fingers), pmos 36 um (18 fingers), L = 0.13 um | scaled with the 136 um segment, pull-down strengthened for the low range (design note "Switching over the corners") |
+| Last inverter, segment 1 | nmos 22 um (11 fingers), pmos 30 um (15 fingers), L = 0.13 um | scaled with the 136 um segment; pull-down strengthened for the low range at ss and pull-up weakened to hold the low range's turn-on back (design note "Switching over the corners") |
 | Last inverter, segments 2 to 4 | nmos 14 um (7 fingers), pmos 22 um (11 fingers), L = 0.13 um | scaled with the 104 um segments, pull-up weakened to hold the turn-on back at the slow corners |
 | Coupling capacitor | cap_cmim 34.7 um square (1.8 pF) for segment 1, 30.1 um square (1.36 pF) for the others | about seven times the gate, coupling at least 0.86 at cap_bcs |
 | Gate return | rppd l = 10.6 um, w = 2.25 um (1.24 kohm) for segment 1 and 1.7 um (1.64 kohm) for the others | gate bias time constant about 2.5 ns, so the returns settle long before cycle 80 (design note "Settling after the carrier starts") |

@@ -94,7 +94,8 @@ Each row is bench `low` with the change named, on copies of the tree with the co
 | segment 1's replica four times as wide | -9.34 | 4.07 | -4.57 | -6.38 | 5.84 |
 | segment 1's last inverter 1.33 times (22 / 36 um) | -7.58 | 5.26 | -4.06 | -5.44 | 6.54 |
 | the same and segment 1's NAND at scale 2.0 | -7.50 | 5.21 | -4.04 | -5.40 | 6.48 |
+| as built: 22 / 30 um, the 10 ohm rail and the bias's own aux mirror (commit 3324dd0 with segment 1's pull-up at 30 um) | -7.73 | 5.24 | -4.14 | -5.51 | 6.55 |
 
-At ss_hot segment 1's gate is a slow triangle (about 250 ps from low to high) that stays above threshold for most of the period, and the low range behaves like a resistive path: a lower bias lowers the output and the efficiency together, and a stronger chain buys output at the same efficiency. We kept the 22 / 36 um last inverter, which narrows the spread by 0.27 dB. Segment 1's chain and bias take about 2.6 mW at ss_hot against 0.18 mW of output, so a 6% efficiency there needs either about 0.6 dB more output, which the window's top at ff_cold does not leave, or a quarter less drive, which costs the output. `eff_low` stays on the pending list with these attempts and those of "Efficiency at ss_hot" above.
+At ss_hot segment 1's gate is a slow triangle (about 250 ps from low to high) that stays above threshold for most of the period, and the low range behaves like a resistive path: a lower bias lowers the output and the efficiency together, and a stronger chain buys output at the same efficiency. We kept a 22 um pull-down, which narrows the spread by 0.27 dB, and later took the pull-up from 36 to 30 um for the turn-on (below). Segment 1's chain and bias take about 2.6 mW at ss_hot against 0.18 mW of output, so a 6% efficiency there needs either about 0.6 dB more output, which the window's top at ff_cold does not leave, or a quarter less drive, which costs the output. `eff_low` stays on the pending list with these attempts and those of "Efficiency at ss_hot" above.
 
-The project row `function_low` (at most 20% at tt) moved from 34.3% to about 20% with the weaker pull-ups and the new network, and sits on its limit (figure in the README).
+The project row `function_low` (at most 20% at tt) moved from 34.3% to 20.4% with the weaker pull-ups of segments 2 to 4 and the new network (whole sign-off run of commit 3324dd0), and to 18.6% once segment 1's pull-up was taken from 36 to 30 um as well, which holds its turn-on back until the drain has rung further down (figure in the README).
