@@ -194,7 +194,7 @@ below with the change each brought. After the bias, drive, network and rail were
 reviewer who had only the specification and the changed cells and benches read them for faults
 between the blocks (start-up, range change, the corners' crossings) by reading and arithmetic
 alone, for about ten minutes; its findings are 26 to 29. Figures without a named run are from the
-whole sign-off run of commit FINAL_COMMIT.
+whole sign-off run of commit 648dad8.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ whole sign-off run of commit FINAL_COMMIT.
      - medium
      - A constant-gm core mirrored into the replicas (design note "Gate bias"), with a start-up
        shown by a bench.
-     - ``startup`` at the four corners (STARTUP_WORST mV worst, limit 5 mV); ``low`` at the four
+     - ``startup`` at the four corners (0.006 mV worst, limit 5 mV); ``low`` at the four
        corners; the switch's on-resistance per corner in the design note "Switching over the
        corners".
    * - 20
@@ -232,8 +232,8 @@ whole sign-off run of commit FINAL_COMMIT.
      - Weaker pull-ups on segments 2 to 4, and a 10 ohm, 1.85 nF rail on half the area. A rail
        of MIM stacked over MOS capacitors met the rows on 42% of the area, but made every
        transient six times slower and was not kept (design note "Local rail filter").
-     - The power table in the drive note; ``pushing`` (PUSH_WORST dBc worst) and ``settled``
-       (SETTLE_WORST dB worst) at the four corners.
+     - The power table in the drive note; ``pushing`` (-34.0 dBc worst, at ss_cold) and ``settled``
+       (0.069 dB worst, at ss_hot) at the four corners.
    * - 21
      - The switch sources returned on 0.26 um of Metal1 up to 59 um long (about 25 ohm), the
        inverters shared a 1 um ground strap, and there were no guard rings. No bench held any
@@ -265,7 +265,7 @@ whole sign-off run of commit FINAL_COMMIT.
      - The step is 2 ps, at which a planted tank reads its decay within 5%.
      - ``tests/cases/quiet_tank.sp`` run by the tests under the bench's method and step;
        ``quiet`` and ``quiet_drains`` at the four corners; the new ``zdrain`` rows (real part of
-       the drain impedance, carrier off, ZDRAIN_WORST ohm lowest).
+       the drain impedance, carrier off, 5.52 ohm lowest).
    * - 25
      - ``.ci/run`` and ``make deps`` installed into the first ``python3`` on the PATH, which a
        fresh Debian system Python refuses.
@@ -281,7 +281,7 @@ whole sign-off run of commit FINAL_COMMIT.
      - medium
      - The aux mirror has a gate node of its own, fed by a copy of the core's diode that
        ``en_aux`` switches at its source.
-     - ``range_up`` in the crossings (``vbias`` dips RANGE_DROP mV, the start-up stays
+     - ``range_up`` in the crossings (``vbias`` dips 9.6 mV at tt and 11.8 mV at ss_cold, the start-up stays
        released); the run before and after in the bias note.
    * - 27
      - ``startup`` compared each copy with an operating point of the same netlist, so a

@@ -85,37 +85,37 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 
 The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run of commit 3324dd0 (`signoff run signoff/ribe.toml` on a clean clone). The commits after it change only documents.
-- P: the runs made for this datasheet on commit 3324dd0, each named where it is quoted.
+- W: the whole sign-off run of commit 648dad8 (`signoff run signoff/ribe.toml` on a clean clone). The commits after it change only documents.
+- P: the runs made for this datasheet on commit 648dad8, each named where it is quoted.
 
 Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
 
 | Figure | Bench figure | Min | Typ | Max | Unit | Limit | From | Run |
 |---|---|---|---|---|---|---|---|---|
 | **High range**, `range` = 1 | | | | | | | | |
-| Output power | `high.pout_dbm` | 4.17 (ss_hot) | 6.22 | 7.21 (ff_cold) | dBm | at least 4 | extracted | W |
-| Overall efficiency | `high.eff_pct` | 15.9 (ss_hot) | 20.0 | 21.3 (ff_cold) | % | at least 15 | extracted | W |
-| Drain efficiency | `high.drain_eff_pct` | 31.4 (ss_hot) | 41.4 | 46.3 (ff_cold) | % |  | extracted | W |
-| Total DC power | `high.pdc_mw` | 16.4 (ss_hot) | 20.9 | 24.7 (ff_cold) | mW | at most 25 at tt | extracted | W |
-| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.87 (ss_cold) | 10.81 | 13.33 (ff_cold) | mW |  | extracted | W |
-| Power from the drain supply | `high.pdrain_mw` | 8.32 (ss_hot) | 10.13 | 11.38 (ff_cold) | mW |  | extracted | W |
+| Output power | `high.pout_dbm` | 4.13 (ss_hot) | 6.22 | 7.22 (ff_cold) | dBm | at least 4 | extracted | W |
+| Overall efficiency | `high.eff_pct` | 15.8 (ss_hot) | 20.1 | 21.4 (ff_cold) | % | at least 15 | extracted | W |
+| Drain efficiency | `high.drain_eff_pct` | 31.1 (ss_hot) | 41.3 | 46.3 (ff_cold) | % |  | extracted | W |
+| Total DC power | `high.pdc_mw` | 16.3 (ss_hot) | 20.9 | 24.6 (ff_cold) | mW | at most 25 at tt | extracted | W |
+| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.77 (ss_cold) | 10.72 | 13.23 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `high.pdrain_mw` | 8.30 (ss_hot) | 10.14 | 11.39 (ff_cold) | mW |  | extracted | W |
 | Peak drain voltage | `high.vds_peak_v` | 2.16 (ss_hot) | 2.82 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold | extracted | W |
-| Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.6 (ff_cold) | 5.4 | 15.7 (ss_hot) | % | at most 20 | extracted | W |
-| Second harmonic, matched pair | `high.h2_dbc` | -93 (tt) | -93 | -72 (ff_cold) | dBc |  | extracted | W |
-| Third harmonic | `high.h3_dbc` | -30.6 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
-| Carrier change over the kept window | `high.settle_db` | 0.004 (ff_cold) | 0.015 | 0.071 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
-| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.46 (ss_hot) | 0.50 | 0.53 (ff_cold) | V |  | extracted | W |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.4 (ff_cold) | -39.0 | -33.8 (ss_cold) | dBc | at most -30 | extracted | W |
+| Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.5 (ff_cold) | 5.1 | 15.0 (ss_hot) | % | at most 20 | extracted | W |
+| Second harmonic, matched pair | `high.h2_dbc` | -99 (ff_cold) | -93 | -88 (ss_hot) | dBc |  | extracted | W |
+| Third harmonic | `high.h3_dbc` | -30.5 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
+| Carrier change over the kept window | `high.settle_db` | 0.004 (ff_cold) | 0.015 | 0.069 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.46 (ss_hot) | 0.52 | 0.54 (ff_cold) | V |  | extracted | W |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.5 (ff_cold) | -39.1 | -34.0 (ss_cold) | dBc | at most -30 | extracted | W |
 | **Low range**, `range` = 0 | | | | | | | | |
-| Output power | `low.pout_dbm` | -7.61 (ss_hot) | -5.47 | -4.12 (ff_cold) | dBm | -8 to -4 | extracted | W |
-| Overall efficiency | `low.eff_pct` | **5.22** (ss_hot) | 6.49 | 7.12 (ff_cold) | % | at least 6 | extracted | W |
-| Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.48 (ss_cold) | 3.47 | 4.38 (ff_cold) | mW |  | extracted | W |
-| Power from the drain supply | `low.pdrain_mw` | 0.71 (ss_hot) | 0.90 | 1.05 (ff_cold) | mW |  | extracted | W |
-| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 14.0 (ff_cold) | **20.4** | 27.9 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
-| Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.011 | 0.035 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Output power | `low.pout_dbm` | -7.72 (ss_hot) | -5.50 | -4.14 (ff_cold) | dBm | -8 to -4 | extracted | W |
+| Overall efficiency | `low.eff_pct` | **5.26** (ss_hot) | 6.57 | 7.23 (ff_cold) | % | at least 6 | extracted | W |
+| Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.40 (ss_cold) | 3.39 | 4.28 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `low.pdrain_mw` | 0.70 (ss_hot) | 0.89 | 1.05 (ff_cold) | mW |  | extracted | W |
+| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 13.2 (ff_cold) | 18.6 | 24.7 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
+| Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.011 | 0.034 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
 | **Carrier off**, high range | | | | | | | | |
-| Largest line at the load, 50 MHz to 10 GHz, one drain kicked | `quiet.max_line_dbm` | -273 (ff_cold) | -272 | -272 (tt) | dBm | at most -60 | extracted | W |
-| Largest line at either drain | `quiet.max_drain_line_dbm` | -208 (ss_cold) | -202 | -202 (tt) | dBm | at most -60 (project) | extracted | W |
+| Largest line at the load, 50 MHz to 10 GHz, one drain kicked | `quiet.max_line_dbm` | -277 (ff_cold) | -271 | -271 (tt) | dBm | at most -60 | extracted | W |
+| Largest line at either drain | `quiet.max_drain_line_dbm` | -210 (ff_cold) | -209 | -208 (ss_cold) | dBm | at most -60 (project) | extracted | W |
 | Lowest real part at the drains, differential, 10 MHz to 10 GHz | `zdrain.min_real_diff_ohm` | 13.7 (ff_cold) | 13.7 | 13.8 (ss_cold) | ohm | at least 0 (project) | extracted | W |
 | Lowest real part at the drains, common mode | `zdrain.min_real_cm_ohm` | 5.52 (ff_cold) | 5.54 | 5.57 (ss_cold) | ohm | at least 0 (project) | extracted | W |
 | Power from the 1.2 V rail | `quiet.idle_vdd_mw` | 0.46 (ss_cold) | 1.06 | 1.46 (ff_cold) | mW |  | extracted | W |
@@ -123,7 +123,7 @@ Limits marked "project" are the project's own rows and limits marked "stretch" g
 | **Bias start-up** | | | | | | | | |
 | `vbias` | `startup.vbias_op_v` | 0.815 (ff_cold) | 0.880 | 0.931 (ss_hot) | V |  | extracted | W |
 | Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0003 (ss_cold) | 0.0039 | 0.0063 (ss_hot) | mV | at most 5 (project) | extracted | W |
-| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -62.5 | | -43.2 | dBc | at most -40 (stretch) | extracted | W |
+| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -65.1 | | -44.1 | dBc | at most -40 (stretch) | extracted | W |
 | **Carrier input** | | | | | | | | |
 | Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.9 (ss_hot) | 110.5 | 112.9 (ff_cold) | fF | | extracted | P |
 | Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 101.0 (ss_hot) | 103.7 | 106.3 (ff_cold) | fF | | extracted | P |
@@ -135,7 +135,7 @@ Two notes on the figures:
 
 ### Input capacitance
 
-The capacitance is the imaginary part of the small-signal admittance at `inp` at 2.44 GHz, divided by the angular frequency, with both carrier inputs held at a DC level through 50 ohm, the high range selected and the drains at `vdrain_high`. `inn` was not measured, but the two sides are the same circuit. It contains the four NAND inputs of one side and the 10 fF wire load estimated for the carrier line. The runs are `signoff sim signoff/ribe.toml input --corner CORNER --samples 0 --out build/plots/input` (tt) and `--out build/plots/input_CORNER` (the others), bench `benches/input.sp`.
+The capacitance is the imaginary part of the small-signal admittance at `inp` at 2.44 GHz, divided by the angular frequency, with both carrier inputs held at a DC level through 50 ohm, the high range selected and the drains at `vdrain_high`. `inn` was not measured, but the two sides are the same circuit. It contains the four NAND inputs of one side and the 10 fF wire load estimated for the carrier line. The runs are `signoff sim signoff/ribe.toml input --corner CORNER --samples 0 --out build/plots/input` (tt) and `--out build/plots/input_CORNER` (the others), bench `benches/input.sp`, on the circuit of commit 648dad8 (P).
 
 | Corner | Carrier held low (fF) | Carrier held high (fF) |
 |---|---|---|
@@ -148,7 +148,7 @@ With the 50 ohm source of the benches this is a time constant of under 6 ps, aga
 
 ### Idle power with the carrier off
 
-With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (12.3 mA idle against 11.9 mA at tt in the high range). The 1.2 V rail draws the bias and leakage. The figures are from the `quiet` bench in run W and from `quiet_low` in `make -k -j2 crossings` at commit 3324dd0.
+With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (12.3 mA idle against 11.9 mA at tt in the high range). The 1.2 V rail draws the bias and leakage. The figures are from the `quiet` bench in run W and from `quiet_low` in `make -k -j2 crossings` at commit 648dad8.
 
 | Range | Corner | From `vdd` (mW) | From `vdrain` (mW) | Run |
 |---|---|---|---|---|
@@ -168,37 +168,37 @@ The three plots below are made by `make plots`, which runs the benches `high`, `
 
 ![Drain, gate and bias waveforms, high range, tt](waveforms_tt.png)
 
-*Drains, segment 1 gates and `vbias` over carrier cycles 398 to 400, high range, tt. Made by `doc/plot_waveforms.py` from `build/plots/high/spec/high/tt/high.dat`.* Each drain peaks at 2.61 V and rests at 0.07 to 0.15 V while its switch conducts. On its falling edge the drain levels off near 0.4 V, and the gate rises through `vbias` (0.865 V on average) there, which is the 16% of `high.zvs_pct`. The gate swings from 0.26 to 1.36 V. These two cycles differ from the two before them by under 0.05 mV, so the run is settled.
+*Drains, segment 1 gates and `vbias` over carrier cycles 398 to 400, high range, tt, run P on commit 648dad8. Made by `doc/plot_waveforms.py` from `build/plots/high/spec/high/tt/high.dat`.* Each drain peaks at 2.82 V and rests at 0.08 to 0.15 V while its switch conducts. The gate rises through `vbias` (0.873 V on average) as the drain reaches the bottom of its fall, at 0.15 V, which is the 5% of `high.zvs_pct`. The gate swings from 0.32 to 1.39 V. These two cycles differ from the two before them by under 0.7 mV.
 
 ![Spectrum at the load, high range, tt](spectrum_tt.png)
 
-*Spectrum at the load from 0 to 10 GHz over kept cycles 80 to 400, high range, tt, with the carrier and its harmonics marked. Made by `doc/plot_spectrum.py` from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum` (Hann window, 7.625 MHz bins).* The third harmonic is the largest at -27.0 dBc. The even harmonics of the matched pair cancel in the balun. The floor near -140 dBm is the simulation's numerical floor.
+*Spectrum at the load from 0 to 10 GHz over kept cycles 80 to 400, high range, tt, with the carrier and its harmonics marked. Made by `doc/plot_spectrum.py` from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum` (Hann window, 7.625 MHz bins).* The third harmonic is the largest at -25.5 dBc (run P on commit 648dad8). The even harmonics of the matched pair cancel in the balun. The floor near -140 dBm is the simulation's numerical floor.
 
 ![Supply pushing sidebands, tt](pushing_tt.png)
 
-*Spectrum at the load within 100 MHz of the carrier with 50 mV at 30.5 MHz on `vdd`, high range, tt. Made by `doc/plot_pushing.py` from `build/plots/pushing/spec/pushing/tt/pushing.dat`.* The 30.5 MHz sidebands are at -38.5 and -38.6 dBc, and the second-order ones at 61 MHz near -77 dBc. The Hann window spreads every line into its two neighbouring bins at -6 dB, which gives the lines at 7.6 MHz beside the carrier and at 22.9 and 38.1 MHz beside the sidebands.
+*Spectrum at the load within 100 MHz of the carrier with 50 mV at 30.5 MHz on `vdd`, high range, tt. Made by `doc/plot_pushing.py` from `build/plots/pushing/spec/pushing/tt/pushing.dat`.* The 30.5 MHz sidebands are at -39.1 dBc on both sides, and the second-order ones at 61 MHz near -78 dBc (run P on commit 648dad8). The Hann window spreads every line into its two neighbouring bins at -6 dB, which gives the lines at 7.6 MHz beside the carrier and at 22.9 and 38.1 MHz beside the sidebands.
 
 ## Model figures and curves
 
 The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, and runs one high-range transistor transient to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not. It covers the high range only.
 
-The figures below are from the model bench at each corner (run M: `make model`, which runs `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, on the working tree while commit 2166ac8 was prepared). At tt the whole sign-off run S7 of that commit gives the same figures to the printed digit. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
+The figures below are from the model bench at each corner (run M: `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, as `make model` runs it, on commit 648dad8). At tt the whole sign-off run W gives the same figures to the printed digit. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
 
 | Figure | Bench figure | tt | ss_hot | ff_cold | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Output power, high range | `model.pout_dbm` | 6.29 | 4.49 | 6.82 | dBm | | model |
-| Model less transistors, output power | `model.pout_error_db` | +0.30 | +0.47 | +0.25 | dB | -0.5 to 0.5 at tt | model and extracted |
-| Drain efficiency, high range | `model.drain_eff_pct` | 45.8 | 36.5 | 48.2 | % | at least 40 at tt (stretch) | model |
-| Overall efficiency, high range | `model.eff_pct` | 21.1 | 18.3 | 19.7 | % | | model |
-| Peak drain voltage | `model.vds_peak_v` | 2.71 | 2.02 | 3.27 | V | | model |
-| Drain voltage at turn-on, share of its peak | `model.zvs_pct` | 4.5 | 20.5 | 2.0 | % | | model |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `model.sideband_dbc` | -39.7 | -36.9 | -42.1 | dBc | at most -30 at tt (project) | model |
+| Output power, high range | `model.pout_dbm` | 6.55 | 4.79 | 7.47 | dBm | | model |
+| Model less transistors, output power | `model.pout_error_db` | +0.33 | +0.66 | +0.25 | dB | -0.5 to 0.5 at tt | model and extracted |
+| Drain efficiency, high range | `model.drain_eff_pct` | 44.0 | 35.1 | 48.5 | % | at least 40 at tt (stretch) | model |
+| Overall efficiency, high range | `model.eff_pct` | 22.4 | 19.1 | 23.0 | % | | model |
+| Peak drain voltage | `model.vds_peak_v` | 2.92 | 2.31 | 3.36 | V | | model |
+| Drain voltage at turn-on, share of its peak | `model.zvs_pct` | 0.1 | 3.0 | 0.0 | % | | model |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `model.sideband_dbc` | -39.6 | -37.6 | -42.5 | dBc | at most -30 at tt (project) | model |
 
-The model reads the output power 0.25 to 0.47 dB high and the overall efficiency 1.5 to 2.3 points high. Its rail power is about 1 mW low, because its drive run holds the drains still (design note "The model").
+The model reads the output power 0.25 to 0.66 dB high and the overall efficiency 1.6 to 3.3 points high, most at ss_hot, where the 10 ohm rail's droop under the moving drains is larger than the model's drive run, which holds the drains still, can see (design note "The model"). Its `zvs_pct` reads near zero at every corner, well under the transistors' 1.5 to 15%, so the model's turn-on figure is not to be trusted for the slow corners.
 
 ### Transistor checks
 
-Seven points of the sweeps were also run on transistors at tt: the high bench with the drain supply, the rail or the load changed (`make model-checks`, which writes `doc/model_checks.csv`). The frequency sweep is not checked, because the transistor benches' windows are fixed to 2.44 GHz.
+Seven points of the sweeps were run on transistors at tt on the circuit of commit 2166ac8, before the corner rework (`make model-checks`, which writes `doc/model_checks.csv`). They were not rerun on the present circuit, so the table below checks the model as it then stood. The frequency sweep is not checked, because the transistor benches' windows are fixed to 2.44 GHz.
 
 | Point | Model (dBm) | Transistors (dBm) | Error (dB) |
 |---|---|---|---|
@@ -212,23 +212,23 @@ Seven points of the sweeps were also run on transistors at tt: the high bench wi
 
 ### Curves
 
-The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.py` on the parameter files of run M at tt, ss_hot and ff_cold. No point of either failed to converge.
+The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.py` on the parameter files of run M at tt, ss_hot and ff_cold (commit 648dad8). No point of either failed to converge.
 
 ![Output power and efficiency against the drain supply](sweep_vdrain.png)
 
-*Output power, efficiency, peak drain voltage and pushing sidebands against the drain supply, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain.csv`.* From 0.70 to 1.00 V the output rises from +4.60 to +7.67 dBm at tt, about 10 dB per volt, and the peak drain voltage from 2.20 to 3.20 V. At ff_cold the peak reaches 3.4 V at about 0.93 V of drain supply and 3.66 V at 1.00 V, so the drain supply must not exceed its 0.90 V maximum at the fast corner.
+*Output power, efficiency, peak drain voltage and pushing sidebands against the drain supply, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain.csv`.* From 0.70 to 1.00 V the output rises from +4.87 to +7.92 dBm at tt, about 10 dB per volt, and the peak drain voltage from 2.39 to 3.45 V. At ff_cold the model's peak reaches 3.4 V at about 0.92 V of drain supply and 3.76 V at 1.00 V (the model reads the peak at 0.90 V 0.08 V above the transistors), so the drain supply must not exceed its 0.90 V maximum at the fast corner.
 
 ![Output power and efficiency against the 1.2 V rail](sweep_rail.png)
 
-*The same against the 1.2 V rail, model, drain supply at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_rail.csv`.* A higher rail drives the switch harder, which raises the output by 0.8 dB at tt from 1.08 to 1.32 V but costs more pre-driver power, so the overall efficiency falls from 21.8 to 19.7%. The pushing sidebands fall from -37.1 to -42.3 dBc over the same range at tt, and read -36.9 to -37.1 dBc at 1.08 V at all three corners.
+*The same against the 1.2 V rail, model, drain supply at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_rail.csv`.* A higher rail drives the switch harder, which raises the output by 0.66 dB at tt from 1.08 to 1.32 V but costs more pre-driver power, so the overall efficiency falls from 23.2 to 21.0%. The pushing sidebands fall from -36.6 to -42.6 dBc over the same range at tt, and read -36.6 to -37.6 dBc at 1.08 V at all three corners.
 
 ![Output power and efficiency against the carrier frequency](sweep_frequency.png)
 
-*The same against the carrier frequency over the band, model. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_frequency.csv`.* The output moves by less than 0.25 dB across 2.400 to 2.4835 GHz at every corner. The model keeps the gate waveform's shape in phase at other frequencies, so it ignores the small change of the chain delay as a share of the period.
+*The same against the carrier frequency over the band, model. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_frequency.csv`.* The output moves by less than 0.02 dB across 2.400 to 2.4835 GHz at every corner. The model keeps the gate waveform's shape in phase at other frequencies, so it ignores the small change of the chain delay as a share of the period.
 
 ![Load-pull contours](loadpull.png)
 
-*Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), model, the harmonics at 50 ohm. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +7.0 dBm at a reflection of 0.35 at 275 degrees and falls to +3.3 dBm at 0.5 at 95 degrees. At ff_cold a reflection of 0.5 near 165 degrees raises the peak drain voltage to 3.71 V, above the 3.4 V stress limit.
+*Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), model, the harmonics at 50 ohm. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +7.2 dBm at a reflection of 0.35 at 205 degrees and falls to +3.6 dBm at 0.5 at 40 degrees. At ff_cold a reflection of 0.5 near 75 degrees raises the model's peak drain voltage to 3.84 V, above the 3.4 V stress limit.
 
 ## Layout
 
@@ -236,7 +236,7 @@ The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.
 
 *`ribe_core`, with the p side on the left as the mirror image of the n side. The switch rows are at the top beside the drain spines, the coupling capacitors below them and the last inverters at the outer edges. Made by `doc/plot_layout.py` from `build/gds/ribe_core.gds` (`make layout`).*
 
-The drawn core measures 217.71 x 111.15 um (24,198 um²). It passes DRC and LVS in `signoff/ribe_core.toml` and adds about 70 fF of wiring to each drain. The core is not the whole amplifier. The coils, the pre-drivers, the bias block and the local rails are not drawn yet. The rail filters alone hold 2 x 480 cap_cmim plates of 71.6 um square, about 4.9 mm² (from the cell netlist), so the area of the whole amplifier is set by them and by the coils rather than by the core.
+The drawn core measures 231.11 x 138.32 um (31,967 um²). It passes DRC and LVS in `signoff/ribe_core.toml`, and its sources return on Metal2 and Metal3 bands tied to a ptap guard ring at both ends. The core is not the whole amplifier. The coils, the pre-drivers, the bias block and the local rails are not drawn yet. The rail filters hold 2 x 240 cap_cmim plates of 71.6 um square, about 2.5 mm² (from the cell netlist), and the README's area table puts the whole amplifier near 2.85 mm² with the coils estimated.
 
 ## Application notes
 
@@ -247,10 +247,10 @@ Every run starts with the 1.2 V rail, the range pin and the drain supply already
 1. Bring up the 1.2 V rail. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst.
 2. Set `range` for the burst.
 3. Switch the drain supply on at the range's level (table below).
-4. Start the carrier. The output is within 0.06 dB of its final level by cycle 80 (33 ns) at every corner.
+4. Start the carrier. The output is within 0.07 dB of its final level by cycle 80 (33 ns) at every corner.
 5. At the end of the burst, stop the carrier and then switch the drain supply off.
 
-The drain supply should be off whenever the carrier is. With the carrier stopped the switches sit at their bias and conduct, so a drain supply left on draws 10.0 mA at tt and 16 mA at ff_cold in the high range while nothing is sent. Keep the time between steps 3 and 4 short for the same reason. The `quiet` bench stands for a stopped carrier by holding both inputs low. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
+The drain supply should be off whenever the carrier is. With the carrier stopped the switches sit at their bias and conduct, so a drain supply left on draws 12 mA at tt and 16 mA at ff_cold in the high range while nothing is sent. Keep the time between steps 3 and 4 short for the same reason. The `quiet` bench stands for a stopped carrier by holding both inputs low. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
 
 ### Range pin and the two drain levels
 
@@ -261,19 +261,19 @@ The drain supply should be off whenever the carrier is. With the carrier stopped
 
 `range` is a static pin. Change it only while the carrier is stopped, and run the carrier only with the drain supply at the level that belongs to the range. A high-range drain level with the range pin low, or the reverse, has not been run. To go from the high to the low range, stop the carrier, set `range` to 0 and then move the drain supply to 0.30 V. To go back, move the drain supply to its high level first and then set `range` to 1.
 
-No whole-circuit run changes the range with the supplies up. The second design review found with its own decks that segments 2 to 4 re-bias in about 7 ns after a range change, so allowing 100 ns, as after power-up, leaves a wide margin. Parking Ribe in the low range between bursts cuts the rail's idle draw from 0.82 to 0.30 mW at tt, at the cost of a range change before every high-range burst.
+One whole-circuit run changes the range with the supplies up: bench `range_up` in the crossings raises `range` with the carrier running and the drain at its high level. `vbias` dips by 8 to 12 mV and the carrier is within 0.1 dB of its final level about 50 ns (tt) to 110 ns (ss_cold) later, while `vbias_aux` charges the gates of segments 2 to 4 (design note "Gate bias"). Allowing 200 ns after a change to the high range therefore leaves a margin. The change to the low range and a change with the drain supply moving have not been run. Parking Ribe in the low range between bursts cuts the rail's idle draw from 1.06 to 0.35 mW at tt, at the cost of a range change before every high-range burst.
 
 ### The 1.2 V rail
 
-The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.9 mA at tt and about 11.5 mA at ff_cold, and in the low range about 2.9 mA at tt. When the carrier starts, this current rises from the idle 0.68 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 9 mA with an 18 ns rise rather than a sharp edge.
+The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 8.9 mA at tt and about 10 mA at ff_cold, and in the low range about 2.8 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
 
-Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -33.8 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 75 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The second design review put the local filter's rejection at 30.5 MHz at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
+Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -34.0 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 80 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The local filter is 10 ohm and 1.85 nF, the same 18 ns as the 5 ohm and 3.7 nF before, whose rejection at 30.5 MHz the second design review put at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
 
 Every bench feeds the rail from an ideal source through 0.2 ohm. A regulator with a higher output impedance during the burst start has not been run.
 
 ### The drain supply
 
-In the high range at tt the drain supply delivers 10.8 mA on average. Its current also carries 4.1 mA (peak) at 4.88 GHz, because the even harmonics of the two drains are in phase and add at the feed coils' common node (P, read from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum`). `vdrain` has no decoupling inside Ribe. Every bench feeds it from an ideal source through 0.2 ohm, so the chip must decouple `vdrain` close to the feed coils at the carrier's even harmonics. At those harmonics the drains see only the feed coils and the switches, which is what the class-E waveform assumes (design note "Output network"). A `vdrain` node that moves at 4.88 GHz adds to that load, and no run has one.
+In the high range at tt the drain supply delivers 11.9 mA on average (run W). Its current also carries a few milliamperes at 4.88 GHz, because the even harmonics of the two drains are in phase and add at the feed coils' common node (4.1 mA peak on the circuit of commit 0bd33e0, not measured again). `vdrain` has no decoupling inside Ribe. Every bench feeds it from an ideal source through 0.2 ohm, so the chip must decouple `vdrain` close to the feed coils at the carrier's even harmonics. At those harmonics the drains see only the feed coils and the switches, which is what the class-E waveform assumes (design note "Output network"). A `vdrain` node that moves at 4.88 GHz adds to that load, and no run has one.
 
 The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner.
 
@@ -283,7 +283,7 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 
 ### Output
 
-`rfout` is driven by the balun secondary and is DC-grounded through it, so no DC may be applied to it. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner (149 + j74 to 178 + j138 ohm), and the crossings of the corners show the limits this sets (design note "Corner crossings"). The third harmonic at the load is -22 to -32 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.7 to -3 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold a reflection of 0.5 at some phases drives the drain above its 3.4 V stress limit (3.71 V on the model), so an antenna that can be detuned that far needs an isolator or a limit on the drain supply.
+`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold a reflection of 0.5 at some phases drives the drain above its 3.4 V stress limit (3.84 V on the model), so an antenna that can be detuned that far needs an isolator or a limit on the drain supply.
 
 ## Not covered
 

@@ -67,11 +67,11 @@ We kept the 8 nH L-match, which the specification's network has, and which also 
 
 | Corner | On-resistance, before / after (ohm) | Gate above `vbias`, before / after (%) | Drain load at f0, before / after (ohm) |
 |---|---|---|---|
-| tt | 9.40 / 9.20 | 51.7 / 50.2 | 169.8 + j100.3 / 158.5 + j104.2 |
-| ss_cold | 9.98 / 10.03 | 54.0 / 51.9 | 148.5 + j73.7 / 148.4 + j100.5 |
-| ss_hot | 16.89 / 15.09 | 53.4 / 50.5 | 148.5 + j73.7 / 148.4 + j100.5 |
-| ff_cold | 6.27 / 6.37 | 50.5 / 50.0 | 178.3 + j138.0 / 172.6 + j109.4 |
+| tt | 9.40 / 9.20 | 51.7 / 49.5 | 169.8 + j100.3 / 158.5 + j104.2 |
+| ss_cold | 9.98 / 10.13 | 54.0 / 50.4 | 148.5 + j73.7 / 148.4 + j100.5 |
+| ss_hot | 16.89 / 15.29 | 53.4 / 48.8 | 148.5 + j73.7 / 148.4 + j100.5 |
+| ff_cold | 6.27 / 6.36 | 50.5 / 49.2 | 178.3 + j138.0 / 172.6 + j109.4 |
 
-The on-resistance and gate share come from a copy of bench `high` that also saves the p side's switch currents, `signoff sim ... --corner C --samples 0` on copies of commits d4f94f8 (before) and 3324dd0 (after), extracted core. The drain loads are from the `network` bench on the networks of commits 4e3aae3 and 0af3a63 (the two slow corners share cap_wcs). The figures of every row at every corner are in the README, from the whole sign-off run of commit 3324dd0.
+The on-resistance and gate share come from a copy of bench `high` that also saves the p side's switch currents, `signoff sim ... --corner C --samples 0` on copies of commits d4f94f8 (before) and 648dad8 (after), extracted core. The drain loads are from the `network` bench on the networks of commits 4e3aae3 and 0af3a63 (the two slow corners share cap_wcs). The figures of every row at every corner are in the README, from the whole sign-off run of commit 648dad8.
 
-The on-resistance at ss_hot fell by 11% because the constant-gm bias lifts `vbias` there, and the gate's share above `vbias` now spreads by 1.9 points over the corners instead of 3.5. The slow corners' `zvs_pct` went from 25.7% (ss_hot) and 19.3% (ss_cold) to 15.7% and 9.8%, and the ff_cold peak from 3.39 to 3.28 V. The output at ss_hot went from +4.37 to +4.17 dBm, short of the +4.5 dBm margin, and `zvs_pct` at ss_hot sits 0.7 points over the 15% margin; both stay on the pending list.
+The on-resistance at ss_hot fell by 9% because the constant-gm bias lifts `vbias` there, and the gate's share above `vbias` now spreads by 1.6 points over the corners instead of 3.5, with the slow corners no longer the earliest. The slow corners' `zvs_pct` went from 25.7% (ss_hot) and 19.3% (ss_cold) to 15.0% and 9.4%, and the ff_cold peak from 3.39 to 3.28 V (whole sign-off run of commit 648dad8). The output at ss_hot went from +4.37 to +4.13 dBm, short of the +4.5 dBm margin, which stays on the pending list.

@@ -17,31 +17,31 @@ The corners and the `quiet_low` bench live in `crossings/ribe_crossings.toml`, w
 
 ## Results
 
-Every figure below is from `make -k -j2 crossings` at commit 3324dd0, on the extracted `ribe_core` with the other blocks as schematics. Bold figures miss a row that holds at every corner. Italic figures are beyond the limit of a row that is judged at tt alone, or of a stretch row, so they miss nothing.
+Every figure below is from `make -k -j2 crossings` at commit 648dad8, on the extracted `ribe_core` with the other blocks as schematics. Bold figures miss a row that holds at every corner. Italic figures are beyond the limit of a row that is judged at tt alone, or of a stretch row, so they miss nothing.
 
 | Figure | Row | Limit | ff_hot_lowrail | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|
-| high.pout_dbm | pout_high | at least 4 dBm | 4.89 | 5.02 | 4.11 | 7.45 |
-| high.eff_pct | eff_high | at least 15% | 16.77 | 19.21 | 15.82 | 22.12 |
-| high.vds_peak_v | vds_peak (ff_cold only) | at most 3.4 V | 2.39 | 2.44 | 2.17 | 3.27 |
-| high.zvs_pct | function | at most 20% | 12.0 | 9.6 | 15.0 | 1.2 |
-| high.settle_db | settled | at most 0.1 dB | 0.005 | 0.022 | 0.023 | 0.011 |
-| high.h3_dbc | h3 (stretch) | at most -30 dBc | *-25.7* | *-26.0* | *-28.1* | *-25.3* |
-| high.pdc_mw | supply_power (tt only) | at most 25 mW | 18.4 | 16.5 | 16.3 | *25.1* |
-| low.pout_dbm | pout_low | -8 to -4 dBm | -6.49 | -6.28 | -7.40 | -4.17 |
-| low.eff_pct | eff_low | at least 6% | **5.83** | 7.06 | **5.39** | 7.21 |
-| low.zvs_pct | function_low (tt only) | at most 20% | *22.0* | *20.8* | *25.8* | 14.5 |
-| low.settle_db | settled_low | at most 0.1 dB | 0.006 | 0.012 | 0.011 | 0.010 |
+| high.pout_dbm | pout_high | at least 4 dBm | 4.87 | 5.01 | 4.06 | 7.46 |
+| high.eff_pct | eff_high | at least 15% | 16.71 | 19.28 | 15.76 | 22.21 |
+| high.vds_peak_v | vds_peak (ff_cold only) | at most 3.4 V | 2.38 | 2.44 | 2.17 | 3.27 |
+| high.zvs_pct | function | at most 20% | 11.2 | 9.1 | 14.0 | 1.1 |
+| high.settle_db | settled | at most 0.1 dB | 0.005 | 0.022 | 0.022 | 0.011 |
+| high.h3_dbc | h3 (stretch) | at most -30 dBc | *-25.7* | *-26.0* | *-28.0* | *-25.3* |
+| high.pdc_mw | supply_power (tt only) | at most 25 mW | 18.4 | 16.4 | 16.2 | *25.1* |
+| low.pout_dbm | pout_low | -8 to -4 dBm | -6.54 | -6.34 | -7.50 | -4.18 |
+| low.eff_pct | eff_low | at least 6% | **5.86** | 7.16 | **5.43** | 7.32 |
+| low.zvs_pct | function_low (tt only) | at most 20% | *20.1* | 18.3 | *22.2* | 13.8 |
+| low.settle_db | settled_low | at most 0.1 dB | 0.005 | 0.011 | 0.010 | 0.009 |
 | **quiet_low at** | | | **tt** | **ss_hot** | **ff_cold** | |
-| quiet_low.max_line_dbm | quiet | at most -60 dBm | -285.4 | -283.3 | -285.5 | |
-| quiet_low.max_drain_line_dbm | quiet_drains | at most -60 dBm | -225.5 | -197.0 | -321.5 | |
+| quiet_low.max_line_dbm | quiet | at most -60 dBm | -281.8 | -281.3 | -286.8 | |
+| quiet_low.max_drain_line_dbm | quiet_drains | at most -60 dBm | -223.6 | -223.4 | -321.5 | |
 | quiet_low.idle_vdd_mw | none | | 0.348 | 0.256 | 0.451 | |
 | quiet_low.idle_drain_mw | none | | 0.890 | 0.675 | 1.124 | |
 | **range_up at** | | | **tt** | **ss_cold** | | |
-| range_up.vbias_drop_mv | none | | 8.1 | 11.5 | | |
+| range_up.vbias_drop_mv | none | | 9.6 | 11.8 | | |
 | range_up.sense_highest_v | none | | 0.019 | 0.021 | | |
 
-The high range now meets every row at every crossing. The network change of the design note "Switching over the corners" took ss_hot_bcs from +3.32 dBm, 13.9% and 21.3% (the run at commit 67271e6) to +4.11 dBm, 15.8% and 15.0%, because the drain's reactance no longer grows at cap_bcs. The low range's window now holds at every crossing (-7.40 dBm at ss_hot_bcs and -4.17 dBm at ff_cold_wcs, against -8.42 and -3.75 dBm before). Its efficiency still misses at ff_hot_lowrail (5.83%) and ss_hot_bcs (5.39%), for the cause of `eff_low` at ss_hot (design note "Low range at tt"), and both stand on the pending list. `range_up` is bench `high` with the range pin rising at 40 ns while the carrier runs. `vbias` dips by about 10 mV and the bias core's start-up stays released (`sense` near 0.02 V), which is the check of the fault that the third design review found in the first cut of the constant-gm bias.
+The high range now meets every row at every crossing. The network change of the design note "Switching over the corners" took ss_hot_bcs from +3.32 dBm, 13.9% and 21.3% (the run at commit 67271e6) to +4.06 dBm, 15.8% and 14.0%, because the drain's reactance no longer grows at cap_bcs. The low range's window now holds at every crossing (-7.50 dBm at ss_hot_bcs and -4.18 dBm at ff_cold_wcs, against -8.42 and -3.75 dBm before). Its efficiency still misses at ff_hot_lowrail (5.86%) and ss_hot_bcs (5.43%), for the cause of `eff_low` at ss_hot (design note "Low range at tt"), and both stand on the pending list. `range_up` is bench `high` with the range pin rising at 40 ns while the carrier runs. `vbias` dips by about 10 mV and the bias core's start-up stays released (`sense` near 0.02 V), which is the check of the fault that the third design review found in the first cut of the constant-gm bias.
 
 The crossings run no mismatch samples, so `h2_dbc` here is the perfectly matched pair and says nothing about the `h2_mismatch` row.
 

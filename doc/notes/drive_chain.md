@@ -25,18 +25,18 @@ The switch's gate capacitance was measured with an AC run at 100 MHz, drain at 0
 
 ## Where the drive power goes
 
-The 1.2 V rail's power in the high range at tt, split by element. NANDs and bias are measured with zero-volt sources in their supply lines in a copy of the top level, and the last inverters' share is the rest of the current into the two local rails. Within the last inverters, the charge through each coupling capacitor is its capacitance times the change of the voltage across it between the plateaus of the inverter's output, and each part's power is that charge times the rail voltage and the carrier frequency. The wiring parts use Magic's capacitance on the inverter outputs and on the gates, and the gate-side wiring is charged through the coupling capacitor, so it is split off the coupling capacitors' part by the gate swing. Bench `high` at tt, extracted core, on copies of commit d4f94f8 (before, the circuit of abe0016 counted once) and of commit 3324dd0 (now).
+The 1.2 V rail's power in the high range at tt, split by element. NANDs and bias are measured with zero-volt sources in their supply lines in a copy of the top level, and the last inverters' share is the rest of the current into the two local rails. Within the last inverters, the charge through each coupling capacitor is its capacitance times the change of the voltage across it between the plateaus of the inverter's output, and each part's power is that charge times the rail voltage and the carrier frequency. The wiring parts use Magic's capacitance on the inverter outputs and on the gates, and the gate-side wiring is charged through the coupling capacitor, so it is split off the coupling capacitors' part by the gate swing. Bench `high` at tt, extracted core, on copies of commit d4f94f8 (before, the circuit of abe0016 counted once) and of commit 648dad8 (now).
 
 | Element | Before (mW) | Now (mW) |
 |---|---|---|
-| NANDs, eight | 2.23 | 2.06 |
+| NANDs, eight | 2.23 | 2.02 |
 | Bias | 0.77 | 0.96 |
-| Switch gates, through the coupling capacitors | 5.11 | 5.07 |
+| Switch gates, through the coupling capacitors | 5.11 | 5.06 |
 | Gate-side wiring and the capacitors' plates there | 1.09 | 1.00 |
 | Inverter-output wiring and plates | 0.58 | 0.78 |
-| Last inverters' own capacitance and crowbar current | 0.59 | 0.52 |
-| Rail resistors, less the rail capacitors' discharge over the window | -0.03 | 0.21 |
-| Total, as measured at `vdd` over the kept window | 10.33 | 10.60 |
+| Last inverters' own capacitance and crowbar current | 0.59 | 0.50 |
+| Rail resistors, less the rail capacitors' discharge over the window | -0.03 | 0.20 |
+| Total, as measured at `vdd` over the kept window | 10.33 | 10.52 |
 
 The switch gates take half of the drive. A weaker drive there costs on-resistance at the slow corners, so the saving came from the pull-ups (0.4 mW at ss_hot in the runs of the design note "Switching over the corners") and was spent again on the constant-gm bias, which draws more at tt and ss_hot than the resistor feed did, and on the 10 ohm rail. Moving the coupling capacitors' Metal5 bottom plates from the gates to the inverter outputs lowered the gates' wiring by about 2 fF each (Magic's figures before and after), so the plates themselves cost under 0.05 mW on either side, and the gate swing gained a few millivolts of coupling. The inverter outputs' wiring grew mostly with the wider inverter ground and rail straps of the new layout.
 
