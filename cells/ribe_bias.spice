@@ -13,8 +13,8 @@ XM2 pgate core tail vss sg13_hv_nmos w=4u l=0.45u ng=4
 XRC tail vss vss rppd w=1u l=34u
 
 * core mirror, one branch on each rail
-* 2 um fingers at L = 0.3 um, so the outputs stay in saturation with 0.14 V across
-* them at ss_hot (vbias 0.92 V on a 1.065 V rail).
+* 2 um fingers at L = 0.3 um, so the outputs stay in saturation with about 0.1 V across
+* them at ss_hot (vbias 0.93 V on the 10 ohm rail's 1.02 to 1.04 V).
 XPD pgate pgate vlocal_p vlocal_p sg13_lv_pmos w=12u l=0.3u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XPC core pgate vlocal_n vlocal_n sg13_lv_pmos w=12u l=0.3u ng=6
@@ -44,10 +44,11 @@ XMR vbias vbias vss vss sg13_hv_nmos w=20u l=0.45u ng=10
 XCB1 vbias vss cap_cmim w=25.8u l=25.8u
 
 * segments 2 to 4 replica, high range only
-* Its mirror has a gate of its own (XPA), fed by a copy of XM1 (XMA) that en_aux switches
-* at its source. XMA is 1.2 um so that vbias_aux meets vbias at the slow corners, where
-* its higher drain voltage and the switch's drop leave a 1 um copy 27 mV low. A pass gate from pgate put the 480 um mirror's charge onto the core's
-* loop node on every change to the high range and dropped the core to zero current.
+* Its mirror has a gate of its own (XPA_P, XPA_N), fed by a copy of XM1 (XMA) that en_aux
+* switches at its source. A pass gate from pgate put the 480 um mirror's charge onto the
+* core's loop node on every change to the high range and dropped the core to zero current.
+* XMA is 1.2 um so that vbias_aux meets vbias at the slow corners, where its higher drain
+* voltage and the switch's drop leave a 1 um copy 27 mV low.
 XMA gate_aux core tail_aux vss sg13_hv_nmos w=1.2u l=0.45u ng=1
 + as=0.41p ad=0.41p ps=3.08u pd=3.08u
 XSA tail_aux en_aux vss vss sg13_lv_nmos w=4u l=0.13u ng=2
