@@ -259,10 +259,11 @@ whole sign-off run of commit 648dad8.
      - ``high`` and ``low`` print ``rail_discharge_mw``; tests with a step before cycle 80 and a
        ripple in phase with ``vdd_src``.
    * - 24
-     - ``quiet`` ran gear at a 10 ps step, which damps a 5 GHz ring to 0.2% of its true decay
-       over 30 ns.
+     - ``quiet`` ran gear at a 10 ps step, at which a kicked 5 GHz tank with Q = 320 kept
+       0.21% of its amplitude after 30 ns against the true 22.8%.
      - medium
-     - The step is 2 ps, at which a planted tank reads its decay within 5%.
+     - The step is 2 ps, at which a planted tank reads its decay 5.1% low (design note
+       "Time step of the stability bench").
      - ``tests/cases/quiet_tank.sp`` run by the tests under the bench's method and step;
        ``quiet`` and ``quiet_drains`` at the four corners; the new ``zdrain`` rows (real part of
        the drain impedance, carrier off, 5.52 ohm lowest).
@@ -272,8 +273,8 @@ whole sign-off run of commit 648dad8.
      - high
      - The Makefile creates a virtual environment (``.venv``) and every bench's post step uses
        it; ``.ci/run`` installs python3-venv where it is missing.
-     - ``make deps`` and ``.ci/run`` with a PATH of the system's directories alone and an
-       empty HOME (README).
+     - ``make deps`` and ``make test`` with a PATH of the system's directories alone and an
+       empty HOME; ``.ci/run`` on a clean clone with an empty HOME (README).
    * - 26
      - A change of the range pin from low to high put the 480 um aux mirror's gate charge onto
        the constant-gm core's loop node through its pass gate. The core fell to zero current

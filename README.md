@@ -171,7 +171,7 @@ make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
 ```
 
-The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). The whole sign-off run of `signoff/ribe.toml` on a clean clone of commit 648dad8 took 735 s on 8 cores (56 CPU minutes) while other runs shared the machine, and `signoff/ribe_core.toml` about a minute more.
+The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). The whole sign-off run of `signoff/ribe.toml` on a clean clone of commit 648dad8 took 735 s on 8 cores (56 CPU minutes) while other runs shared the machine, and `signoff/ribe_core.toml` about a minute more. `.ci/run` on a clean clone of commit 9c122eb (the circuit of 648dad8) with a copy of shared beside it and an empty HOME took 675 s on 8 cores with nothing else running, passed 169 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`, and exited 0. Its figures equal those of the run of 648dad8 quoted above.
 
 `make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 

@@ -6,13 +6,13 @@ Zero-voltage switching at the slow corners and the peak drain voltage at ff_cold
 
 The first build's network carried the load's shunt capacitor across the two L-match outputs and a second capacitor across the 50 ohm load. Both sit near a resonance, so a 10% MIM corner moved the drain load from 149 + j74 ohm (cap_wcs, which the slow corners use) to 178 + j138 ohm (cap_bcs, which ff_cold uses). The slow corners lost excess reactance exactly where they needed it, and ff_cold gained it where it raised the peak.
 
-The gate of segment 1 sat above `vbias` for 51.7% of the period at tt, 54.0% at ss_cold and 53.4% at ss_hot, against 50.5% at ff_cold. At the slow corners the last inverter's pull-up is slow against its pull-down in the same way as at tt, but the drain's ring is slower too, so the earlier turn-on met the drain higher up its fall.
+The gate of segment 1 sat above `vbias` for 51.7% of the period at tt, 54.0% at ss_cold and 53.4% at ss_hot, against 50.5% at ff_cold. The slow corners' drains also ring more slowly, so their earlier turn-on met the drain higher up its fall.
 
 ## Changes
 
 | Change | Before | Now | Why |
 |---|---|---|---|
-| Capacitor of the balun's secondary | 1.63 pF across the load | 1.217 pF in series with the load | with the cap in series the drain's reactance has a stationary point near the design value, so it holds within about 5 ohm over the MIM corner |
+| Capacitor of the balun's secondary | 1.63 pF across the load | 1.217 pF in series with the load | with the cap in series the drain's reactance has a stationary point near the design value, so it stays between j100 and j109 ohm over the MIM corner |
 | L-match and balun | 8 nH, 0.275 pF, 10.38 nH primary, 1.59 nH secondary, for 170 + j100 ohm | 8 nH, 0.208 pF, 13.98 nH primary, 5.02 nH secondary, for 158 + j104 ohm | resolved for a resistance that still falls at cap_wcs (more output at the slow corners) and a flat reactance |
 | Feed coil | 8.8 nH | 8.5 nH | the drawn core's source bands added 12 fF to each drain |
 | Last inverters of segments 2 to 4 | 14 / 28 um | 14 / 22 um | a slower rise holds their turn-on back at the slow corners |
@@ -29,13 +29,13 @@ Each row is bench `high` with the change named, on copies of the tree, `signoff 
 |---|---|---|---|---|---|
 | first build's network | 149+j74 / 170+j100 / 178+j138 | 25.7 | 4.37 | 3.385 | 8.6 |
 | series secondary cap, 7.2 nH L-match, 16 nH primary | 159+j97 / 166+j101 / 177+j106 | 21.1 | 4.01 | 3.30 | 8.5 |
-| series secondary cap, no L-match, 30 nH primary | 160+j109 / 164+j108 / 169+j108 | 16.6 | 3.89 | 3.16 | 5.8 |
+| series secondary cap, no series coil, 30 nH primary | 160+j109 / 164+j108 / 169+j108 | 16.6 | 3.89 | 3.16 | 5.8 |
 | the same, solved for 145 + j106 ohm | 141+j106 / 145+j106 / 149+j106 | 13.7 | 3.87 | 3.43 | |
-| no L-match, R falling at wcs, 29.4 nH primary | 150+j104 / 159+j105 / 172+j107 | 18.7 | 3.98 | 3.27 | 7.4 |
+| no series coil, R falling at wcs, 29.4 nH primary | 150+j104 / 159+j105 / 172+j107 | 18.7 | 3.98 | 3.27 | 7.4 |
 | 8.1 nH L-match kept, 13.6 nH primary | 148+j101 / 159+j104 / 174+j110 | 18.4 | 4.01 | 3.31 | 6.1 |
-| as the row above with no L-match and 26.4 nH (reference for the drive rows) | 150+j104 / 159+j104 / 171+j107 | 18.2 | 4.01 | 3.22 | 7.0 |
+| L-match shrunk to 0.9 nH and 0.014 pF, 26.4 nH primary (reference for the drive rows) | 150+j104 / 159+j104 / 171+j107 | 18.2 | 4.01 | 3.22 | 7.0 |
 
-A reactance that holds over the MIM corner took the slow corners' `zvs_pct` from 25.7% to 16 to 21% and the ff_cold peak from 3.39 to 3.2 to 3.3 V at once. It costs about 0.35 dB of output at ss_hot, because the first build's load lost reactance at cap_wcs and so drew more power there. A lower resistance gave no output back: solved for 145 ohm, the peak at ff_cold rose to 3.43 V and the output at ss_hot did not move.
+A reactance that holds over the MIM corner took `zvs_pct` at ss_hot from 25.7% to 16 to 21% and the ff_cold peak from 3.39 to 3.2 to 3.3 V at once. It costs about 0.35 dB of output at ss_hot, because the first build's load lost reactance at cap_wcs and so drew more power there. A lower resistance gave no output back: solved for 145 ohm, the peak at ff_cold rose to 3.43 V and the output at ss_hot did not move.
 
 Drive rows, on the reference network of the last row above:
 
@@ -47,13 +47,13 @@ Drive rows, on the reference network of the last row above:
 | NANDs 0.75 times | 18.2 | 3.88 | 3.21 | 7.35 |
 | pull-ups 0.75 times and the constant-gm bias | 15.1 | 4.22 | 3.23 | 8.00 |
 
-A weaker pull-up is the one drive change that moves the turn-on and not only the level. It saves 0.4 mW, and the bias gives the output back. Weaker NANDs slow both edges and only cost output.
+A weaker pull-up is the one drive change that moves the turn-on and not only the level. It saves 0.4 mW, and the bias gives the output back. The last row's `pvdd_mw` was read with the measurement that adds back the local rails' discharge (about 0.26 mW there) and the rows above without it. Weaker NANDs slow both edges and only cost output.
 
 On the layout with the source bands (12 fF more on each drain), with the pull-ups at 0.75 times and the constant-gm bias:
 
 | Variant | zvs_pct ss_hot | pout_dbm ss_hot | vds_peak_v ff_cold | pdc_mw tt |
 |---|---|---|---|---|
-| no L-match network, feed coil 8.8 nH | 15.8 | 4.18 | 3.12 | 20.5 |
+| the reference network, feed coil 8.8 nH | 15.8 | 4.18 | 3.12 | 20.5 |
 | the same, feed coil 8.4 nH | 14.5 | 4.17 | 3.21 | 20.9 |
 | segments 2 to 4 at 120 um, feed coil 8.2 nH | 15.0 | 4.42 | 3.17 | 21.6 |
 | 8 nH L-match network, feed coil 8.4 nH, segment 1 inverter 22 / 36 um | 14.4 | 4.35 | 3.31 | 21.1 |

@@ -77,7 +77,7 @@ A lighter chain saves as much power as it costs output, and a stronger bias rais
 
 ## Bank setting and zero-voltage switching
 
-The bank is now 2.5 um square, about 10 fF, because the drawn core's wiring took over the capacitance it used to add in the high range. It is still off in the low range. At tt the low range turns on with the drain at 34% of its peak (extracted), against the 20% of the project row `function_low`. The drain has the junction capacitance of all four segments (448 um) and only segment 1's current to ring it down. With the 12 ohm and 3 ohm resistors in the table above the figure was 33.9% and 30.5%, and the lighter segment 1 chain gave 36.7% (extracted), so none of these moves it near 20%. Removing capacitance in the low range would need a larger bank in the high range, which takes switch width away from the slow corners' output. The row stays on the pending list.
+The bank is now 2.5 um square, about 10 fF, because the drawn core's wiring took over the capacitance it used to add in the high range. It is still off in the low range. At tt the low range turns on with the drain at 34% of its peak (extracted), against the 20% of the project row `function_low`. The drain has the junction capacitance of all four segments (448 um) and only segment 1's current to ring it down. With the 12 ohm and 3 ohm resistors in the table above the figure was 33.9% and 30.5%, and the lighter segment 1 chain gave 36.7% (extracted), so none of these moves it near 20%. Removing capacitance in the low range would need a larger bank in the high range, which takes switch width away from the slow corners' output. The row was met later by holding segment 1's turn-on back instead (section "After the corner rework").
 
 ## After the corner rework
 
