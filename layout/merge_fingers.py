@@ -51,10 +51,15 @@ def orient(drain, source, bulk):
     return tuple(sorted((drain, source)))
 
 
+def netlist_lines(text):
+    """Magic folds long lines with '+'; join them before reading."""
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
 def merge(lines):
     # Magic writes each 2 um finger as a transistor of its own, which makes a whole-circuit
-    # transient about eight times slower. Fingers that share gate, bulk, length and both
-    # diffusion nets are one device; every capacitance and every other device is kept.
+    # transient about eight times slower. Fingers that share gate, bulk, both diffusion nets
+    # and every carried setting (length among them) are one device; every capacitance and every other device is kept.
     devices = OrderedDict()
     kept = []
     for line in lines:
@@ -109,8 +114,7 @@ def main(argv):
     except OSError as error:
         print(f"merge_fingers: cannot read {source}: {error.strerror}", file=sys.stderr)
         return 1
-    # Magic folds long lines with '+'; join them before reading
-    lines = re.sub(r"\n\+", " ", text).splitlines()
+    lines = netlist_lines(text)
     try:
         merged = merge(lines)
     except MergeError as error:

@@ -86,7 +86,7 @@ def totals(lines):
 
 
 def joined(path):
-    return (CASES / path).read_text().replace("\n+", " ").splitlines()
+    return merge_fingers.netlist_lines((CASES / path).read_text())
 
 
 @pytest.mark.parametrize("case", ["magic_fingers.spice", "magic_fingers_asymmetric.spice"])
