@@ -59,7 +59,8 @@ def netlist_lines(text):
 def merge(lines):
     # Magic writes each 2 um finger as a transistor of its own, which makes a whole-circuit
     # transient about eight times slower. Fingers that share gate, bulk, both diffusion nets
-    # and every carried setting (length among them) are one device; every capacitance and every other device is kept.
+    # and every carried setting (length among them) are one device; every capacitance and
+    # every other device is kept.
     devices = OrderedDict()
     kept = []
     for line in lines:
