@@ -10,7 +10,7 @@ rinp sinp inp 50
 vinn sinn 0 0
 rinn sinn inn 50
 
-* supplies and range pin
+* supplies, enable and range pin
 * They start at their DC values so that the run begins at the operating point.
 * Ramping them would leave the 18 ns local rails charging into the kept window.
 vvdd vdd_src 0 {vdd}
@@ -19,8 +19,10 @@ vvdrain vdrain_src 0 {drain_supply}
 rvdrain vdrain_src vdrain 0.2
 vrange srange 0 {range_level}
 rrange srange range 1k
+ven sen 0 {vdd}
+ren sen en 1k
 
-xdut inp inn range vdd vdrain rfout 0 ribe
+xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 
 * kick one drain

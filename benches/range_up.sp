@@ -16,8 +16,10 @@ vvdrain vdrain_src 0 {vdrain_high}
 rvdrain vdrain_src vdrain 0.2
 vrange srange 0 pwl(0 0 40n 0 40.05n {vdd})
 rrange srange range 1k
+ven sen 0 {vdd}
+ren sen en 1k
 
-xdut inp inn range vdd vdrain rfout 0 ribe
+xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 
 .control

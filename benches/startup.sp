@@ -19,9 +19,10 @@ rinp_ramp sinp_ramp inp_ramp 50
 vinn_ramp sinn_ramp 0 0
 rinn_ramp sinn_ramp inn_ramp 50
 rrange_ramp vdd_ramp_src range_ramp 1k
+ren_ramp vdd_ramp_src en_ramp 1k
 vvdrain_ramp vdrain_ramp_src 0 {vdrain_high}
 rvdrain_ramp vdrain_ramp_src vdrain_ramp 0.2
-xramp inp_ramp inn_ramp range_ramp vdd_ramp vdrain_ramp rfout_ramp 0 ribe
+xramp inp_ramp inn_ramp en_ramp range_ramp vdd_ramp vdrain_ramp rfout_ramp 0 ribe
 rload_ramp rfout_ramp 0 50
 
 * supply up, core held off
@@ -32,9 +33,10 @@ rinp_up sinp_up inp_up 50
 vinn_up sinn_up 0 0
 rinn_up sinn_up inn_up 50
 rrange_up vdd_up_src range_up 1k
+ren_up vdd_up_src en_up 1k
 vvdrain_up vdrain_up_src 0 {vdrain_high}
 rvdrain_up vdrain_up_src vdrain_up 0.2
-xup inp_up inn_up range_up vdd_up vdrain_up rfout_up 0 ribe
+xup inp_up inn_up en_up range_up vdd_up vdrain_up rfout_up 0 ribe
 rload_up rfout_up 0 50
 
 * hold device, on until 10 ns
@@ -48,9 +50,10 @@ rvdd_ref vdd_ref_src vdd_ref 0.2
 rinp_ref inp_ref 0 50
 rinn_ref inn_ref 0 50
 rrange_ref vdd_ref_src range_ref 1k
+ren_ref vdd_ref_src en_ref 1k
 vvdrain_ref vdrain_ref_src 0 {vdrain_high}
 rvdrain_ref vdrain_ref_src vdrain_ref 0.2
-xref inp_ref inn_ref range_ref vdd_ref vdrain_ref rfout_ref 0 ribe
+xref inp_ref inn_ref en_ref range_ref vdd_ref vdrain_ref rfout_ref 0 ribe
 rload_ref rfout_ref 0 50
 
 .control

@@ -7,15 +7,17 @@ rinp sinp inp 50
 vinn sinn 0 0
 rinn sinn inn 50
 
-* supplies and range pin, as in the quiet bench
+* supplies, enable and range pin, as in the quiet bench
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.2
 vvdrain vdrain_src 0 {vdrain_high}
 rvdrain vdrain_src vdrain 0.2
 vrange srange 0 {vdd}
 rrange srange range 1k
+ven sen 0 {vdd}
+ren sen en 1k
 
-xdut inp inn range vdd vdrain rfout 0 ribe
+xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 
 * test currents into each drain

@@ -1,6 +1,6 @@
-* ribe_bias: constant-gm switch gate bias and the range decode
+* ribe_bias: constant-gm switch gate bias, sleep, and the enable and range decode
 
-.subckt ribe_bias vlocal_p vlocal_n range vbias vbias_aux en_aux bank vss
+.subckt ribe_bias vlocal_p vlocal_n en range vbias vbias_aux en_main en_aux bank vss
 
 * constant-gm core
 * XM1 runs at the replicas' current density (the mirror is 1:20 against 1 um:20 um),
@@ -29,8 +29,12 @@ XS1 sense vss vlocal_p vlocal_p sg13_lv_pmos w=0.5u l=10u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2 sense core vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3 pgate sense vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XS3 pgate sense kick vss sg13_lv_nmos w=0.5u l=2u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Asleep, sense stays high while the mirrors are held off, so XS4 opens the kick's
+* path to vss, or XS3 would pull against XSP.
+XS4 kick en_main vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * segment 1 replica, both ranges
 * Twenty times XM1 at the same density. Half its current comes from each rail, so the two
@@ -68,22 +72,49 @@ XMRA vbias_aux vbias_aux vss vss sg13_hv_nmos w=40u l=0.45u ng=20
 + as=8.2p ad=7.6p ps=52.2u pd=47.6u
 XCA1 vbias_aux vss cap_cmim w=25.8u l=25.8u
 
+* sleep
+* Asleep, XSP holds pgate and XOFF holds gate_aux at the rail, so the core and both
+* replicas are unfed, and XSB and XNDS hold the bias nodes at vss.
+XSP pgate en_main vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* takes vbias and the segment 1 gates (about 4 pF) to vss within a few ns
+XSB vbias en_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* enable decode
+XPS en_n en vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNS en_n en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* segment 1's two NANDs, both sides
+XPM en_main en_n vlocal_p vlocal_p sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNM en_main en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * range decode
 XPI range_n range vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNI range_n range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPE en_aux range_n vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNE en_aux range_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* en_aux is high only when awake in the high range
+XPE1 nor_mid range_n vlocal_p vlocal_p sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPE2 en_aux en_n nor_mid vlocal_p sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNE1 en_aux range_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNE2 en_aux en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPK bank range_n vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK bank range_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* vbias_aux pull-down, low range
+* vbias_aux pull-down, low range and asleep
 XND vbias_aux range_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNDS vbias_aux en_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends ribe_bias

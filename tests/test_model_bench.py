@@ -8,10 +8,10 @@ from ribe.spectrum import CARRIER_HZ
 PERIOD = 1 / CARRIER_HZ
 
 TOP_LEVEL = """* top
-.subckt ribe inp inn range vdd vdrain rfout vss
+.subckt ribe inp inn en range vdd vdrain rfout vss
 xrail_p vdd vlocal_p vss ribe_rail
-xbias vlocal_p vlocal_n range vbias vbias_aux en_aux bank vss ribe_bias
-xpre_p1 inp vlocal_p a_p1 vlocal_p vss ribe_predrive scale=1.5
+xbias vlocal_p vlocal_n en range vbias vbias_aux en_main en_aux bank vss ribe_bias
+xpre_p1 inp en_main a_p1 vlocal_p vss ribe_predrive scale=1.5
 xcore a_p1 vlocal_p vbias
 + drain_p drain_n vss ribe_core
 xnet drain_p drain_n vdrain rfout vss ribe_network

@@ -11,7 +11,7 @@ HIGH_BENCH = """* Ribe high range
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.2
 vvdrain vdrain_src 0 {vdrain_high}
-xdut inp inn range vdd vdrain rfout 0 ribe
+xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 """
 

@@ -13,6 +13,7 @@ rrail_p srail vlocal_p 0.2
 rrail_n srail vlocal_n 0.2
 vrange srange 0 {vdd}
 rrange srange range 1k
+ren srange en 1k
 
 * Drains are held at the supply, so the gates see their own load and
 * not the drain swing through the gate-drain capacitance.
@@ -20,7 +21,7 @@ vdrain sdrain 0 {vdrain_high}
 rdp sdrain drain_p 0.2
 rdn sdrain drain_n 0.2
 
-xdut inp inn range vlocal_p vlocal_n drain_p drain_n 0 ribe_drive
+xdut inp inn en range vlocal_p vlocal_n drain_p drain_n 0 ribe_drive
 
 .control
 set num_threads=1

@@ -8,8 +8,10 @@ vvdrain vdrain_src 0 {vdrain_high}
 rvdrain vdrain_src vdrain 0.2
 vrange srange 0 {vdd}
 rrange srange range 1k
+ven sen 0 {vdd}
+ren sen en 1k
 
-xdut inp inn range vdd vdrain rfout 0 ribe
+xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 
 * one filter alone with 5 mA drawn, for its DC drop
