@@ -26,7 +26,7 @@ rload rfout 0 50
 set num_threads=1
 save v(rfout) v(xdut.drain_p) v(xdut.drain_n) v(xdut.xcore.g_p1) v(xdut.xcore.g_n1)
 + v(xdut.xcore.g_p2) v(xdut.xcore.g_n2) v(xdut.vbias) v(xdut.vlocal_p) v(xdut.vlocal_n)
-+ v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain)
++ v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain) v(inp) i(vinp) v(inn) i(vinn)
 tran 2p 163.9344n 0 4p
 let rfout = v(rfout)
 let drain_p = v(xdut.drain_p)
@@ -42,11 +42,15 @@ let vdd_src = v(vdd_src)
 let idd = -i(vvdd)
 let vdrain_src = v(vdrain_src)
 let idrain = -i(vvdrain)
+let inp = v(inp)
+let iinp = -i(vinp)
+let inn = v(inn)
+let iinn = -i(vinn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata low.dat rfout drain_p drain_n gate_p gate_n gate_p2 gate_n2 vbias vlocal_p vlocal_n
-+ vdd_src idd vdrain_src idrain
++ vdd_src idd vdrain_src idrain inp iinp inn iinn
 .endc
 
 .end

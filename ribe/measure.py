@@ -21,6 +21,18 @@ REST_PARTS = 10
 REST_TOLERANCE = 0.02
 REST_FLOOR_A = 1e-6
 
+# asleep: the last 320 cycles of an 800-cycle run, held still to a tenth of the 1 uA rows
+SLEEP_RUN_CYCLES = 800
+SLEEP_CYCLES = 320
+SLEEP_REST_FLOOR_A = 0.1e-6
+
+# waking: carrier amplitude cycle by cycle against its level over the last 40 cycles
+WAKE_TOLERANCE_DB = 0.1
+WAKE_DRIFT_DB = 0.02
+FINAL_CYCLES = 40
+ASLEEP_FROM_CYCLE = 10
+EN_SWING_V = 0.5
+
 # charge store of one ribe_rail at tt: 240 cap_cmim of 7.70 pF
 # tests/test_measure.py holds this to the cell.
 RAIL_FARAD = 1.85e-9
@@ -39,13 +51,19 @@ SWITCH_COLUMNS = (
     "rfout", "drain_p", "drain_n", "gate_p", "gate_n", "gate_p2", "gate_n2",
     "vlocal_p", "vlocal_n", "vdd_src", "idd", "vdrain_src", "idrain",
 )
+INPUT_COLUMNS = ("inp", "iinp", "inn", "iinn")
 QUIET_COLUMNS = ("rfout", "drain_p", "drain_n", "vdd_src", "idd", "vdrain_src", "idrain")
+SLEEP_COLUMNS = QUIET_COLUMNS + ("gate_p", "gate_n", "gate_p2", "gate_n2", "vbias", "vbias_aux")
+WAKE_COLUMNS = ("rfout", "drain_p", "drain_n", "en", "vbias", "vbias_aux", "sense")
 COLUMNS = {
-    "high": SWITCH_COLUMNS + ("vbias",),
-    "low": SWITCH_COLUMNS,
+    "high": SWITCH_COLUMNS + INPUT_COLUMNS + ("vbias",),
+    "low": SWITCH_COLUMNS + INPUT_COLUMNS,
     "pushing": ("rfout",),
     "quiet": QUIET_COLUMNS,
     "quiet_low": QUIET_COLUMNS,
+    "sleep": SLEEP_COLUMNS,
+    "wake": WAKE_COLUMNS,
+    "wake_low": WAKE_COLUMNS,
 }
 
 
@@ -105,6 +123,11 @@ class Run:
 
     def column(self, name):
         return self.table[name]
+
+    def over(self, name, start, stop):
+        """A column on a uniform grid of whole carrier cycles from start to stop."""
+        points = int(round((stop - start) * CARRIER_HZ)) * spectrum.POINTS_PER_CYCLE
+        return spectrum.resample(self.time, self.table[name], start, stop, points)
 
     def uniform(self, values):
         points = spectrum.KEPT_CYCLES * spectrum.POINTS_PER_CYCLE
@@ -277,6 +300,7 @@ def switching_figures(run):
     if pdc <= 0:
         raise MeasureError(f"DC power is {pdc:g} mW, not positive")
 
+    pin = supply_power_mw(run, "inp", "iinp") + supply_power_mw(run, "inn", "iinn")
     figures = {
         "pout_dbm": spectrum.dbm(carrier, LOAD_OHM),
         "pdrain_mw": pdrain,
@@ -284,6 +308,8 @@ def switching_figures(run):
         "rail_discharge_mw": discharge,
         "pdc_mw": pdc,
         "eff_pct": 100 * carrier_mw / pdc,
+        "pin_mw": pin,
+        "pae_pct": 100 * (carrier_mw - pin) / pdc,
     }
     return figures, rfout, carrier, carrier_mw
 
@@ -323,10 +349,10 @@ def measure_pushing(run):
     }
 
 
-def check_at_rest(run, name):
-    parts = run.uniform(run.column(name)).reshape(REST_PARTS, -1).mean(axis=1)
+def check_at_rest(run, name, window=None, floor=REST_FLOOR_A):
+    parts = run.over(name, *(window or (run.start, run.stop))).reshape(REST_PARTS, -1).mean(axis=1)
     first, last = parts[0], parts[-1]
-    allowed = max(REST_TOLERANCE * abs(last), REST_FLOOR_A)
+    allowed = max(REST_TOLERANCE * abs(last), floor)
     if abs(first - last) > allowed:
         raise MeasureError(
             f"{name} averages {1e3 * first:.5g} mA over the first tenth of the kept window but "
@@ -353,12 +379,97 @@ def measure_quiet(run):
     }
 
 
+def measure_sleep(run):
+    period = 1 / CARRIER_HZ
+    stop = float(run.time[-1])
+    if stop < (SLEEP_RUN_CYCLES - spectrum.END_SLACK_CYCLES) * period:
+        raise MeasureError(f"run ends at {stop * 1e9:.4g} ns, before cycle {SLEEP_RUN_CYCLES}")
+    window = (stop - SLEEP_CYCLES * period, stop)
+    for name in ("idd", "idrain"):
+        check_at_rest(run, name, window, SLEEP_REST_FLOOR_A)
+
+    kept = (run.time >= window[0]) & (run.time <= window[1])
+    def mean(name):
+        return float(run.over(name, *window).mean())
+
+    carrier = spectrum.line_spectrum(run.time, run.column("rfout"), *window).line(CARRIER_HZ)
+    gates = ("gate_p", "gate_n", "gate_p2", "gate_n2")
+    return {
+        "idd_ua": 1e6 * mean("idd"),
+        "idrain_ua": 1e6 * mean("idrain"),
+        "leak_dbm": spectrum.dbm(carrier, LOAD_OHM),
+        "gate_swing_mv": 1e3 * max(np.ptp(run.column(name)[kept]) for name in gates),
+        "bias_mv": 1e3 * max(abs(mean("vbias")), abs(mean("vbias_aux"))),
+    }
+
+
+def rising_edge(time, values):
+    """Time at which a pin that starts low and ends high first passes half way."""
+    if values[-1] - values[0] < EN_SWING_V:
+        raise MeasureError(f"en goes from {values[0]:.3g} V to {values[-1]:.3g} V, so it never rises")
+    half = 0.5 * (values[0] + values[-1])
+    index = int(np.argmax(values > half))
+    before, after = values[index - 1], values[index]
+    return float(time[index - 1] + (half - before) / (after - before) * (time[index] - time[index - 1]))
+
+
+def cycle_envelope(time, values, first, last):
+    """Carrier amplitude over each whole cycle from first up to last."""
+    points = spectrum.POINTS_PER_CYCLE
+    grid = (first + np.arange((last - first) * points) / points) / CARRIER_HZ
+    samples = np.interp(grid, time, values).reshape(last - first, points)
+    phasor = np.exp(-2j * np.pi * np.arange(points) / points)
+    return 2 * np.abs(samples @ phasor) / points
+
+
+def measure_wake(run):
+    wake_s = rising_edge(run.time, run.column("en"))
+    first = int(np.ceil(wake_s * CARRIER_HZ))
+    last = int(np.floor(run.time[-1] * CARRIER_HZ + spectrum.END_SLACK_CYCLES))
+    if first <= ASLEEP_FROM_CYCLE or last - first <= FINAL_CYCLES:
+        raise MeasureError(f"en rises at cycle {wake_s * CARRIER_HZ:.1f} of {last}, too early or too late")
+
+    envelope = cycle_envelope(run.time, run.column("rfout"), first, last)
+    final = envelope[-FINAL_CYCLES:].mean()
+    if final <= 0:
+        raise MeasureError("no carrier at the load over the last cycles")
+    level_db = 20 * np.log10(np.maximum(envelope, 1e-12 * final) / final)
+    outside = np.abs(level_db) > WAKE_TOLERANCE_DB
+    halves = level_db[-FINAL_CYCLES:].reshape(2, -1).mean(axis=1)
+    if outside[-FINAL_CYCLES:].any() or abs(halves[1] - halves[0]) > WAKE_DRIFT_DB:
+        raise MeasureError(
+            f"the carrier leaves {WAKE_TOLERANCE_DB} dB of its level, or its two halves differ by more than "
+            f"{WAKE_DRIFT_DB} dB, over the last {FINAL_CYCLES} cycles, so the run has not settled"
+        )
+    late = np.nonzero(outside)[0]
+    settled_cycle = first + (late[-1] + 1 if late.size else 0)
+    asleep = cycle_envelope(run.time, run.column("rfout"), ASLEEP_FROM_CYCLE, first - 1).mean()
+
+    def final_mean(name):
+        return float(run.over(name, (last - FINAL_CYCLES) / CARRIER_HZ, last / CARRIER_HZ).mean())
+
+    drains = np.concatenate((run.column("drain_p"), run.column("drain_n")))
+    return {
+        "settle_ns": 1e9 * (settled_cycle / CARRIER_HZ - wake_s),
+        "pout_dbm": spectrum.dbm(final, LOAD_OHM),
+        "asleep_dbm": spectrum.dbm(asleep, LOAD_OHM),
+        "vds_peak_v": float(drains.max()),
+        "drain_min_v": float(drains.min()),
+        "sense_v": final_mean("sense"),
+        "vbias_v": final_mean("vbias"),
+        "vbias_aux_v": final_mean("vbias_aux"),
+    }
+
+
 MEASURES = {
     "high": measure_high,
     "low": measure_low,
     "pushing": measure_pushing,
     "quiet": measure_quiet,
     "quiet_low": measure_quiet,
+    "sleep": measure_sleep,
+    "wake": measure_wake,
+    "wake_low": measure_wake,
 }
 
 

@@ -17,12 +17,13 @@ CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / CARRIER_HZ
 
 HIGH_FIGURES = [
-    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct", "drain_eff_pct",
+    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct", "pin_mw", "pae_pct",
+    "drain_eff_pct",
     "vds_peak_v", "zvs_pct", "zvs_segment", "gate_swing_v", "settle_db", "h2_dbc", "h3_dbc",
     "rfout_dc_mv", "drain_min_v", "bias_cross_v", "gate_high_v", "gate_overdrive_v", "tail_sideband_dbc",
 ]
 LOW_FIGURES = [
-    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct",
+    "pout_dbm", "pdrain_mw", "pvdd_mw", "rail_discharge_mw", "pdc_mw", "eff_pct", "pin_mw", "pae_pct",
     "zvs_pct", "zvs_segment", "gate_swing_v", "settle_db",
 ]
 QUIET_FIGURES = [
@@ -74,10 +75,21 @@ def write_high(path, delay_p=-0.1, delay_n=-0.05, peak_p=2.6, peak_n=2.4, floor=
         "gate_n2": gate_wave(phase + np.pi, delay_n if delay_n2 is None else delay_n2, swing_n),
         "vlocal_p": 1.19 * level,
         "vlocal_n": 1.19 * level,
+        **input_columns(phase),
     }
     columns.update(supply(time) if supply else {})
     columns.update(gates(time) if gates else {})
     return write_table(path, columns)
+
+
+def input_columns(phase, conductance_p=0.01, conductance_n=0.004):
+    # square carriers 0 to 1.2 V into resistive pins: 7.2 mW and 2.88 mW
+    square_p = np.where(np.sin(phase) > 0, 1.2, 0.0)
+    square_n = np.where(np.sin(phase) > 0, 0.0, 1.2)
+    return {
+        "inp": square_p, "iinp": conductance_p * square_p,
+        "inn": square_n, "iinn": conductance_n * square_n,
+    }
 
 
 def carrier_with_envelope(envelope):
@@ -136,6 +148,22 @@ def test_high_figures(tmp_path):
     assert figures["gate_high_v"] == pytest.approx(1.2, abs=1e-3)
     assert figures["gate_overdrive_v"] == pytest.approx(0.8, abs=1e-3)
     assert abs(figures["rfout_dc_mv"]) < 1.0
+    # each pin is high half the time: 0.5 * 1.2^2 * (10 mS + 4 mS)
+    assert figures["pin_mw"] == pytest.approx(10.08, rel=0.01)
+    assert figures["pae_pct"] == pytest.approx(100 * (3.6 - 10.08) / 10.9, rel=0.01)
+
+
+def test_input_power_counts_both_pins(tmp_path):
+    path = write_high(tmp_path / "high.dat")
+    table = measure.read_wrdata(path)
+    table["iinn"] = np.zeros_like(table["iinn"])
+    write_table(path, table)
+    assert measure.measure("high", path)["pin_mw"] == pytest.approx(7.2, rel=0.01)
+
+    # current drawn out of the pin gives negative power, never folded to positive
+    table["iinp"] = -table["iinp"]
+    write_table(path, table)
+    assert measure.measure("high", path)["pin_mw"] == pytest.approx(-7.2, rel=0.01)
 
 
 @pytest.mark.parametrize("delay_p, delay_n", [(-0.2, -0.05), (-0.05, -0.2)])
@@ -575,7 +603,7 @@ def test_rail_farad_counts_units():
     assert rail_farad(cell) == pytest.approx(2 * (7.7013e-12 + 17.034e-12), rel=1e-3)
 
 
-@pytest.mark.parametrize("column", ["vlocal_p", "vlocal_n", "gate_p2", "gate_n2"])
+@pytest.mark.parametrize("column", ["vlocal_p", "vlocal_n", "gate_p2", "gate_n2", "iinp", "inn"])
 def test_new_columns_are_required(tmp_path, column):
     path = write_high(tmp_path / "high.dat")
     lines = path.read_text().splitlines()
@@ -643,3 +671,149 @@ def test_quiet_step_keeps_a_5ghz_ring(tmp_path):
     true_decay = np.exp(-span / (2 * 10186 * 1e-12))
     assert true_decay == pytest.approx(0.229, abs=0.001)
     assert last[1] / first[1] == pytest.approx(true_decay, rel=0.10)
+
+
+# sleep and wake benches
+SLEEP_FIGURES = ["idd_ua", "idrain_ua", "leak_dbm", "gate_swing_mv", "bias_mv"]
+WAKE_FIGURES = [
+    "settle_ns", "pout_dbm", "asleep_dbm", "vds_peak_v", "drain_min_v", "sense_v", "vbias_v", "vbias_aux_v",
+]
+
+
+def write_sleep(path, idd=None, idrain=None, cycles=800):
+    time = uneven_time(cycles, seed=13)
+    phase = 2 * np.pi * CARRIER_HZ * time
+    level = np.ones_like(time)
+    columns = {
+        "time": time,
+        "rfout": 1e-5 * np.sin(phase),
+        "drain_p": 0.85 * level,
+        "drain_n": 0.85 * level,
+        "vdd_src": 1.2 * level,
+        "idd": 0.3e-6 * level if idd is None else idd(time),
+        "vdrain_src": 0.85 * level,
+        "idrain": 0.02e-6 * level if idrain is None else idrain(time),
+        "gate_p": 2e-3 * np.sin(phase),
+        "gate_n": -2e-3 * np.sin(phase),
+        "gate_p2": 1e-3 * np.sin(phase),
+        "gate_n2": -1e-3 * np.sin(phase),
+        "vbias": 1e-4 * level,
+        "vbias_aux": -3e-4 * level,
+    }
+    return write_table(path, columns)
+
+
+def test_sleep_figures(tmp_path):
+    figures = measure.measure("sleep", write_sleep(tmp_path / "sleep.dat"))
+
+    assert list(figures) == SLEEP_FIGURES
+    assert figures["idd_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["idrain_ua"] == pytest.approx(0.02, rel=1e-6)
+    # 10 uV peak into 50 ohm
+    assert figures["leak_dbm"] == pytest.approx(10 * np.log10(1e-10 / 100 / 1e-3), abs=0.05)
+    assert figures["gate_swing_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["bias_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_sleep_reads_the_last_320_cycles(tmp_path):
+    # 5 uA for the first 400 cycles, then 0.2 uA
+    def current(time):
+        return np.where(time < 400 * PERIOD, 5e-6, 0.2e-6)
+
+    figures = measure.measure("sleep", write_sleep(tmp_path / "sleep.dat", idd=current))
+    assert figures["idd_ua"] == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("column", ["idd", "idrain"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sleep_still_moving_is_refused(tmp_path, column, sign):
+    # 0.3 uA of drift over the window, three times what the rest check allows
+    def current(time):
+        return 0.5e-6 + sign * 0.3e-6 * (time - 480 * PERIOD) / (320 * PERIOD)
+
+    with pytest.raises(measure.MeasureError, match=f"{column} averages .* not at rest"):
+        measure.measure("sleep", write_sleep(tmp_path / "sleep.dat", **{column: current}))
+
+
+def test_sleep_needs_800_cycles(tmp_path):
+    with pytest.raises(measure.MeasureError, match="before cycle 800"):
+        measure.measure("sleep", write_sleep(tmp_path / "sleep.dat", cycles=480))
+
+
+def write_wake(path, envelope, wake_cycle=40.3, cycles=440, drain_peak=2.8):
+    time = uneven_time(cycles, seed=17)
+    cycle = time / PERIOD
+    phase = 2 * np.pi * cycle
+    level = np.ones_like(time)
+    awake = np.clip((cycle - wake_cycle) * 50, 0, 1)
+    columns = {
+        "time": time,
+        "rfout": envelope(cycle) * np.sin(phase + 0.4),
+        "drain_p": drain_peak * np.maximum(np.sin(phase), -0.02) * awake + 0.85 * (1 - awake),
+        "drain_n": drain_peak * np.maximum(-np.sin(phase), -0.02) * awake + 0.85 * (1 - awake),
+        "en": 1.2 * awake,
+        "vbias": 0.87 * awake,
+        "vbias_aux": 0.88 * awake,
+        "sense": 1.2 - 1.18 * awake,
+    }
+    return write_table(path, columns)
+
+
+def exponential_wake(tau_cycles, wake_cycle=40.3, final=0.6, asleep=1e-5):
+    def envelope(cycle):
+        rising = final * (1 - np.exp(-np.maximum(cycle - wake_cycle, 0) / tau_cycles))
+        return np.where(cycle < wake_cycle, asleep, np.maximum(rising, asleep))
+    return envelope
+
+
+@pytest.mark.parametrize("tau_cycles", [20.0, 40.0])
+def test_wake_settle_of_an_exponential(tmp_path, tau_cycles):
+    figures = measure.measure("wake", write_wake(tmp_path / "wake.dat", exponential_wake(tau_cycles)))
+
+    assert list(figures) == WAKE_FIGURES
+    # within 0.1 dB once exp(-t / tau) < 1 - 10^(-0.005), at 4.47 tau, read to whole cycles
+    expected_ns = 4.47 * tau_cycles * PERIOD * 1e9
+    assert figures["settle_ns"] == pytest.approx(expected_ns, abs=PERIOD * 1e9)
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(3.6), abs=0.01)
+    assert figures["asleep_dbm"] == pytest.approx(10 * np.log10(1e-10 / 100 / 1e-3), abs=0.1)
+    assert figures["vds_peak_v"] == pytest.approx(2.8, rel=0.005)
+    assert figures["drain_min_v"] == pytest.approx(-0.056, abs=0.002)
+    assert figures["sense_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["vbias_v"] == pytest.approx(0.87, abs=1e-6)
+
+
+def test_wake_overshoot_counts(tmp_path):
+    # at the level by cycle 50, then 0.3 dB high from cycle 150 to 160
+    def envelope(cycle):
+        level = np.where(cycle < 50, 1e-5, 0.6)
+        return np.where((cycle >= 150) & (cycle < 160), 0.6 * 10 ** (0.3 / 20), level)
+
+    figures = measure.measure("wake", write_wake(tmp_path / "wake.dat", envelope))
+    assert figures["settle_ns"] == pytest.approx((160 - 40.3) * PERIOD * 1e9, abs=0.01)
+
+
+@pytest.mark.parametrize("rise_db", [0.05, 0.2, -0.1])
+def test_wake_not_settled_is_refused(tmp_path, rise_db):
+    # still moving across the last 40 cycles
+    def envelope(cycle):
+        return np.where(cycle < 40.3, 1e-5, 0.6 * 10 ** (rise_db / 20 * (cycle - 440) / 40))
+
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.measure("wake", write_wake(tmp_path / "wake.dat", envelope))
+
+
+def test_wake_needs_en_to_rise(tmp_path):
+    path = write_wake(tmp_path / "wake.dat", exponential_wake(20.0))
+    table = measure.read_wrdata(path)
+    table["en"] = np.zeros_like(table["en"])
+    write_table(path, table)
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.measure("wake_low", path)
+
+
+def test_wake_command_prints_figures(tmp_path):
+    write_wake(tmp_path / "wake_low.dat", exponential_wake(20.0))
+    result = run_module("wake_low", folder=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == WAKE_FIGURES
