@@ -13,8 +13,9 @@ XM2 pgate core tail vss sg13_hv_nmos w=4u l=0.45u ng=4
 XRC tail vss vss rppd w=1u l=34u
 
 * core mirror, one branch on each rail
-* 2 um fingers at L = 0.3 um, so the outputs stay in saturation with about 0.1 V across
-* them at ss_hot (vbias 0.93 V on the 10 ohm rail's 1.02 to 1.04 V).
+* 2 um fingers at L = 0.3 um keep the overdrive low. At ss_hot the outputs run 30 mV short
+* of saturation, and XPC sits at about their drain voltage, so it loses the same share and
+* the copy ratio holds.
 XPD pgate pgate vlocal_p vlocal_p sg13_lv_pmos w=12u l=0.3u ng=6
 + as=2.88p ad=2.28p ps=18.88u pd=14.28u
 XPC core pgate vlocal_n vlocal_n sg13_lv_pmos w=12u l=0.3u ng=6

@@ -8,7 +8,7 @@ The resistor feed that came before gave the slow, hot switch the least drive. It
 
 The core is a beta multiplier with the hv device on the bottom. XM1 (1 um) is diode-connected and fed from `vlocal_n` by XPC. XM2 (4 um) shares its gate, has the 34 um rppd XRC in its source, and pulls on the pmos diode XPD on `vlocal_p`. With XM2 four times XM1, the gm of XM1 is about 1/XRC in strong inversion. Putting the hv devices in the core rather than lv ones means the replicas copy XM1's gate voltage exactly, with no lv-to-hv tracking in between.
 
-The headroom is what shapes the rest. An hv gate at 0.85 to 0.93 V and a pmos diode above it would need more than the 1.065 V rail that ss leaves after droop. Only XM2's branch has a pmos diode, and XM2's drain sits about 0.5 V below the rail, which is enough for it. Every other pmos (XPC and the outputs) has only the rail less `vbias` across it, 0.14 V at ss_hot, so they are wide (2 um fingers at L = 0.3 um) to stay near saturation.
+The headroom is what shapes the rest. An hv gate at up to 0.94 V and a pmos diode above it would need more than the 1.04 V that the local rail keeps at the ss corners with the carrier running. Only XM2's branch has a pmos diode, and XM2's drain sits about 0.4 V below the rail, which is enough for it. Every other pmos (XPC and the outputs) has only the rail less `vbias` across it, 0.12 V at ss_hot, which is about 30 mV short of saturation (section "Mirror headroom"). They are wide (2 um fingers at L = 0.3 um) to keep their overdrive low. XPC sits at nearly the same drain voltage as the outputs and loses the same share of current, so the replicas still copy XM1's density where the outputs leave saturation.
 
 Each replica is fed by two equal pmos outputs, one on each local rail, so the two sides' rails carry the same bias current. The core's two branches are also split across the rails. The mirror for `vbias_aux` has a gate node of its own, `gate_aux`, held by a small pmos diode (XPA_P, XPA_N) that a copy of XM1 (XMA) feeds. In the low range `en_aux` opens XMA's source switch (XSA) and XOFF pulls `gate_aux` to `vlocal_p`, so the mirror is off at its gates. A switch in series with the outputs would have taken the headroom they need. XND still holds `vbias_aux` at vss.
 
@@ -59,6 +59,35 @@ The bias figures come from a DC run of `ribe_bias` alone, with both local rails 
 Each cell gives the value before and after. The low range's spread over the four corners fell from 3.38 dB to 2.85 dB, and ss_hot moved from 0.21 dB to 0.65 dB inside the window. The low range's efficiency at ss_hot rose from 5.68% to 5.88%, which still misses the 6% row. The extra output is partly spent on the bias current, which at ss_hot is now 0.23 mA in the low range against 0.14 mA. The bias draws 0.05 mA more than before at tt and 0.05 mA less at ff_cold in the low range.
 
 The constant-gm core does not hold the gm exactly. The conductance at `vbias` still spreads by 1.6 times over the corners (against 1.9 times before), because XRC itself is 10% high at res_wcs and the outputs lose current near the edge of saturation at ss_hot. ss_cold gets slightly less overdrive than before (0.103 V against 0.108 V) because the mobility is highest there, but its output is 1.8 dB inside the window. Zero-voltage switching barely moves, as expected, since the bias sets the levels and not the drain's ring. The mirror lets more of the local rail through to `vbias` than the resistor feed did (about 0.4 V/V at ss_hot in the DC run), but bench `pushing` at ss_hot read -35.85 dBc before and -35.82 dBc after.
+
+## Mirror headroom
+
+`vbias` is highest at the slow, hot corners, and the local rails sit about 40 mV below vdd while the pre-drivers run, so XPC and the outputs have the least drain-source voltage there. Bench `headroom` runs `ribe_bias` alone at its operating point in the high range, with both local rails at vdd less the mean droop that bench `high` reads over cycles 360 to 400 at the same corner. We do not use the whole circuit's operating point, because it has no carrier and leaves the rails within 5 mV of vdd. The bias alone gives bench `high`'s mean `vbias` within 0.2 mV at every corner below, so it stands for the loaded circuit. The saturation voltage is the `vdss` that the kit's PSP model reports for each instance, and the margin is vds less vdss.
+
+| Device | ss_hot vds (V) | ss_hot vdsat (V) | ss_hot margin (mV) | ff_hot_lowrail vds (V) | ff_hot_lowrail vdsat (V) | ff_hot_lowrail margin (mV) |
+|---|---|---|---|---|---|---|
+| XPD (diode) | 0.444 | 0.154 | 290 | 0.378 | 0.169 | 209 |
+| XPC | 0.119 | 0.154 | -35 | 0.173 | 0.169 | 4 |
+| XOP_P, XOP_N | 0.123 | 0.154 | -31 | 0.177 | 0.169 | 8 |
+| XPA_P, XPA_N (diodes) | 0.441 | 0.153 | 287 | 0.381 | 0.170 | 210 |
+| XOA_P, XOA_N | 0.130 | 0.153 | -23 | 0.172 | 0.170 | 2 |
+
+The local rails were at 1.039 V at ss_hot and 1.038 V at ff_hot_lowrail, with `vbias` at 0.916 V and 0.861 V. The devices on the two rails agree within 0.1 mV, so each pair shares a row. The diodes have 0.2 V or more to spare. At ss_hot the outputs and XPC run about 30 mV short of saturation, and at ff_hot_lowrail, where `vbias` is 55 mV lower, just inside it.
+
+Short of saturation an output carries less than its size gives. At ss_hot XOP_P carries 8.6 times the current of XPD, against 10 by size. XPC loses the same share, so the two `vbias` outputs together still carry 20.2 times XM1's current, and `vbias` still copies XM1's gate. The other corners, on the same testbench with each corner's own droop:
+
+| Corner | Rail droop (mV) | vbias (V) | Least margin of XPC and the outputs (mV) | XOP_P / XPD current | (XOP_P + XOP_N) / XPC current |
+|---|---|---|---|---|---|
+| tt | 46 | 0.873 | 129 (XOA) | 9.51 | 20.05 |
+| ss_cold | 40 | 0.860 | 64 (XPC) | 8.85 | 20.10 |
+| ss_hot | 41 | 0.916 | -35 (XPC) | 8.60 | 20.17 |
+| ss_hot_bcs | 36 | 0.941 | -60 (XPC) | 8.11 | 20.26 |
+| ff_hot_lowrail | 42 | 0.861 | 2 (XOA) | 9.21 | 20.07 |
+| ff_cold | 48 | 0.809 | 307 (XOA) | 10.12 | 20.04 |
+
+ss_hot_bcs is the tightest corner, because the low rppd of res_bcs raises the core's current and `vbias` with it. Even there the replica's copy ratio is within 1.3% of the 20 that the sizes give.
+
+The figures come from `signoff sim signoff/ribe.toml headroom --corner C --samples 0 --at rail_droop=D` on commit 79eb08e (with crossings/ribe_crossings.toml for ff_hot_lowrail and ss_hot_bcs, and without `--at` at ss_hot, whose 41 mV is the testbench's default). `ribe_bias` is a schematic and the devices are the kit's PSP models. The droops are the means of `vlocal_p` and `vlocal_n` over cycles 360 to 400 in `signoff sim CONFIG high --corner C --samples 0` on commit 3d87fa1, with `ribe_core` extracted. The testbench prints the same figures as `xpc_vds_v`, `xpc_vdsat_v`, `xpc_margin_v` and so on for every device in the table, and the two current ratios as `output_ratio` and `replica_ratio`.
 
 ## Start-up
 

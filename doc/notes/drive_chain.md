@@ -89,7 +89,17 @@ The time constant is 18.3 ns at tt (-3 dB at 8.71 MHz). The worst drop is at ff_
 
 ## Bias block
 
-`range` is a static pin from the 1.2 V logic. An inverter pair on `vlocal` makes the true and complement levels that drive a pass gate from `vbias` to `vbias_aux`, a pull-down on `vbias_aux`, `en_aux` and `bank`. The block was run at DC with `vlocal` 45 mV below vdd (`bias_CORNER.sp`):
+`range` is a static pin from the 1.2 V logic, and `en` puts the amplifier to sleep. Both are decoded on `vlocal` inside `ribe_bias`. `en_main` follows `en` and gates segment 1's two NANDs. `en_aux` is `en` AND `range`, and it gates the NANDs of segments 2 to 4 and switches the feed of the aux mirror, which has a gate node of its own (design note "Gate bias"). `bank` follows `range`. With `en` low, XSP holds `pgate` and XOFF holds `gate_aux` at the rail, so the core and both replicas are unfed, and XSB and XNDS hold `vbias` and `vbias_aux` at vss.
+
+| Pin | High range, awake | Low range, awake | Asleep (`en` low) |
+|---|---|---|---|
+| en_main | vlocal | vlocal | vss |
+| en_aux | vlocal | vss | vss |
+| vbias | replica level | replica level | vss |
+| vbias_aux | its own replica, near vbias | vss | vss |
+| bank | vlocal | vss | follows `range` |
+
+The first cut drove a pass gate from `vbias` to `vbias_aux` in place of the aux mirror and had no sleep. It was run at DC with `vlocal` 45 mV below vdd (`bias_CORNER.sp`):
 
 | Corner | Bias current (uA) | vbias (V) | vbias less threshold (mV) |
 |---|---|---|---|
@@ -97,12 +107,6 @@ The time constant is 18.3 ns at tt (-3 dB at 8.71 MHz). The worst drop is at ff_
 | ss_cold | 10.7 | 0.795 | 34 |
 | ss_hot | 11.5 | 0.774 | 56 |
 | ff_cold | 29.7 | 0.732 | 115 |
-
-| Pin | High range (`range` = 1) | Low range (`range` = 0) |
-|---|---|---|
-| vbias_aux | equal to vbias (no DC load) | below 0.1 uV |
-| en_aux | vlocal | below 0.2 uV |
-| bank | below 0.2 uV | vlocal |
 
 The `range` pin draws only leakage (under 0.1 nA). Nearly all of the bias current flows in the replica branch.
 
