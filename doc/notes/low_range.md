@@ -99,3 +99,26 @@ Each row is bench `low` with the change named, on copies of the tree with the co
 At ss_hot segment 1's gate is a slow triangle (about 250 ps from low to high) that stays above threshold for most of the period, and the low range behaves like a resistive path: a lower bias lowers the output and the efficiency together, and a stronger chain buys output at the same efficiency. We kept a 22 um pull-down, which narrows the spread by 0.27 dB, and later took the pull-up from 36 to 30 um for the turn-on (below). Segment 1's chain and bias take about 2.6 mW at ss_hot against 0.18 mW of output, so a 6% efficiency there needs either about 0.6 dB more output, which the window's top at ff_cold does not leave, or a quarter less drive, which costs the output. `eff_low` stays on the pending list with these attempts and those of "Efficiency at ss_hot" above.
 
 The project row `function_low` (at most 20% at tt) moved from 34.3% to 20.4% with the weaker pull-ups of segments 2 to 4 and the new network (whole sign-off run of commit 3324dd0), and to 18.6% once segment 1's pull-up was taken from 36 to 30 um as well, which holds its turn-on back until the drain has rung further down (figure in the README).
+
+## Levers on the sleep-mode design
+
+The review of commit 75d289c ("Design review of the Ribe plan", section "Low-range efficiency", findings 12 to 15) put `eff_low` out of reach at ss_hot after two levers, a tilted bias for segment 1 and the shunt bank switched into the low range. Both were run again on commit 3d87fa1, which added the sleep pin `en`. Every row below is bench `low`, `signoff sim signoff/ribe.toml low --corner C --samples 0 --out build/levers/RUN`, extracted core, run from the root of a checkout of commit 3d87fa1, or for a lever from a copy of it with the named change and its own `make extract`. The `vbias` column is the mean of the deck's `vbias` over the kept cycles 80 to 400.
+
+For the tilt, a DC voltage source was placed between segment 1's replica and the `vbias` port of `ribe_bias`. In the copy the replica's mirror outputs (XOP_P, XOP_N) and its diode (XMR) sit on a node of their own, and the source holds the port 60 mV above that node at ss_hot and 35 mV below it at ff_cold. The decoupling (XCB1) and the sleep pull-down (XSB) stay on the port. The source is a probe in a copy of the tree and is no part of the product cells. For the bank, the copy draws the bank capacitors (xcb_p, xcb_n) 7 um square in the layout and the schematic, which still match in LVS, and its inverter (XPK, XNK) takes `range` in place of `range_n`, so the bank is on in the low range.
+
+| Lever | Corner | Run | vbias (mV) | pout_dbm | eff_pct | zvs_pct | Change in pout (dB) | Change in eff (points) |
+|---|---|---|---|---|---|---|---|---|
+| none (as built) | ss_hot | `base_ss_hot` | 927.8 | -7.72 | 5.26 | 24.9 | | |
+| none (as built) | ff_cold | `base_ff_cold` | 813.4 | -4.13 | 7.24 | 13.3 | | |
+| `vbias` +60 mV at the port | ss_hot | `port_ss_hot` | 987.7 | -7.38 | 5.51 | 21.7 | +0.33 | +0.25 |
+| `vbias` -35 mV at the port | ff_cold | `port_ff_cold` | 778.4 | -4.22 | 7.16 | 13.4 | -0.09 | -0.08 |
+| bank on, 7 um square | ss_hot | `bank_ss_hot` | 927.7 | -7.65 | 5.40 | 35.2 | +0.06 | +0.14 |
+| bank on, 7 um square | ff_cold | `bank_ff_cold` | 813.3 | -4.25 | 7.14 | 27.2 | -0.11 | -0.10 |
+| 60 mV under XMR's source | ss_hot | `tilt_ss_hot` | 973.1 | -7.45 | 5.50 | 22.5 | +0.26 | +0.24 |
+| -35 mV under XMR's source | ff_cold | `tilt_ff_cold` | 779.6 | -4.22 | 7.15 | 13.4 | -0.09 | -0.08 |
+
+The port rows moved `vbias` by +59.9 mV and -35.0 mV. The last two rows are a first try with the source in series with XMR's source, which lifts the mirror outputs along with `vbias`. At ss_hot that moved `vbias` by only 45 mV, because the mirror outputs were left with about 95 mV across them on the 1.067 V local rail (140 mV as built) and their current fell. This is the headroom limit of finding 13, so the bias as drawn cannot deliver the full +60 mV.
+
+The figures repeat those of commit 75d289c to within 0.01 dB and 0.01 points. There, +60 mV gave 5.51% at -7.39 dBm at ss_hot, -35 mV gave -4.22 dBm at ff_cold, and the 7 um bank gave 5.39% at -7.66 dBm at ss_hot with ff_cold 0.11 dB lower. The as-built 5.26% at ss_hot is also the review's figure, so the sleep pin leaves the awake low range as it was. The tilt narrows the output's spread over the two corners from 3.58 to 3.16 dB and the bank to 3.40 dB, but neither comes near 6% at ss_hot, and the bank takes the turn-on further from zero voltage at both corners. `eff_low` stays on the pending list.
+
+The waveforms behind every row look sound. The carrier is within 0.1 dB of its final level by cycle 63 at the latest (as built at ss_hot) and within 0.06 dB at cycle 80, where the kept cycles start. At the carrier's start `vbias` jumps by about 100 mV, as the gate returns push segment 1's gate charge into it, and it is back within 5 mV of its resting value by cycle 80. At ss_hot segment 1's gate is a slow triangle centred on `vbias`, from 0.51 to 1.40 V as built and from 0.58 to 1.46 V with the tilt, and the drain never falls below about 0.09 V, so the low range still behaves like the resistive path described above.
