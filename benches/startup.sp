@@ -41,8 +41,9 @@ rload_up rfout_up 0 50
 
 * hold device, on until 10 ns
 vhold hold_gate 0 pwl(0 0 10n 0 10.2n {vdd})
-xhold xup.xbias.pgate hold_gate vdd_up vdd_up sg13_lv_pmos w=10u l=0.13u ng=2
-+ as=2.72p ad=1.9p ps=15.36u pd=10.76u
+* 40 um, so that it holds pgate within a few millivolts of the rail against the start-up's kick
+xhold xup.xbias.pgate hold_gate vdd_up vdd_up sg13_lv_pmos w=40u l=0.13u ng=8
++ as=8.42p ad=7.6p ps=47.64u pd=43.04u
 
 * reference
 vvdd_ref vdd_ref_src 0 {vdd}

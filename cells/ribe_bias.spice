@@ -30,8 +30,9 @@ XS1 sense vss vlocal_p vlocal_p sg13_lv_pmos w=0.5u l=10u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XS2 sense core vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS3 pgate sense kick vss sg13_lv_nmos w=0.5u l=2u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* XS3 lets the start-up go 5 ns after a wake at ss_hot, against 16 ns at 0.5 / 2 um.
+XS3 pgate sense kick vss sg13_lv_nmos w=1u l=0.5u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Asleep, sense stays high while the mirrors are held off, so XS4 opens the kick's
 * path to vss, or XS3 would pull against XSP.
 XS4 kick en_main vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -52,17 +53,19 @@ XCB1 vbias vss cap_cmim w=25.8u l=25.8u
 * Its mirror has a gate of its own (XPA_P, XPA_N), fed by a copy of XM1 (XMA) that en_aux
 * switches at its source. A pass gate from pgate put the 480 um mirror's charge onto the
 * core's loop node on every change to the high range and dropped the core to zero current.
-* XMA is 1.2 um so that vbias_aux meets vbias at the slow corners, where its higher drain
-* voltage and the switch's drop leave a 1 um copy 27 mV low.
-XMA gate_aux core tail_aux vss sg13_hv_nmos w=1.2u l=0.45u ng=1
-+ as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XSA tail_aux en_aux vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-+ as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XPA_P gate_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=6u l=0.3u ng=3
-+ as=1.62p ad=1.02p ps=10.62u pd=6.02u
-XPA_N gate_aux gate_aux vlocal_n vlocal_n sg13_lv_pmos w=6u l=0.3u ng=3
-+ as=1.62p ad=1.02p ps=10.62u pd=6.02u
-* holds the mirror fully off in the low range
+* XMA is 1.2 um a unit so that vbias_aux meets vbias at the slow corners, where its higher
+* drain voltage and the switch's drop leave a 1 um copy 27 mV low. Four units and diodes four
+* times as wide bring vbias_aux within 10 mV 43 ns after a wake at ss_cold, where one unit
+* took 114 ns and the carrier 107 ns to settle.
+XMA gate_aux core tail_aux vss sg13_hv_nmos w=4.8u l=0.45u ng=4
++ as=1.27p ad=0.91p ps=9.32u pd=6.32u
+XSA tail_aux en_aux vss vss sg13_lv_nmos w=16u l=0.13u ng=8
++ as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XPA_P gate_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=24u l=0.3u ng=12
++ as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XPA_N gate_aux gate_aux vlocal_n vlocal_n sg13_lv_pmos w=24u l=0.3u ng=12
++ as=5.16p ad=4.56p ps=33.16u pd=28.56u
+* holds the mirror fully off in the low range and asleep
 XOFF gate_aux en_aux vlocal_p vlocal_p sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XOA_P vbias_aux gate_aux vlocal_p vlocal_p sg13_lv_pmos w=240u l=0.3u ng=120
