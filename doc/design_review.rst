@@ -303,3 +303,62 @@ whole sign-off run of commit 648dad8.
      - low
      - Kept, as in finding 17.
      - ``low`` at the crossings with bcs and wcs passives.
+   * - 30
+     - A replica held at a set on-resistance sees its gate at ``vbias``, near threshold, while
+       the switch conducts at ``vbias`` plus the coupled swing, so a loop on it would tilt
+       ``vbias`` by only +31 mV at ss_hot and -17 mV at ff_cold.
+     - high
+     - No loop. A probe source on a copy tilted ``vbias`` by +60 mV at ss_hot (5.51%, -7.38 dBm)
+       and -35 mV at ff_cold (-4.22 dBm), which narrows the low range by 0.42 dB at most.
+     - ``low`` on copies of commit 3d87fa1 (design note "Low range at tt", section "Levers on the
+       sleep-mode design").
+   * - 31
+     - The bias mirror's outputs have little headroom at ss_hot on the loaded 1.04 V local rail,
+       so a tilt above about +60 mV has none left.
+     - high
+     - None needed for the bias as built. The outputs run 23 to 35 mV short of their saturation
+       voltage at ss_hot and the copy ratio still holds (20.2 against 20.0 at tt). A source under
+       the replica's own source lifted ``vbias`` by only 45 of the 60 mV.
+     - ``headroom`` at every corner, and at ff_hot_lowrail and ss_hot_bcs in the crossings
+       (design note "Gate bias", section "Mirror headroom").
+   * - 32
+     - The carrier's start pushes about 1.9 pC into ``vbias`` through segment 1's gate returns,
+       which a bias fed at a small current would take about 190 ns to put back.
+     - high
+     - The replica keeps its current, so its 1/gm takes the charge back within the settling
+       window.
+     - ``settled`` and ``settled_low`` at every corner; ``wake`` and ``wake_low``, which start
+       from a bias held at vss.
+   * - 33
+     - ``eff_low`` at ss_hot. The drive is gate charge from the 1.2 V rail and grows with the
+       switch's conductance, which also sets the low range's level, so drive and output move
+       together. With no bias at all the figure would be 5.7%.
+     - high
+     - Out of reach in this architecture. The row stays printed and unmet, with three attempts'
+       records in the locked limits.
+     - ``low`` at every corner (5.26% at ss_hot); ``signoff/pending``.
+   * - 34
+     - Mode changes. A change of the range pin with the carrier running had one run outside CI
+       (low to high at tt and ss_cold), none from high to low, and the bias start-up was shown
+       in the high range only.
+     - medium
+     - The sleep pin ``en``; its wake is run in both ranges at every corner, and every change of
+       ``en`` and ``range`` with the supplies up is run at every corner.
+     - ``wake``, ``wake_low``, ``wake_released`` and ``wake_low_released`` at every corner;
+       ``make modes`` (``doc/modes.csv``).
+   * - 35
+     - The first cut of the sleep mode woke the high range in 107 ns at ss_cold and 87 ns at
+       ss_hot, because one 1.2 um copy of the core's diode slewed the aux mirror's 480 um gate
+       after a slow start-up kick.
+     - medium
+     - The copy, its switch and the aux diodes four times as wide, and a stronger kick: 36 ns at
+       ss_cold and 34 ns at ss_hot.
+     - ``wake`` at every corner (design note "Sleep mode", section "Problems met").
+   * - 36
+     - The sleep currents read over cycles 80 to 400 moved by 0.3 uA across the window while the
+       local rails settled from the operating point, against rows of 1 uA.
+     - medium
+     - The ``sleep`` bench runs 800 cycles and reads the last 320, and refuses a window whose
+       first and last tenths differ by more than 0.1 uA.
+     - ``sleep_idd`` and ``sleep_idrain`` at every corner; tests in ``tests/test_measure.py``
+       (a current that steps before the window, drifts of both signs).

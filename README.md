@@ -21,9 +21,9 @@ Each block is one SPICE subcircuit in `cells/`. The top level `cells/ribe.spice`
 
 | Block | Ports | Contents |
 |---|---|---|
-| `ribe` | inp inn range vdd vdrain rfout vss | top level |
+| `ribe` | inp inn en range vdd vdrain rfout vss | top level |
 | `ribe_rail` | vdd vlocal vss | 10 ohm rppd and 1.85 nF of cap_cmim, one per side |
-| `ribe_bias` | vlocal_p vlocal_n range vbias vbias_aux en_aux bank vss | constant-gm core mirrored into two threshold replicas from both local rails, with a start-up; range decode |
+| `ribe_bias` | vlocal_p vlocal_n en range vbias vbias_aux en_main en_aux bank vss | constant-gm core mirrored into two threshold replicas from both local rails, with a start-up; sleep; enable and range decode |
 | `ribe_predrive` | in en out vlocal vss | NAND of the carrier and a segment enable |
 | `ribe_core` | a_p1..a_p4 a_n1..a_n4 vlocal_p vlocal_n vbias vbias_aux bank drain_p drain_n vss vss_drive | last inverters, coupling caps, gate returns, switch segments, segment 1 resistors, banks; `vss_drive` is the last inverters' ground, tied to `vss` at the top level |
 | `ribe_network` | drain_p drain_n vdrain rfout vss | feed coils, L-matches, balun |
@@ -34,6 +34,14 @@ Each side has four segments of `sg13_hv_nmos` at L = 0.45 um: segment 1 is 136 u
 |---|---|---|---|
 | 1 (high) | 1 to 4 | `vdrain_high`, 0.80 to 0.90 V | on |
 | 0 (low) | 1 | `vdrain_low`, 0.30 V +/- 5% | off |
+
+`en` puts Ribe to sleep with both supplies up. Asleep (`en` = 0) the constant-gm core and both replicas are unfed, `vbias` and `vbias_aux` are held at vss and every NAND is disabled, so the switch gates sit at vss and the switches are off with the drain supply still on. Both supplies then draw leakage alone, and the carrier may keep running at the inputs. On `en` rising the bias starts and the carrier at the load is within 0.1 dB of its level after at most 100 ns (design note "Sleep mode").
+
+| `en` | `range` | Segments | Bias |
+|---|---|---|---|
+| 1 | 1 | 1 to 4 | `vbias` and `vbias_aux` |
+| 1 | 0 | 1 | `vbias`, with `vbias_aux` held at vss |
+| 0 | either | none | both held at vss, core unfed |
 
 The coils are on-chip spirals outside the drawn core. The kit has no inductor model, so each is written as an inductor with the series resistance that gives Q = 12 at 2.44 GHz.
 
