@@ -6,8 +6,8 @@ We use class-E with a finite DC-feed coil. Each drain has an 8.5 nH feed coil th
 
 ```
  vdd (1.2 V) --> ribe_rail x2 --> vlocal_p, vlocal_n
-                 ribe_bias -----> vbias, vbias_aux, en_aux, bank
- range --------> ribe_bias
+                 ribe_bias -----> vbias, vbias_aux, en_main, en_aux, bank
+ en, range ----> ribe_bias
 
  inp -50R-> ribe_predrive x4 --+                                                vdrain
                                +--> ribe_core (drawn) -- drain_p, drain_n --> ribe_network --> rfout -- 50R

@@ -6,7 +6,7 @@ Differential class-E power amplifier for the 2.4 GHz transmitter of a wearable p
 
 Ribe turns a complementary 2.44 GHz CMOS carrier into about +6 dBm into 50 ohm in its high range and about -5.5 dBm in its low range (typical corner). Each side has a switch of four `sg13_hv_nmos` segments (136 um for segment 1, 104 um for each of segments 2 to 4, L = 0.45 um). Every segment is driven by a NAND and a last inverter on a filtered local rail, through a coupling capacitor, and its gate is returned to a bias that a constant-gm core holds about 0.2 V above the switch threshold. The drains reach the load through 8.5 nH feed coils, an L-match per side and a transformer balun with its secondary capacitor in series with the load, which present 158 + j104 ohm to each drain at the carrier and hold the reactance within 9 ohm over the MIM corner.
 
-The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. Ribe has no enable pin, so the bias runs whenever the 1.2 V rail is up.
+The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. The `en` pin puts Ribe to sleep between bursts with both supplies up. Asleep, the bias is unfed and every switch is held off, so each supply draws well under 1 uA, and on waking the carrier at the load settles within 100 ns.
 
 The design notes under `doc/notes` give the reasons for each value, and the design review ("Design review") lists the cases checked and the run that covers each.
 
@@ -14,8 +14,8 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 
 ```
  vdd (1.2 V) ---> ribe_rail (x2) ---> vlocal_p, vlocal_n
-                  ribe_bias --------> vbias, vbias_aux, en_aux, bank
- range ---------> ribe_bias
+                  ribe_bias --------> vbias, vbias_aux, en_main, en_aux, bank
+ en, range -----> ribe_bias
 
  inp --> ribe_predrive (x4) --+                                            vdrain
                               +--> ribe_core (drawn) --> drain_p, drain_n --> ribe_network --> rfout
@@ -26,7 +26,7 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 | Block | Contents |
 |---|---|
 | `ribe_rail` | 10 ohm rppd and 1.85 nF of cap_cmim from `vdd` to each side's local rail (18 ns) |
-| `ribe_bias` | constant-gm core with its start-up, mirrored from both local rails into two threshold replicas (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), range decode |
+| `ribe_bias` | constant-gm core with its start-up, mirrored from both local rails into two threshold replicas (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), sleep, enable and range decode |
 | `ribe_predrive` | NAND of the carrier and a segment enable, one per segment |
 | `ribe_core` | last inverters, coupling capacitors, gate returns, switch segments, segment 1 series resistors, drain banks (drawn, with the last inverters' ground on a pin of its own, `vss_drive`, tied to `vss` at the top level) |
 | `ribe_network` | feed coils, L-match coils, shunt capacitor across the pair, balun with its secondary capacitor in series with the load |
@@ -37,6 +37,7 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 |---|---|---|---|
 | `inp` | input | 0 to `vdd`, 2.44 GHz | carrier, p side |
 | `inn` | input | 0 to `vdd`, 2.44 GHz | carrier, n side, the complement of `inp` |
+| `en` | input, static | 0 or `vdd` | 1 transmits and 0 sleeps. It draws only leakage. |
 | `range` | input, static | 0 or `vdd` | 1 selects the high range and 0 the low range. It draws only leakage (under 0.1 nA). |
 | `vdd` | supply | 1.2 V | the patch's logic rail, feeds the local rails and the bias |
 | `vdrain` | supply | 0.80 to 0.90 V, or 0.30 V | drain supply, reached only through the two feed coils |
@@ -53,7 +54,7 @@ No breakdown, hot-carrier or ageing check against the kit's rules has been run. 
 | `vdd` | 1.32 V | highest rail simulated. The pre-driver uses the kit's thin-oxide devices, which are meant for 1.2 V logic (kit documentation "IHP Open Source PDK", section "SG13G2 Process Node"). |
 | `vdrain`, high range | 0.90 V | highest drain supply simulated. The drain peak above grows with it. |
 | `vdrain`, low range | 0.315 V | highest low-range drain supply simulated |
-| `inp`, `inn`, `range` | 0 to `vdd` | CMOS levels from the 1.2 V logic |
+| `inp`, `inn`, `en`, `range` | 0 to `vdd` | CMOS levels from the 1.2 V logic |
 | DC on `rfout` | none simulated | the balun secondary's series capacitor blocks DC; its voltage rating was not checked |
 | Temperature | -20 to 85 C | corners simulated |
 
