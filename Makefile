@@ -55,13 +55,32 @@ ron: layout deps
 CROSSINGS_CONFIG := crossings/ribe_crossings.toml
 CROSSING_CORNERS := ff_hot_lowrail ss_cold_bcs ss_hot_bcs ff_cold_wcs
 CROSSING_RUNS := $(foreach bench,high low,$(addprefix $(bench)/,$(CROSSING_CORNERS))) \
-	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold range_up/tt range_up/ss_cold
+	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 
 crossing/%: extract deps
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 		--samples 0 --out build/crossings/$(subst /,_,$*)
+
+# range changes and sleep with the whole circuit at the four corners, outside CI, into doc/modes.csv
+# Each run leaves its exit status beside its folder, so a failed run still lets the
+# others and the table go ahead, and the table then fails the target.
+MODES_CONFIG := modes/ribe_modes.toml
+MODES := build/modes
+MODES_CASES := range_down_running range_up_running range_down_stopped range_up_stopped sleep_running
+MODES_CORNERS := tt ss_cold ss_hot ff_cold
+MODES_RUNS := $(foreach case,$(MODES_CASES),$(addprefix $(case)/,$(MODES_CORNERS)))
+
+.PHONY: modes
+
+modes: $(addprefix mode/,$(MODES_RUNS))
+	$(PYTHON) -m ribe.modes collect $(MODES) doc/modes.csv
+
+mode/%: extract deps
+	rm -rf $(MODES)/$(subst /,_,$*) $(MODES)/$(subst /,_,$*).status
+	$(SIGNOFF) sim $(MODES_CONFIG) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--samples 0 --out $(MODES)/$(subst /,_,$*); echo $$? > $(MODES)/$(subst /,_,$*).status
 
 # the model bench at three corners, and the model's load-pull, sweeps and transistor checks
 MODEL_CORNERS := tt ss_hot ff_cold
