@@ -1,3 +1,4 @@
+import csv
 import os
 import subprocess
 import sys
@@ -28,7 +29,6 @@ def write_table(path, columns):
 
 
 def write_mode(path, envelope, event_cycle=40, cycles=None, drain_peak=2.6, drain_floor=-0.05):
-    # the event source's 1 ps edge, as in the decks
     cycles = event_cycle + 600 if cycles is None else cycles
     time = uneven_time(cycles)
     cycle = time / PERIOD
@@ -39,6 +39,7 @@ def write_mode(path, envelope, event_cycle=40, cycles=None, drain_peak=2.6, drai
         "drain_p": np.maximum(drain_peak * np.sin(phase), drain_floor),
         "drain_n": np.maximum(0.9 * drain_peak * np.sin(phase + np.pi), drain_floor / 2),
         "vdrain": np.full_like(time, 0.85),
+        # the event source's 1 ps edge, as in the decks
         "event": np.clip((time - event_cycle * PERIOD) / 1e-12, 0, 1),
     }
     return write_table(path, columns)
@@ -68,10 +69,10 @@ def test_settle_of_an_exponential(tmp_path, start, end):
     figures = modes.measure_case("range_down_running", write_mode(tmp_path / "run.dat", exponential(start, end, tau_cycles)))
     assert list(figures) == list(modes.FIGURES["settle"])
 
-    # within 0.1 dB once |start - end| exp(-t / tau) < end (10^(0.005) - 1), read to whole cycles
-    error = np.log(abs(start - end) / (end * (10 ** (0.1 / 20) - 1))) if start > end else \
-        np.log(abs(start - end) / (end * (1 - 10 ** (-0.1 / 20))))
-    assert figures["settle_ns"] == pytest.approx(tau_cycles * error * PERIOD_NS, abs=PERIOD_NS)
+    # within 0.1 dB once |start - end| exp(-t / tau) is under the band, read to whole cycles
+    band = end * (10 ** (0.1 / 20) - 1 if start > end else 1 - 10 ** (-0.1 / 20))
+    expected_cycles = tau_cycles * np.log(abs(start - end) / band)
+    assert figures["settle_ns"] == pytest.approx(expected_cycles * PERIOD_NS, abs=PERIOD_NS)
     assert figures["pout_dbm"] == pytest.approx(10 * np.log10(1e3 * end**2 / 100), abs=0.01)
     assert figures["vds_peak_v"] == pytest.approx(2.6, rel=0.005)
     assert figures["drain_min_v"] == pytest.approx(-0.05, abs=1e-6)
@@ -190,7 +191,7 @@ def test_collect_marks_failed_runs(tmp_path):
     lines = out.read_text().splitlines()
     assert lines[0].startswith("# written by `make modes` (ribe/modes.py)")
     assert "commit" in lines[0]
-    rows = {(row["case"], row["corner"]): row for row in __import__("csv").DictReader(lines[1:])}
+    rows = {(row["case"], row["corner"]): row for row in csv.DictReader(lines[1:])}
     assert len(rows) == len(modes.CASES) * len(modes.CORNERS)
 
     good = rows["range_up_running", "tt"]

@@ -170,7 +170,8 @@ make sim        # high range at tt with the extracted core, prints its figures
 make check      # unit tests, then the whole sign-off of every configuration
 make layout     # build/gds/ribe_core.gds
 make extract    # the core's merged extracted netlist in build/extracted/
-make crossings  # the crossings and the range change outside CI (make -k -j2 crossings to get every run)
+make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
+make modes      # range changes and sleep with the carrier running or stopped at the four corners: doc/modes.csv (make -j2 modes)
 make ron        # the switch's on-resistance on a resistance-and-capacitance extraction, against the schematic
 make model      # the model bench at tt, ss_hot and ff_cold into build/model/CORNER
 make loadpull   # the model's load-pull at those corners: doc/loadpull.csv and .png
