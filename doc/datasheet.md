@@ -262,7 +262,18 @@ The drain supply should be off whenever the carrier is. With the carrier stopped
 
 `range` is a static pin. Change it only while the carrier is stopped, and run the carrier only with the drain supply at the level that belongs to the range. A high-range drain level with the range pin low, or the reverse, has not been run. To go from the high to the low range, stop the carrier, set `range` to 0 and then move the drain supply to 0.30 V. To go back, move the drain supply to its high level first and then set `range` to 1.
 
-One whole-circuit run changes the range with the supplies up: bench `range_up` in the crossings raises `range` with the carrier running and the drain at its high level. `vbias` dips by 8 to 12 mV and the carrier is within 0.1 dB of its final level about 50 ns (tt) to 110 ns (ss_cold) later, while `vbias_aux` charges the gates of segments 2 to 4 (design note "Gate bias"). Allowing 200 ns after a change to the high range therefore leaves a margin. The change to the low range and a change with the drain supply moving have not been run. Parking Ribe in the low range between bursts cuts the rail's idle draw from 1.06 to 0.35 mW at tt, at the cost of a range change before every high-range burst.
+`make modes` changes the range on the whole circuit at the four corners (extracted core, runs on commit 5801e01, written to `doc/modes.csv`). The range pin and the drain supply change at the same instant, and the drain ramps linearly between its two levels over 50 ns. With the carrier running, the settling time counts from that instant. With the carrier stopped, the carrier starts 30 ns after the ramp ends and the time counts from its start. Either way it ends when the carrier stays within 0.1 dB of its final level.
+
+| Case | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Low to high, carrier running | 49.6 ns | 90.2 ns | 64.3 ns | 49.6 ns |
+| High to low, carrier running | 50.0 ns | 50.0 ns | 50.0 ns | 50.0 ns |
+| Low to high, carrier stopped | 4.9 ns | 28.7 ns | 33.6 ns | 4.1 ns |
+| High to low, carrier stopped | 16.8 ns | 26.2 ns | 25.8 ns | 10.2 ns |
+
+With the carrier running, the output follows the drain ramp and settles as the ramp ends. The change to the high range takes longer at the slow corners because `vbias_aux` still charges the gates of segments 2 to 4 (design note "Gate bias"), so allowing 200 ns after a change leaves a margin. No run takes a drain above its steady high-range peak (3.28 V at ff_cold). When `en` falls with the carrier running in the high range, the carrier is 60 dB under its level within 2.5 ns at every corner, and the leak asleep is -79.3 dBm (ss_hot) to -86.7 dBm (ff_cold).
+
+Parking Ribe in the low range between bursts cuts the rail's idle draw from 1.06 to 0.35 mW at tt, at the cost of a range change before every high-range burst.
 
 ### The 1.2 V rail
 

@@ -108,7 +108,7 @@ The core is a positive-feedback loop whose gain is below one at its operating po
 
 ## Problems met
 
-- The first cut switched the aux mirror onto `pgate` through a transmission gate. A change of the range pin from low to high with the carrier running then put the 480 um mirror's gate charge onto the core's loop node: `pgate` jumped from 0.74 to 1.04 V, the core fell to zero current, the start-up fired, `vbias` sagged from 0.88 to 0.68 V and the carrier took 87 ns (tt) and over 120 ns (ss_cold) to come within 0.1 dB (a copy of bench `high` with the range pin rising at 40 ns, commit cb52cd0). The design review found it by reading. The aux mirror now has its own gate node, and the same run shows `pgate` and `sense` unmoved and the carrier within 0.1 dB after 51 ns (tt) and 106 ns (ss_cold), set by `vbias_aux` charging the gates of segments 2 to 4. Bench `range_up` in the crossings keeps the case (design note "Corner crossings").
+- The first cut switched the aux mirror onto `pgate` through a transmission gate. A change of the range pin from low to high with the carrier running then put the 480 um mirror's gate charge onto the core's loop node: `pgate` jumped from 0.74 to 1.04 V, the core fell to zero current, the start-up fired, `vbias` sagged from 0.88 to 0.68 V and the carrier took 87 ns (tt) and over 120 ns (ss_cold) to come within 0.1 dB (a copy of bench `high` with the range pin rising at 40 ns, commit cb52cd0). The design review found it by reading. The aux mirror now has its own gate node, and the same run shows `pgate` and `sense` unmoved and the carrier within 0.1 dB after 51 ns (tt) and 106 ns (ss_cold), set by `vbias_aux` charging the gates of segments 2 to 4. The case `range_up_running` of `make modes` keeps it, now with the drain supply ramping too (datasheet section "Range pin and the two drain levels").
 
 - The first start-up had XS3 from `pgate` into `core` and an lv XS2. With the rails already up it stopped at ss_hot with `core` at 0.5 V, because XS3 is a follower and cannot lift `core` above `sense` less an lv threshold, while XS2 (lv) turned `sense` off before the hv XM1 conducted. `vbias` stayed at 0.34 V (startup.error_mv 596 at ss_hot). XS3 now pulls `pgate` to vss and XS2 is an hv device.
 - Holding `core`, `vbias` and `vbias_aux` at zero through the operating point did not converge at ss_cold, and ngspice then started from the unheld operating point without a warning in the figures. An `.ic` on `pgate` alone worked until the inverter ground got its own pin and the network and inverters changed, and then its operating point failed at ss_hot (dynamic gmin, true gmin and source stepping all failed, `startup.error_mv` 1000). A pmos in the testbench now holds `pgate` through an ordinary operating point and lets go at 10 ns.
