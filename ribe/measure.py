@@ -422,13 +422,8 @@ def cycle_envelope(time, values, first, last):
     return 2 * np.abs(samples @ phasor) / points
 
 
-def measure_wake(run):
-    wake_s = rising_edge(run.time, run.column("en"))
-    first = int(np.ceil(wake_s * CARRIER_HZ))
-    last = int(np.floor(run.time[-1] * CARRIER_HZ + spectrum.END_SLACK_CYCLES))
-    if first <= ASLEEP_FROM_CYCLE or last - first <= FINAL_CYCLES:
-        raise MeasureError(f"en rises at cycle {wake_s * CARRIER_HZ:.1f} of {last}, too early or too late")
-
+def carrier_settle(run, first, last):
+    """The cycle from which the carrier at the load stays within 0.1 dB of its level over the last 40 cycles, and that level."""
     envelope = cycle_envelope(run.time, run.column("rfout"), first, last)
     final = envelope[-FINAL_CYCLES:].mean()
     if final <= 0:
@@ -442,7 +437,17 @@ def measure_wake(run):
             f"{WAKE_DRIFT_DB} dB, over the last {FINAL_CYCLES} cycles, so the run has not settled"
         )
     late = np.nonzero(outside)[0]
-    settled_cycle = first + (late[-1] + 1 if late.size else 0)
+    return first + (late[-1] + 1 if late.size else 0), final
+
+
+def measure_wake(run):
+    wake_s = rising_edge(run.time, run.column("en"))
+    first = int(np.ceil(wake_s * CARRIER_HZ))
+    last = int(np.floor(run.time[-1] * CARRIER_HZ + spectrum.END_SLACK_CYCLES))
+    if first <= ASLEEP_FROM_CYCLE or last - first <= FINAL_CYCLES:
+        raise MeasureError(f"en rises at cycle {wake_s * CARRIER_HZ:.1f} of {last}, too early or too late")
+
+    settled_cycle, final = carrier_settle(run, first, last)
     asleep = cycle_envelope(run.time, run.column("rfout"), ASLEEP_FROM_CYCLE, first - 1).mean()
 
     def final_mean(name):

@@ -58,23 +58,7 @@ def event_cycles(run):
 def settle(run):
     """Time from the event until the carrier stays within 0.1 dB of its level over the last 40 cycles."""
     event_s, first, last = event_cycles(run)
-    envelope = measure.cycle_envelope(run.time, run.column("rfout"), first, last)
-    final = envelope[-measure.FINAL_CYCLES:].mean()
-    if final <= 0:
-        raise MeasureError("no carrier at the load over the last cycles")
-
-    level_db = 20 * np.log10(np.maximum(envelope, 1e-12 * final) / final)
-    outside = np.abs(level_db) > measure.WAKE_TOLERANCE_DB
-    halves = level_db[-measure.FINAL_CYCLES:].reshape(2, -1).mean(axis=1)
-    if outside[-measure.FINAL_CYCLES:].any() or abs(halves[1] - halves[0]) > measure.WAKE_DRIFT_DB:
-        raise MeasureError(
-            f"the carrier leaves {measure.WAKE_TOLERANCE_DB} dB of its level, or its two halves differ by "
-            f"more than {measure.WAKE_DRIFT_DB} dB, over the last {measure.FINAL_CYCLES} cycles, "
-            f"so the run has not settled"
-        )
-
-    late = np.flatnonzero(outside)
-    settled = first + (late[-1] + 1 if late.size else 0)
+    settled, final = measure.carrier_settle(run, first, last)
     return max(settled / CARRIER_HZ - event_s, 0.0), final
 
 
