@@ -12,7 +12,7 @@ The headroom is what shapes the rest. An hv gate at up to 0.94 V and a pmos diod
 
 Each replica is fed by two equal pmos outputs, one on each local rail, so the two sides' rails carry the same bias current. The core's two branches are also split across the rails. The mirror for `vbias_aux` has a gate node of its own, `gate_aux`, held by a small pmos diode (XPA_P, XPA_N) that a copy of XM1 (XMA) feeds. In the low range `en_aux` opens XMA's source switch (XSA) and XOFF pulls `gate_aux` to `vlocal_p`, so the mirror is off at its gates. A switch in series with the outputs would have taken the headroom they need. XND still holds `vbias_aux` at vss.
 
-The start-up is three small devices. XS1, a long lv pmos, pulls `sense` up with about 1 uA. While XM1 carries no current, XS2 is off, `sense` is high and XS3 pulls `pgate` down, which turns every mirror on. Once `core` is above the hv threshold, XS2 takes `sense` to vss and XS3 turns off. XS2 is an hv device so that it lets go only when XM1 really conducts (see "Problems met").
+The start-up is four small devices. XS1, a long lv pmos, pulls `sense` up with about 1 uA. While XM1 carries no current, XS2 is off, `sense` is high and XS3 pulls `pgate` down, which turns every mirror on. Once `core` is above the hv threshold, XS2 takes `sense` to vss and XS3 turns off. XS2 is an hv device so that it lets go only when XM1 really conducts (see "Problems met"). XS4, in series with XS3, is turned off by the sleep enable, because asleep the core is held at zero current and XS3 would otherwise pull against the device that holds `pgate` at the rail.
 
 ## Sizes
 
@@ -24,13 +24,14 @@ The start-up is three small devices. XS1, a long lv pmos, pulls `sense` up with 
 | XPD, XPC | sg13_lv_pmos 12 um (6 x 2 um), L = 0.3 um | mirror unit, one on each rail |
 | XOP_P, XOP_N | sg13_lv_pmos 120 um, L = 0.3 um each | 10 units each, so the `vbias` replica runs 20 times XM1's current from both rails |
 | XOA_P, XOA_N | sg13_lv_pmos 240 um, L = 0.3 um each | 20 units each for the 40 um `vbias_aux` replica |
-| XPA_P, XPA_N | sg13_lv_pmos 6 um, L = 0.3 um each | the aux mirror's own unit, split over the two rails |
-| XMA | sg13_hv_nmos 1.2 um, L = 0.45 um | copy of XM1; 1.2 um puts `vbias_aux` within 3 mV of `vbias` at the slow corners (0.928 against 0.931 V at ss_hot, 15 mV high at tt and 28 mV high at ff_cold) |
-| XSA | sg13_lv_nmos 4 um | switches XMA with `en_aux` |
+| XPA_P, XPA_N | sg13_lv_pmos 24 um, L = 0.3 um each | the aux mirror's own diode, split over the two rails, four units to match XMA |
+| XMA | sg13_hv_nmos 4 x 1.2 um, L = 0.45 um | copy of XM1; a 1.2 um unit puts `vbias_aux` within 3 mV of `vbias` at the slow corners (0.928 against 0.931 V at ss_hot, 15 mV high at tt and 28 mV high at ff_cold), and four of them slew `gate_aux` fast enough for the wake (design note "Sleep mode") |
+| XSA | sg13_lv_nmos 16 um | switches XMA with `en_aux` |
 | XMR, XMRA | sg13_hv_nmos 20 um and 40 um, L = 0.45 um | unchanged, about 10 uA/um at tt, and their 1/gm takes back the gate returns' charge |
 | XS1 | sg13_lv_pmos 0.5 um, L = 10 um | about 1 uA, always on |
 | XS2 | sg13_hv_nmos 1 um, L = 0.45 um | releases the start-up at the hv threshold |
-| XS3 | sg13_lv_nmos 0.5 um, L = 2 um | a kick of the order of the core's own current |
+| XS3 | sg13_lv_nmos 1 um, L = 0.5 um | lets the start-up go 5 ns after a wake at ss_hot (16 ns at 0.5 um, L = 2 um) |
+| XS4 | sg13_lv_nmos 1 um | opens the kick's path asleep (design note "Sleep mode") |
 | XCB1, XCA1 | cap_cmim 1 pF each | unchanged |
 
 ## Results
@@ -87,7 +88,7 @@ Short of saturation an output carries less than its size gives. At ss_hot XOP_P 
 
 ss_hot_bcs is the tightest corner, because the low rppd of res_bcs raises the core's current and `vbias` with it. Even there the replica's copy ratio is within 1.3% of the 20 that the sizes give.
 
-The figures come from `signoff sim signoff/ribe.toml headroom --corner C --samples 0 --at rail_droop=D` on commit 79eb08e (with crossings/ribe_crossings.toml for ff_hot_lowrail and ss_hot_bcs, and without `--at` at ss_hot, whose 41 mV is the testbench's default). `ribe_bias` is a schematic and the devices are the kit's PSP models. The droops are the means of `vlocal_p` and `vlocal_n` over cycles 360 to 400 in `signoff sim CONFIG high --corner C --samples 0` on commit 3d87fa1, with `ribe_core` extracted. The testbench prints the same figures as `xpc_vds_v`, `xpc_vdsat_v`, `xpc_margin_v` and so on for every device in the table, and the two current ratios as `output_ratio` and `replica_ratio`.
+The figures come from `signoff sim signoff/ribe.toml headroom --corner C --samples 0 --at rail_droop=D` on commit 79eb08e (with crossings/ribe_crossings.toml for ff_hot_lowrail and ss_hot_bcs, and without `--at` at ss_hot, whose 41 mV is the testbench's default). `ribe_bias` is a schematic and the devices are the kit's PSP models. The droops are the means of `vlocal_p` and `vlocal_n` over cycles 360 to 400 in `signoff sim CONFIG high --corner C --samples 0` on commit 3d87fa1, with `ribe_core` extracted. The aux mirror's resize for the wake (design note "Sleep mode") left every figure of the ss_hot and ff_hot_lowrail columns unchanged to the millivolt (the same two runs on commit 69b1d19). The testbench prints the same figures as `xpc_vds_v`, `xpc_vdsat_v`, `xpc_margin_v` and so on for every device in the table, and the two current ratios as `output_ratio` and `replica_ratio`.
 
 ## Start-up
 
