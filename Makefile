@@ -50,12 +50,11 @@ ron: layout deps
 	$(SIGNOFF) sim benches/core_ron.toml ron --corner tt --samples 0 --out build/ron/extracted
 	$(SIGNOFF) sim benches/core_ron.toml ron --corner tt --samples 0 --schematic --out build/ron/schematic
 
-# high and low at the crossing corners, and quiet in the low range, outside CI
+# high and low at the crossing corners, outside CI
 # A run that misses a row exits non-zero, so use make -k -j2 to get every run.
 CROSSINGS_CONFIG := crossings/ribe_crossings.toml
 CROSSING_CORNERS := ff_hot_lowrail ss_cold_bcs ss_hot_bcs ff_cold_wcs
-CROSSING_RUNS := $(foreach bench,high low,$(addprefix $(bench)/,$(CROSSING_CORNERS))) \
-	quiet_low/tt quiet_low/ss_hot quiet_low/ff_cold
+CROSSING_RUNS := $(foreach bench,high low,$(addprefix $(bench)/,$(CROSSING_CORNERS)))
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 

@@ -9,7 +9,7 @@ The four corners of the sign-off move process, rail, temperature and passives to
 | ss_hot_bcs | ss | 1.08 V | 85 C | 0.80 / 0.285 V | bcs |
 | ff_cold_wcs | ff | 1.32 V | -20 C | 0.90 / 0.315 V | wcs |
 
-The corners and the `quiet_low` bench live in `crossings/ribe_crossings.toml`, which includes `signoff/ribe.toml` and so judges every row of the sign-off. It sits outside `signoff/`, so CI does not run it. `quiet_low` is `quiet` with the range pin low and the drain at `vdrain_low`. Both decks include `benches/quiet_body.inc` and differ only in those two sources and the name of the data file.
+The corners live in `crossings/ribe_crossings.toml`, which includes `signoff/ribe.toml` and so judges every row of the sign-off. It sits outside `signoff/`, so CI does not run it. `quiet_low` is `quiet` with the range pin low and the drain at `vdrain_low`. Both decks include `benches/quiet_body.inc` and differ only in those two sources and the name of the data file. The runs below were made while `quiet_low` was a bench of the crossings alone. It now runs at the four corners of the sign-off with rows of its own, and the range change `range_up` has become a case of `make modes` (datasheet section "Range pin and the two drain levels").
 
 ## Running
 
