@@ -507,6 +507,16 @@ def print_figures(figures):
         print(f"{name} = {number(value)}")
 
 
+def data_path(given, name, program):
+    """The file given on the command line, or NAME.dat in the sign-off run's folder."""
+    if given:
+        return Path(given[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / f"{name}.dat"
+    print(f"{program}: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+    return None
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (1, 2):
@@ -514,12 +524,8 @@ def main(argv=None):
         return 2
 
     bench = argv[0]
-    if len(argv) == 2:
-        path = Path(argv[1])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / f"{bench}.dat"
-    else:
-        print("ribe.measure: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+    path = data_path(argv[1:], bench, "ribe.measure")
+    if path is None:
         return 2
 
     try:

@@ -1,7 +1,6 @@
 """Range changes and sleep with the whole circuit, measured from the modes benches' wrdata files."""
 
 import csv
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -177,12 +176,8 @@ def main(argv=None):
         return 2
 
     case = argv[1]
-    if len(argv) == 3:
-        path = Path(argv[2])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / f"{case}.dat"
-    else:
-        print("ribe.modes: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+    path = measure.data_path(argv[2:], case, "ribe.modes")
+    if path is None:
         return 2
 
     try:

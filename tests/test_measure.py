@@ -122,13 +122,13 @@ def write_quiet(path, idd=None, idrain=None, cycles=400, drain=0.85):
     return write_table(path, columns)
 
 
-def run_module(*arguments, folder=None):
+def run_module(*arguments, folder=None, module="ribe.measure"):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run(
-        [sys.executable, "-m", "ribe.measure", *arguments],
+        [sys.executable, "-m", module, *arguments],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
     )
 

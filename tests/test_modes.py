@@ -1,7 +1,4 @@
 import csv
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +6,7 @@ import pytest
 
 from ribe import measure, modes
 from ribe.spectrum import CARRIER_HZ
+from test_measure import run_module, uneven_time, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -16,21 +14,9 @@ PERIOD = 1 / CARRIER_HZ
 PERIOD_NS = 1e9 * PERIOD
 
 
-def uneven_time(cycles, seed=23):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.4, 1.6, int(1.2 * cycles * 100) + 100) * PERIOD / 100
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[: np.searchsorted(time, cycles * PERIOD) + 1]
-
-
-def write_table(path, columns):
-    np.savetxt(path, np.column_stack(list(columns.values())), fmt="%.8e", header=" ".join(columns), comments="")
-    return path
-
-
 def write_mode(path, envelope, event_cycle=40, cycles=None, drain_peak=2.6, drain_floor=-0.05):
     cycles = event_cycle + 600 if cycles is None else cycles
-    time = uneven_time(cycles)
+    time = uneven_time(cycles, seed=23)
     cycle = time / PERIOD
     phase = 2 * np.pi * cycle
     columns = {
@@ -52,15 +38,8 @@ def exponential(start, end, tau_cycles, event_cycle=40):
     return envelope
 
 
-def run_module(*arguments, folder=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "ribe.modes", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
-    )
+def run_modes(*arguments, folder=None):
+    return run_module(*arguments, folder=folder, module="ribe.modes")
 
 
 @pytest.mark.parametrize("start, end", [(0.6, 0.16), (0.16, 0.6)])
@@ -142,7 +121,7 @@ def test_short_run_is_refused(tmp_path):
 
 def test_command_prints_figures(tmp_path):
     write_mode(tmp_path / "sleep_running.dat", exponential(0.6, 0.6e-4, 10.0))
-    result = run_module("measure", "sleep_running", folder=tmp_path)
+    result = run_modes("measure", "sleep_running", folder=tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(modes.FIGURES["sleep"])
@@ -154,7 +133,7 @@ def test_missing_column_fails(tmp_path):
     table = measure.read_wrdata(path)
     del table["drain_n"]
     write_table(path, table)
-    result = run_module("measure", "range_up_running", str(path))
+    result = run_modes("measure", "range_up_running", str(path))
 
     assert result.returncode != 0
     assert "=" not in result.stdout
@@ -162,7 +141,7 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_garbled_file_fails():
-    result = run_module("measure", "range_up_running", str(CASES / "garbled.dat"))
+    result = run_modes("measure", "range_up_running", str(CASES / "garbled.dat"))
 
     assert result.returncode != 0
     assert "=" not in result.stdout
@@ -185,7 +164,7 @@ def test_collect_marks_failed_runs(tmp_path):
     place("range_down_running", "ff_cold", 1, exponential(0.6, 0.16, 20.0))
 
     out = tmp_path / "modes.csv"
-    result = run_module("collect", str(runs), str(out))
+    result = run_modes("collect", str(runs), str(out))
     assert result.returncode == 1
 
     lines = out.read_text().splitlines()
