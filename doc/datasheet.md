@@ -86,53 +86,71 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 
 The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run of commit 648dad8 (`signoff run signoff/ribe.toml` on a clean clone). The commits after it change only documents.
-- P: the runs made for this datasheet on commit 648dad8, each named where it is quoted.
+- W: the whole sign-off run that CI made on a clean clone of commit a0d9bf7 (`signoff run signoff/ribe.toml`). The commits after it change only documents.
+- P: the runs made for this datasheet on commit 648dad8, each named where it is quoted. The circuit has changed since only in the bias and its sleep gating, which the input does not see.
 
 Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
 
 | Figure | Bench figure | Min | Typ | Max | Unit | Limit | From | Run |
 |---|---|---|---|---|---|---|---|---|
-| **High range**, `range` = 1 | | | | | | | | |
+| **High range**, `range` = 1, `en` = 1 | | | | | | | | |
 | Output power | `high.pout_dbm` | 4.13 (ss_hot) | 6.22 | 7.22 (ff_cold) | dBm | at least 4 | extracted | W |
-| Overall efficiency | `high.eff_pct` | 15.8 (ss_hot) | 20.1 | 21.4 (ff_cold) | % | at least 15 | extracted | W |
+| Overall efficiency | `high.eff_pct` | 15.8 (ss_hot) | 20.0 | 21.3 (ff_cold) | % | at least 15 | extracted | W |
+| Power-added efficiency | `high.pae_pct` | 14.5 (ss_hot) | 18.7 | 20.0 (ff_cold) | % |  | extracted | W |
+| Input power into `inp` and `inn` | `high.pin_mw` | 0.213 (ss_hot) | 0.268 | 0.321 (ff_cold) | mW |  | extracted | W |
 | Drain efficiency | `high.drain_eff_pct` | 31.1 (ss_hot) | 41.3 | 46.3 (ff_cold) | % |  | extracted | W |
-| Total DC power | `high.pdc_mw` | 16.3 (ss_hot) | 20.9 | 24.6 (ff_cold) | mW | at most 25 at tt | extracted | W |
-| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.77 (ss_cold) | 10.72 | 13.23 (ff_cold) | mW |  | extracted | W |
+| Total DC power | `high.pdc_mw` | 16.4 (ss_hot) | 20.9 | 24.7 (ff_cold) | mW | at most 25 at tt | extracted | W |
+| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.79 (ss_cold) | 10.77 | 13.30 (ff_cold) | mW |  | extracted | W |
 | Power from the drain supply | `high.pdrain_mw` | 8.30 (ss_hot) | 10.14 | 11.39 (ff_cold) | mW |  | extracted | W |
 | Peak drain voltage | `high.vds_peak_v` | 2.16 (ss_hot) | 2.82 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold | extracted | W |
 | Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.5 (ff_cold) | 5.1 | 15.0 (ss_hot) | % | at most 20 | extracted | W |
 | Second harmonic, matched pair | `high.h2_dbc` | -99 (ff_cold) | -93 | -88 (ss_hot) | dBc |  | extracted | W |
 | Third harmonic | `high.h3_dbc` | -30.5 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
-| Carrier change over the kept window | `high.settle_db` | 0.004 (ff_cold) | 0.015 | 0.069 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Carrier change over the kept window | `high.settle_db` | 0.003 (ff_cold) | 0.014 | 0.065 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
 | Gate overdrive above the bias | `high.gate_overdrive_v` | 0.46 (ss_hot) | 0.52 | 0.54 (ff_cold) | V |  | extracted | W |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.5 (ff_cold) | -39.1 | -34.0 (ss_cold) | dBc | at most -30 | extracted | W |
-| **Low range**, `range` = 0 | | | | | | | | |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.6 (ff_cold) | -39.2 | -34.0 (ss_cold) | dBc | at most -30 | extracted | W |
+| **Low range**, `range` = 0, `en` = 1 | | | | | | | | |
 | Output power | `low.pout_dbm` | -7.72 (ss_hot) | -5.50 | -4.14 (ff_cold) | dBm | -8 to -4 | extracted | W |
-| Overall efficiency | `low.eff_pct` | **5.26** (ss_hot) | 6.57 | 7.23 (ff_cold) | % | at least 6 | extracted | W |
+| Overall efficiency | `low.eff_pct` | **5.26** (ss_hot) | 6.57 | 7.24 (ff_cold) | % | at least 6 | extracted | W |
+| Power-added efficiency | `low.pae_pct` | 2.62 (ss_hot) | 4.10 | 4.90 (ff_cold) | % |  | extracted | W |
+| Input power into `inp` and `inn` | `low.pin_mw` | 0.085 (ss_cold) | 0.106 | 0.125 (ff_cold) | mW |  | extracted | W |
 | Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.40 (ss_cold) | 3.39 | 4.28 (ff_cold) | mW |  | extracted | W |
 | Power from the drain supply | `low.pdrain_mw` | 0.70 (ss_hot) | 0.89 | 1.05 (ff_cold) | mW |  | extracted | W |
-| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 13.2 (ff_cold) | 18.6 | 24.7 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
+| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 13.3 (ff_cold) | 18.7 | 24.9 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
 | Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.011 | 0.034 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
-| **Carrier off**, high range | | | | | | | | |
-| Largest line at the load, 50 MHz to 10 GHz, one drain kicked | `quiet.max_line_dbm` | -277 (ff_cold) | -271 | -271 (tt) | dBm | at most -60 | extracted | W |
-| Largest line at either drain | `quiet.max_drain_line_dbm` | -210 (ff_cold) | -209 | -208 (ss_cold) | dBm | at most -60 (project) | extracted | W |
+| **Asleep**, `en` = 0, carrier running, high-range drain supply | | | | | | | | |
+| Current from the 1.2 V rail | `sleep.idd_ua` | 0.011 (ss_cold) | 0.032 | 0.056 (ff_cold) | uA | at most 1 (project) | extracted | W |
+| Current from the drain supply | `sleep.idrain_ua` | -0.0001 (ss_cold) | 0.0002 | 0.0003 (ff_cold) | uA | at most 1 (project) | extracted | W |
+| Carrier leaking to the load | `sleep.leak_dbm` | -86.7 (ff_cold) | -83.4 | -79.3 (ss_hot) | dBm |  | extracted | W |
+| **Waking**, `en` rising with the carrier running | | | | | | | | |
+| Time to within 0.1 dB of the final level, high range | `wake.settle_ns` | 6.5 (ff_cold) | 14.3 | 36.0 (ss_cold) | ns | at most 100 (project) | extracted | W |
+| Time to within 0.1 dB of the final level, low range | `wake_low.settle_ns` | 5.3 (ff_cold) | 11.9 | 32.4 (ss_hot) | ns | at most 100 (project) | extracted | W |
+| Peak drain voltage over the wake, high range | `wake.vds_peak_v` | 2.17 (ss_hot) | 2.84 | 3.29 (ff_cold) | V | at most 3.4 at ff_cold (project) | extracted | W |
+| **Standby**, `en` = 1, carrier held low | | | | | | | | |
+| Current from the 1.2 V rail, high range | `quiet.idle_ma` | 0.447 (ss_cold) | 0.924 | 1.161 (ff_cold) | mA |  | extracted | W |
+| Current from the drain supply, high range | `quiet.idle_drain_ma` | 5.84 (ss_cold) | 12.25 | 15.75 (ff_cold) | mA |  | extracted | W |
+| Current from the 1.2 V rail, low range | `quiet_low.idle_ma` | 0.150 (ss_cold) | 0.290 | 0.341 (ff_cold) | mA |  | extracted | W |
+| Current from the drain supply, low range | `quiet_low.idle_drain_ma` | 1.50 (ss_cold) | 2.97 | 3.57 (ff_cold) | mA |  | extracted | W |
+| Largest line at the load, 50 MHz to 10 GHz, one drain kicked, high range | `quiet.max_line_dbm` | -284 (ff_cold) | -278 | -276 (ss_hot) | dBm | at most -60 | extracted | W |
+| Largest line at either drain, high range | `quiet.max_drain_line_dbm` | -209 (ff_cold) | -208 | -192 (ss_hot) | dBm | at most -60 (project) | extracted | W |
+| Largest line at the load, low range | `quiet_low.max_line_dbm` | -292 (ff_cold) | -288 | -285 (ss_cold) | dBm | at most -60 (project) | extracted | W |
+| Largest line at either drain, low range | `quiet_low.max_drain_line_dbm` | -321 (ss_cold) | -203 | -203 (tt) | dBm | at most -60 (project) | extracted | W |
 | Lowest real part at the drains, differential, 10 MHz to 10 GHz | `zdrain.min_real_diff_ohm` | 13.7 (ff_cold) | 13.7 | 13.8 (ss_cold) | ohm | at least 0 (project) | extracted | W |
 | Lowest real part at the drains, common mode | `zdrain.min_real_cm_ohm` | 5.52 (ff_cold) | 5.54 | 5.57 (ss_cold) | ohm | at least 0 (project) | extracted | W |
-| Power from the 1.2 V rail | `quiet.idle_vdd_mw` | 0.46 (ss_cold) | 1.06 | 1.46 (ff_cold) | mW |  | extracted | W |
-| Power from the drain supply | `quiet.idle_drain_mw` | 4.67 (ss_cold) | 10.42 | 14.17 (ff_cold) | mW |  | extracted | W |
 | **Bias start-up** | | | | | | | | |
 | `vbias` | `startup.vbias_op_v` | 0.815 (ff_cold) | 0.880 | 0.931 (ss_hot) | V |  | extracted | W |
-| Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0003 (ss_cold) | 0.0039 | 0.0063 (ss_hot) | mV | at most 5 (project) | extracted | W |
-| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -65.1 | | -44.1 | dBc | at most -40 (stretch) | extracted | W |
+| Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0005 (ss_cold) | 0.017 | 0.025 (ss_hot) | mV | at most 5 (project) | extracted | W |
+| Start-up's `sense` node at the end of the wake, larger of the two ranges | `wake.sense_v`, `wake_low.sense_v` | 0.013 (ss_hot) | 0.017 | 0.022 (ff_cold) | V | at most 0.1 (project) | extracted | W |
+| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -61.5 | | -42.8 | dBc | at most -40 (stretch) | extracted | W |
 | **Carrier input** | | | | | | | | |
 | Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.9 (ss_hot) | 110.5 | 112.9 (ff_cold) | fF | | extracted | P |
 | Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 101.0 (ss_hot) | 103.7 | 106.3 (ff_cold) | fF | | extracted | P |
 
-Two notes on the figures:
+Three notes on the figures:
 
 - The transient figures are averaged over carrier cycles 80 to 400 of a run that starts the carrier at cycle 0. The carrier is settled by cycle 80 (`settle_db`), but the local rails are still drooping, so the power from the 1.2 V rail adds back the charge that the rail capacitors give up over the window (`high.rail_discharge_mw`, 0.21 mW at tt). The figures above are therefore the steady rail power of a long burst.
 - The second harmonic of the matched pair is as low as the balun's symmetry and the bias mirrors allow. The mismatch row shows what a real pair gives.
+- The input power is the mean of voltage times current at `inp` and `inn`, after the benches' 50 ohm source resistors, so it leaves out what those resistors dissipate. The power-added efficiency is the output less that input power, over all DC power.
 
 ### Input capacitance
 
@@ -147,21 +165,27 @@ The capacitance is the imaginary part of the small-signal admittance at `inp` at
 
 With the 50 ohm source of the benches this is a time constant of under 6 ps, against the carrier's 30 ps edges. The figures are taken at the two static states. While the carrier switches, each NAND input also carries the Miller charge of its output swing, which this bench does not see.
 
-### Idle power with the carrier off
+### Standby, sleep and what a burst costs
 
-With the carrier held low the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (12.3 mA idle against 11.9 mA at tt in the high range). The 1.2 V rail draws the bias and leakage. The figures are from the `quiet` bench in run W and from `quiet_low` in `make -k -j2 crossings` at commit 648dad8.
+Between bursts Ribe can wait in standby or asleep. In standby (`en` = 1, carrier held low) the switches sit at their bias, above threshold, so the drain supply draws nearly as much current as it does while transmitting (12.3 mA against 11.9 mA at tt in the high range), and the 1.2 V rail feeds the bias. Asleep (`en` = 0) the bias is unfed and the switch gates sit at vss, so both supplies draw leakage alone, with the drain supply still up and the carrier still running at the inputs. The figures are from run W: `quiet` and `quiet_low` for standby, `sleep` for sleep.
 
-| Range | Corner | From `vdd` (mW) | From `vdrain` (mW) | Run |
-|---|---|---|---|---|
-| high | tt | 1.06 | 10.42 | W |
-| high | ss_cold | 0.46 | 4.67 | W |
-| high | ss_hot | 0.72 | 7.26 | W |
-| high | ff_cold | 1.46 | 14.17 | W |
-| low | tt | 0.35 | 0.89 | crossings (`quiet_low`) |
-| low | ss_hot | 0.26 | 0.68 | crossings (`quiet_low`) |
-| low | ff_cold | 0.45 | 1.12 | crossings (`quiet_low`) |
+| State | Corner | From `vdd` (mA) | From `vdrain` (mA) |
+|---|---|---|---|
+| standby, high range | tt / ss_cold / ss_hot / ff_cold | 0.924 / 0.447 / 0.699 / 1.161 | 12.25 / 5.84 / 9.07 / 15.75 |
+| standby, low range | tt / ss_cold / ss_hot / ff_cold | 0.290 / 0.150 / 0.237 / 0.341 | 2.97 / 1.50 / 2.37 / 3.57 |
+| asleep, high-range drain | tt / ss_cold / ss_hot / ff_cold | 0.000032 / 0.000011 / 0.000052 / 0.000056 | under 0.000001 at every corner |
 
-The constant-gm bias draws more at ss_hot than the resistor-fed replicas did (0.72 mW against 0.42 mW), on purpose, since that is where the switch needs the drive. The runs with the drain supply off were made on the earlier circuit and were not repeated; with no drain supply the drains draw nothing and the rail's figure is unchanged.
+The sleep currents are averages over carrier cycles 480 to 800 of an 800-cycle transient that starts asleep, and the bench refuses a run whose current still moves by more than 0.1 uA across that window. The drain supply's figure reads -0.07 nA at ss_cold, which is numerical. ngspice's own operating point of the sleeping circuit does not converge (the core's nodes sit at zero current) and falls back to a transient one, which is why no figure is read from it. No pad or ESD device is in the circuit, so their leakage is not counted.
+
+As an example, take a 1 ms burst in the high range every 100 ms at tt (a duty cycle of 1%). The burst itself takes 20.9 mW for 1 ms, 20.9 uJ. The 99 ms between bursts cost the following, and the average power follows from the sum.
+
+| Between bursts | Energy in 99 ms | Average power over 100 ms |
+|---|---|---|
+| asleep, both supplies up | 0.004 uJ | 0.209 mW |
+| standby, both supplies up | 1,140 uJ (11.5 mW) | 11.6 mW |
+| standby, drain supply switched off | 110 uJ (1.11 mW) | 1.31 mW |
+
+Waking takes at most 36 ns at any corner (`wake.settle_ns`), which is 0.8 nJ at the burst's power, so sleeping between bursts costs nothing that these figures can show. Standby with the drain supply left on costs 55 times the burst itself.
 
 ## Typical curves
 
@@ -183,7 +207,7 @@ The three plots below are made by `make plots`, which runs the benches `high`, `
 
 The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, and runs one high-range transistor transient to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not. It covers the high range only.
 
-The figures below are from the model bench at each corner (run M: `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, as `make model` runs it, on commit 648dad8). At tt the whole sign-off run W gives the same figures to the printed digit. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
+The figures below are from the model bench at each corner (run M: `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, as `make model` runs it, on commit 648dad8). At tt the whole sign-off run W, whose bias was resized for the wake (design note "Sleep mode"), gives the same figures to the printed digit but the overall efficiency, 22.3%. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
 
 | Figure | Bench figure | tt | ss_hot | ff_cold | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
@@ -243,15 +267,14 @@ The drawn core measures 231.11 x 138.32 um (31,967 um²). It passes DRC and LVS 
 
 ### Burst sequence
 
-Every run starts with the 1.2 V rail, the range pin and the drain supply already at their levels and the circuit at its operating point, and then starts the carrier. The sequence below keeps to that.
+Ribe waits between bursts asleep, with both supplies up and the carrier free to run at its inputs. The sequence below is the one that the benches `wake` and `wake_low` and the cases of `make modes` run (run W for the first two, `doc/modes.csv` for the others).
 
-1. Bring up the 1.2 V rail. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst.
-2. Set `range` for the burst.
-3. Switch the drain supply on at the range's level (table below).
-4. Start the carrier. The output is within 0.07 dB of its final level by cycle 80 (33 ns) at every corner.
-5. At the end of the burst, stop the carrier and then switch the drain supply off.
+1. Bring up the 1.2 V rail and the drain supply with `en` low. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst. Asleep both supplies draw under 0.06 uA at every corner.
+2. Set `range` for the next burst and move the drain supply to its level (table below). Asleep this costs nothing, and the order does not matter.
+3. Raise `en` about 40 ns before the burst's first symbol. The bias starts from zero, and the carrier at the load is within 0.1 dB of its final level 14 ns (tt) to 36 ns (ss_cold) after `en` in the high range and 12 to 32 ns in the low range. The carrier may already be running when `en` rises. During the wake the drain peaks at 3.29 V at ff_cold, 11 mV above steady operation and inside the 3.4 V limit.
+4. At the end of the burst, lower `en`. With the carrier still running, the output falls 60 dB within 2.5 ns at every corner and then leaks -79 to -87 dBm to the load.
 
-The drain supply should be off whenever the carrier is. With the carrier stopped the switches sit at their bias and conduct, so a drain supply left on draws 12 mA at tt and 16 mA at ff_cold in the high range while nothing is sent. Keep the time between steps 3 and 4 short for the same reason. The `quiet` bench stands for a stopped carrier by holding both inputs low. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
+Standby, with `en` high and the carrier stopped, is the old way to wait and costs the drain supply's 12 mA at tt (section "Standby, sleep and what a burst costs"). If the carrier is stopped while `en` is high, it starts again within 0.07 dB of its final level by cycle 80 (33 ns) at every corner. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
 
 ### Range pin and the two drain levels
 
@@ -260,24 +283,20 @@ The drain supply should be off whenever the carrier is. With the carrier stopped
 | 1 | 1 to 4 | `vdrain_high`, 0.80 to 0.90 V | on |
 | 0 | 1 | `vdrain_low`, 0.30 V +/- 5% | off |
 
-`range` is a static pin. Change it only while the carrier is stopped, and run the carrier only with the drain supply at the level that belongs to the range. A high-range drain level with the range pin low, or the reverse, has not been run. To go from the high to the low range, stop the carrier, set `range` to 0 and then move the drain supply to 0.30 V. To go back, move the drain supply to its high level first and then set `range` to 1.
-
-`make modes` changes the range on the whole circuit at the four corners (extracted core, runs on commit 5801e01, written to `doc/modes.csv`). The range pin and the drain supply change at the same instant, and the drain ramps linearly between its two levels over 50 ns. With the carrier running, the settling time counts from that instant. With the carrier stopped, the carrier starts 30 ns after the ramp ends and the time counts from its start. Either way it ends when the carrier stays within 0.1 dB of its final level.
+`range` is a static pin. The simplest change is made asleep (step 2 above). `make modes` also changes it with `en` high on the whole circuit at the four corners (extracted core, commit d16a1b9, `doc/modes.csv`). The range pin and the drain supply change at the same instant, and the drain ramps linearly between its two levels over 50 ns, as a patch regulator might move it. With the carrier running, the settling time counts from that instant. With the carrier stopped, the carrier starts 30 ns after the ramp ends and the time counts from its start. Either way it ends when the carrier stays within 0.1 dB of its final level.
 
 | Case | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Low to high, carrier running | 49.6 ns | 90.2 ns | 64.3 ns | 49.6 ns |
+| Low to high, carrier running | 49.2 ns | 49.6 ns | 48.8 ns | 49.2 ns |
 | High to low, carrier running | 50.0 ns | 50.0 ns | 50.0 ns | 50.0 ns |
-| Low to high, carrier stopped | 4.9 ns | 28.7 ns | 33.6 ns | 4.1 ns |
+| Low to high, carrier stopped | 4.9 ns | 32.8 ns | 32.8 ns | 4.1 ns |
 | High to low, carrier stopped | 16.8 ns | 26.2 ns | 25.8 ns | 10.2 ns |
 
-With the carrier running, the output follows the drain ramp and settles as the ramp ends. The change to the high range takes longer at the slow corners because `vbias_aux` still charges the gates of segments 2 to 4 (design note "Gate bias"), so allowing 200 ns after a change leaves a margin. No run takes a drain above its steady high-range peak (3.28 V at ff_cold). When `en` falls with the carrier running in the high range, the carrier is 60 dB under its level within 2.5 ns at every corner, and the leak asleep is -79.3 dBm (ss_hot) to -86.7 dBm (ff_cold).
-
-Parking Ribe in the low range between bursts cuts the rail's idle draw from 1.06 to 0.35 mW at tt, at the cost of a range change before every high-range burst.
+With the carrier running, the output follows the drain ramp and settles as the ramp ends, so a slower regulator only stretches the change. `vbias_aux` comes up within the 50 ns ramp after a change to the high range. With the carrier stopped, the time is that of the carrier's own start, in which `vbias` takes back the charge that the gate returns push into it. No run takes a drain above 3.285 V, the steady high-range peak at ff_cold, or below -0.23 V (ff_cold, as `en` falls). Earlier revisions needed up to 106 ns after a change to the high range at ss_cold, before the aux mirror was resized for the wake (design note "Sleep mode").
 
 ### The 1.2 V rail
 
-The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 8.9 mA at tt and about 10 mA at ff_cold, and in the low range about 2.8 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
+The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.0 mA at tt and about 10 mA at ff_cold, and in the low range about 2.8 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
 
 Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -34.0 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 80 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The local filter is 10 ohm and 1.85 nF, the same 18 ns as the 5 ohm and 3.7 nF before, whose rejection at 30.5 MHz the second design review put at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
 
@@ -304,3 +323,4 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 - No ESD, pad or package parasitic is included.
 - At transistor level only 2.44 GHz and a 50 ohm load have been run.
 - No noise analysis has been run.
+- Sleep has been run with `range` high and the drain at its high level only. The low range sleeps through the same devices, but no run shows its figure.
