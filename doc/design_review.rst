@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit work by reading and arithmetic alone. Each finding below
 names the case that failed, its severity, the fix taken into the design (or the reason for none),
-and the run that covers it. Runs that do not exist yet name the work that brings them. The
-figures are from the whole sign-off run of commit 67271e6, whose circuit is the one of this
-revision, with ``ribe_core`` extracted and the other blocks as schematics.
+and the run that covers it. Runs that do not exist yet name the work that brings them. Each
+entry's figures name their run or are from the whole sign-off run of its time, with ``ribe_core``
+extracted and the other blocks as schematics. Entries 1 to 17 were written against the whole
+sign-off run of commit 67271e6, and entries 30 to 36 against runs on commits 3d87fa1 to a0d9bf7
+(design note "Sleep mode" and the README).
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +284,9 @@ whole sign-off run of commit 648dad8.
      - medium
      - The aux mirror has a gate node of its own, fed by a copy of the core's diode that
        ``en_aux`` switches at its source.
-     - ``range_up`` in the crossings (``vbias`` dips 9.6 mV at tt and 11.8 mV at ss_cold, the start-up stays
-       released); the run before and after in the bias note.
+     - ``range_up`` in the crossings at the time (``vbias`` dipped 9.6 mV at tt and 11.8 mV at ss_cold, the
+       start-up stayed released), now the case ``range_up_running`` of ``make modes``; the run before and
+       after in the bias note.
    * - 27
      - ``startup`` compared each copy with an operating point of the same netlist, so a
        start-up that never lets go, or a wrong state that the operating point also finds,

@@ -46,3 +46,23 @@ XS3 is now 1 / 0.5 um, and XMA, its switch XSA and the aux diodes XPA_P and XPA_
 ### Sleep current read too early
 
 The first `sleep` bench read the usual kept cycles 80 to 400. The rail current moved from -0.24 to +0.07 uA across them at tt, as the local rails settled from the operating point with the carrier's ripple on them, and two runs of the same circuit that differed only in their length disagreed by 0.2 uA over the same cycles. The bench now runs 800 cycles and reads the last 320, and the measurement refuses a run whose first and last tenths of that window differ by more than 0.1 uA (a tenth of the rows) or 2%. At tt the rail then reads 0.03 uA and the drain supply under 0.001 uA. Both currents are that close to zero that they may print slightly negative, so `signoff/ribe.toml` judges them as printed.
+
+## Results
+
+The whole sign-off run that CI made on a clean clone of commit a0d9bf7, extracted core:
+
+| Figure | Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| sleep.idd_ua | at most 1 uA | 0.032 | 0.011 | 0.052 | 0.056 |
+| sleep.idrain_ua | at most 1 uA | 0.0002 | -0.0001 | 0.0002 | 0.0003 |
+| sleep.gate_swing_mv |  | 3.1 | 3.5 | 3.9 | 2.6 |
+| sleep.leak_dbm |  | -83.4 | -81.1 | -79.3 | -86.7 |
+| wake.settle_ns | at most 100 ns | 14.3 | 36.0 | 33.6 | 6.5 |
+| wake_low.settle_ns | at most 100 ns | 11.9 | 23.3 | 32.4 | 5.3 |
+| wake.vds_peak_v | at most 3.4 V at ff_cold | 2.84 | 2.42 | 2.17 | 3.29 |
+| wake.sense_v | at most 0.1 V | 0.017 | 0.017 | 0.013 | 0.021 |
+| wake_low.sense_v | at most 0.1 V | 0.017 | 0.018 | 0.013 | 0.022 |
+
+The planted fault `sleep_segment1_enabled` leaves segment 1's NANDs enabled from the local rail, as they were before the sleep mode. Its chain then runs on while the rest of Ribe sleeps, and `sleep_idd` reads 1651 to 2331 uA over the four corners in the same run.
+
+signoff notes that the operating points of `sleep`, `wake` and `startup` converged only through ngspice's transient fallback. Asleep, the core's nodes sit at zero current and float on leakage, so this is expected, and no figure is read from an operating point. `sleep` waits 480 cycles and checks that its currents are still, and `wake` rests 40 cycles asleep, in which `vbias` and `vbias_aux` stay within 0.02 mV of vss at tt (the deck's columns over cycles 10 to 40).
