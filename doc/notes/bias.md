@@ -88,7 +88,7 @@ Short of saturation an output carries less than its size gives. At ss_hot XOP_P 
 
 ss_hot_bcs is the tightest corner, because the low rppd of res_bcs raises the core's current and `vbias` with it. Even there the replica's copy ratio is within 1.3% of the 20 that the sizes give.
 
-The figures come from `signoff sim signoff/ribe.toml headroom --corner C --samples 0 --at rail_droop=D` on commit 79eb08e (with crossings/ribe_crossings.toml for ff_hot_lowrail and ss_hot_bcs, and without `--at` at ss_hot, whose 41 mV is the testbench's default). `ribe_bias` is a schematic and the devices are the kit's PSP models. The droops are the means of `vlocal_p` and `vlocal_n` over cycles 360 to 400 in `signoff sim CONFIG high --corner C --samples 0` on commit 3d87fa1, with `ribe_core` extracted. The aux mirror's resize for the wake (design note "Sleep mode") left every figure of the ss_hot and ff_hot_lowrail columns unchanged to the millivolt (the same two runs on commit 69b1d19). The testbench prints the same figures as `xpc_vds_v`, `xpc_vdsat_v`, `xpc_margin_v` and so on for every device in the table, and the two current ratios as `output_ratio` and `replica_ratio`.
+The figures come from `signoff sim signoff/ribe.toml headroom --corner C --samples 0 --at rail_droop=D` on commit 3c3d43f (with crossings/ribe_crossings.toml for ff_hot_lowrail and ss_hot_bcs, and without `--at` at ss_hot, whose 41 mV is the testbench's default). `ribe_bias` is a schematic and the devices are the kit's PSP models. The droops are the means of `vlocal_p` and `vlocal_n` over cycles 360 to 400 in `signoff sim CONFIG high --corner C --samples 0` on commit 3d87fa1, with `ribe_core` extracted. The aux mirror's resize for the wake (design note "Sleep mode") left every figure of the ss_hot and ff_hot_lowrail columns unchanged to the millivolt (the same two runs on commit 69b1d19). The testbench prints the same figures as `xpc_vds_v`, `xpc_vdsat_v`, `xpc_margin_v` and so on for every device in the table, and the two current ratios as `output_ratio` and `replica_ratio`.
 
 ## Start-up
 
