@@ -483,12 +483,16 @@ def read_figures(bench, path):
     if bench not in MEASURES:
         raise MeasureError(f"unknown bench {bench}, expected one of {', '.join(MEASURES)}")
     run = Run(read_wrdata(path), COLUMNS[bench])
-    figures = {name: float(value) for name, value in MEASURES[bench](run).items()}
+    return finite_figures(MEASURES[bench](run)), run.refused
 
+
+def finite_figures(figures):
+    """The figures as floats, or MeasureError naming any that is not finite."""
+    figures = {name: float(value) for name, value in figures.items()}
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         raise MeasureError("non-finite figure " + ", ".join(broken))
-    return figures, run.refused
+    return figures
 
 
 def measure(bench, path):

@@ -93,12 +93,7 @@ def measure_case(case, path):
     seconds, final = timing(run)
     drains = np.concatenate((run.column("drain_p"), run.column("drain_n")))
     values = (1e9 * seconds, spectrum.dbm(final, measure.LOAD_OHM), drains.max(), drains.min())
-    figures = {name: float(value) for name, value in zip(FIGURES[kind(case)], values)}
-
-    broken = [name for name, value in figures.items() if not np.isfinite(value)]
-    if broken:
-        raise MeasureError("non-finite figure " + ", ".join(broken))
-    return figures
+    return measure.finite_figures(dict(zip(FIGURES[kind(case)], values)))
 
 
 # collecting the runs
