@@ -21,14 +21,18 @@ $(VENV)/requirements.txt: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 
-# ribe_core's GDS from the kit's PCells: build/gds/ribe_core.gds
-layout:
-	KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/ribe_core.py
+# the drawn blocks' GDS from the kit's PCells: build/gds/ribe_core.gds and ribe_bias.gds
+DRAWN := ribe_core ribe_bias
 
-# Magic's netlist of the core, fingers merged into multi-finger devices
+layout:
+	for cell in $(DRAWN); do KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
+
+# Magic's netlists of the drawn blocks, fingers merged into multi-finger devices
 extract: layout deps
-	$(SIGNOFF) extract signoff/ribe_core.toml ribe_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/ribe_core.spice build/extracted/ribe_core_merged.spice
+	for cell in $(DRAWN); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 # high range at the typical corner, extracted core, no mismatch samples
 sim: deps extract

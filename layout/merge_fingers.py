@@ -1,4 +1,4 @@
-"""Merge the finger-by-finger MOS of Magic's ribe_core netlist into multi-finger devices."""
+"""Merge the finger-by-finger MOS of Magic's netlists (ribe_core, ribe_bias) into multi-finger devices."""
 
 import re
 import sys
@@ -7,8 +7,8 @@ from pathlib import Path
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+mos)\s+(.*)$")
 SETTING = re.compile(r"^(\w+)=(\S+)$")
-NUMBER = re.compile(r"^([-+]?[.\d]+(?:[eE][-+]?\d+)?)([pu]?)$")
-SCALE = {"": 1.0, "u": 1e-6, "p": 1e-12}
+NUMBER = re.compile(r"^([-+]?[.\d]+(?:[eE][-+]?\d+)?)([pnum]?)$")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 # summed over the fingers
 SUMMED = ("w", "ad", "as", "pd", "ps")

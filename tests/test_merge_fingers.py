@@ -129,6 +129,20 @@ def test_every_carried_parameter_reaches_the_merged_device(case):
         assert "pre_layout=0" in line.split()
 
 
+def test_dummy_with_a_whole_rail_of_junction_merges():
+    # Magic gives a rail's whole diffusion to one device on it, here a shorted dummy, in n and m units
+    lines = [
+        "X0 vl vl vl vl sg13_lv_pmos ad=0.38p pd=2.38u as=0.21223n ps=0.97172m w=2u l=0.3u pre_layout=0",
+        "X1 vl vl vl vl sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.3u pre_layout=0",
+        ".ends",
+    ]
+    merged = device_lines(merge_fingers.merge(lines))
+    assert len(merged) == 1
+    sizes = sizes_of(merged[0].split())
+    assert sizes["ad"] + sizes["as"] == pytest.approx(0.21223e-9 + 1.14e-12, rel=1e-9, abs=0)
+    assert sizes["pd"] + sizes["ps"] == pytest.approx(0.97172e-3 + 7.14e-6, rel=1e-9, abs=0)
+
+
 def test_fingers_with_different_settings_stay_apart():
     lines = [
         "X0 d g vss vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.45u pre_layout=0",
