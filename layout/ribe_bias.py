@@ -62,7 +62,7 @@ PORTS = ["en", "range", "vbias", "vbias_aux", "en_main", "en_aux", "bank"]
 # floorplan (um)
 CENTRE_GAP = 8.0       # between the two mirror halves, holds their five lines down to the channel
 CENTRE_LINES = ["vbias_aux", "pgate", "core", "gate_aux", "vbias"]   # left to right, pgate left of core
-CENTRE_PITCH = 1.2
+CENTRE_PITCH = 1.6
 ZONE = 2.6             # at a mirror row's inner end: gate and band stacks up to Metal3
 ROW_PITCH = 5.6        # mirror rows
 TAP_GAP = 0.4          # between abutting tap PCells, whose contacts come closer than Cnt.b
@@ -75,7 +75,10 @@ GROUP_GAP = 2.0        # between the groups of a row
 PAD = 0.31             # gate pad, Metal1 over one contact and one Via1
 PAD_OFF = 0.45         # gate pad centre left of the active
 VLINE = 0.29           # Metal2 line from a terminal to its track
-TRACK_W, TRACK_PITCH = 0.3, 0.7
+TRACK_W, TRACK_SPACE = 0.3, 0.4
+# the replica currents (0.66 mA into XMRA at ff_cold) run along these, so they are wide enough
+# for the kit's 2 mA/um and 0.4 mA a via
+WIDE = {"vbias": 1.0, "vbias_aux": 1.0}
 CHANNEL_GAP = 1.2      # last track to the rows above and below
 M4_LINE = 0.6          # Metal4 lines into the channel
 TM1_W = 1.64           # TopMetal1 width and space
@@ -214,21 +217,20 @@ lines = {M2: [], M4: []}
 landings = {net: [] for net in TRACKS}
 
 
-def line(net, x, y_from, level=M2):
-    lines[level].append((net, x, y_from))
+def line(net, x, y_from, level=M2, width=None):
+    lines[level].append((net, x, y_from, width or {M2: VLINE, M4: M4_LINE}[level]))
     landings[net].append((x, level))
 
 
 def draw_lines(track_y):
-    width = {M2: VLINE, M4: M4_LINE}
     spans = []
     for level, entries in lines.items():
-        for net, x, y_from in entries:
+        for net, x, y_from, w in entries:
             y = track_y[net]
-            w = width[level]
+            half_track = WIDE.get(net, TRACK_W) / 2
             sign = 1 if y > y_from else -1
-            b = draw(METALS[level], B(x - w / 2, y_from - 0.2 * sign, x + w / 2, y + 0.2 * sign))
-            cut = B(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+            b = draw(METALS[level], B(x - w / 2, y_from - 0.2 * sign, x + w / 2, y + max(0.2, half_track) * sign))
+            cut = B(x - w / 2, y - half_track, x + w / 2, y + half_track)
             cuts(VIAS[level], cut) if level == M2 else cuts("Via3", cut)
             spans.append((level, net, b))
     for i, (level, net, b) in enumerate(spans):
@@ -345,13 +347,15 @@ for r, (_, _, ends) in enumerate(mirror_rows):
         for end, net in zip(ends, nets):
             b = end.transformed(t)
             x = centre_x[net]
-            stub = draw("Metal3", B(x - M4_LINE / 2 if b.left > x else b.left, b.bottom,
-                                    b.right if b.left > x else x + M4_LINE / 2, b.top))
-            cuts("Via3", B(x - M4_LINE / 2, stub.bottom, x + M4_LINE / 2, stub.top))
+            w = WIDE.get(net, M4_LINE)
+            stub = draw("Metal3", B(x - w / 2 if b.left > x else b.left, b.bottom,
+                                    b.right if b.left > x else x + w / 2, b.top))
+            cuts("Via3", B(x - w / 2, stub.bottom, x + w / 2, stub.top))
             centre_top[net] = max(centre_top.get(net, -1e9), stub.top)
 for net, x in centre_x.items():
-    draw("Metal4", B(x - M4_LINE / 2, Y_MIRROR - 2.0, x + M4_LINE / 2, centre_top[net]))
-    line(net, x, Y_MIRROR - 2.0, M4)
+    w = WIDE.get(net, M4_LINE)
+    draw("Metal4", B(x - w / 2, Y_MIRROR - 2.0, x + w / 2, centre_top[net]))
+    line(net, x, Y_MIRROR - 2.0, M4, w)
 half_box = half.dbbox()
 left_end = -gap - half_box.right
 
@@ -383,7 +387,12 @@ draw("NWell", B(p_left - 0.9, Y_MIRROR - 0.6, left_end + 0.1, p_tap.top + 0.6))
 
 # ---------------------------------------------------------------- channel under the halves and the logic pmos
 track_top = Y_MIRROR - 0.25 - GATE_BAR - CHANNEL_GAP
-track_y = {net: snap(track_top - (len(TRACKS) - 1 - k) * TRACK_PITCH) for k, net in enumerate(TRACKS)}
+track_y = {}
+y = track_top
+for net in reversed(TRACKS):
+    y -= WIDE.get(net, TRACK_W) / 2
+    track_y[net] = snap(y)
+    y -= WIDE.get(net, TRACK_W) / 2 + TRACK_SPACE
 channel_bottom = min(track_y.values()) - CHANNEL_GAP
 
 
@@ -434,8 +443,8 @@ def replica_group(x, y):
     for band, unit in ((low, "A"), (high, "B")):
         for d in drains[unit]:
             cuts("Via1", B(d.center().x - 0.145, band.bottom, d.center().x + 0.145, band.top))
-    line("vbias_aux", low.left + VLINE / 2, low.center().y)
-    line("vbias", high.right - VLINE / 2, high.center().y)
+    line("vbias_aux", low.left + WIDE["vbias_aux"] / 2, low.center().y, M2, WIDE["vbias_aux"])
+    line("vbias", high.right - WIDE["vbias"] / 2, high.center().y, M2, WIDE["vbias"])
     return a
 
 
@@ -493,7 +502,8 @@ for net, points in landings.items():
     xs = [x for x, _ in points]
     if net in PORTS:
         xs.append(p_left)
-    track[net] = draw("Metal3", B(min(xs) - 0.3, track_y[net] - TRACK_W / 2, max(xs) + 0.3, track_y[net] + TRACK_W / 2))
+    w = WIDE.get(net, TRACK_W)
+    track[net] = draw("Metal3", B(min(xs) - 0.6, track_y[net] - w / 2, max(xs) + 0.6, track_y[net] + w / 2))
 
 
 def label(text, layer, point):
