@@ -468,7 +468,10 @@ core_devices = place_row(core_entries, replica.right + GROUP_GAP, Y_N, True, "vs
 hv_ring_right = core_devices[-1].right + 1.0 + RING_W
 ring_bottom = tap_y - 0.6 - RING_W
 hv_ring = ring(hv_ring_left, ring_bottom, hv_ring_right, channel_bottom)
-tap_row("ptap1", hv_ring_left + RING_W, hv_ring_right - RING_W, tap_y)
+# The replicas return about 1 mA along this row, so it carries Metal2 as well.
+hv_tap = tap_row("ptap1", hv_ring_left + RING_W, hv_ring_right - RING_W, tap_y)
+stack(B(hv_ring.left, hv_tap.bottom, hv_ring.right, hv_tap.top), M1, M2,
+      B(hv_tap.left + 0.4, hv_tap.bottom, hv_tap.right - 0.4, hv_tap.top))
 draw("ThickGateOx", B(hv_ring.left - 0.3, hv_ring.bottom - 0.3, hv_ring.right + 0.3, hv_ring.top + 0.3))
 
 lv_ring_left = hv_ring.right + 0.3 + 0.86
