@@ -21,14 +21,17 @@ $(VENV)/requirements.txt: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 
-# ribe_core's GDS from the kit's PCells: build/gds/ribe_core.gds
+# the drawn blocks' GDS from the kit's PCells, in build/gds
 layout:
 	KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/ribe_core.py
+	KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/ribe_predrive.py
 
-# Magic's netlist of the core, fingers merged into multi-finger devices
+# Magic's netlists of the drawn blocks, fingers merged into multi-finger devices
 extract: layout deps
 	$(SIGNOFF) extract signoff/ribe_core.toml ribe_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ribe_core.spice build/extracted/ribe_core_merged.spice
+	$(SIGNOFF) extract signoff/ribe_predrive.toml ribe_predrive
+	$(PYTHON) layout/merge_fingers.py build/extracted/ribe_predrive.spice build/extracted/ribe_predrive_merged.spice
 
 # high range at the typical corner, extracted core, no mismatch samples
 sim: deps extract

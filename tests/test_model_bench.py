@@ -11,7 +11,7 @@ TOP_LEVEL = """* top
 .subckt ribe inp inn en range vdd vdrain rfout vss
 xrail_p vdd vlocal_p vss ribe_rail
 xbias vlocal_p vlocal_n en range vbias vbias_aux en_main en_aux bank vss ribe_bias
-xpre_p1 inp en_main a_p1 vlocal_p vss ribe_predrive scale=1.5
+xpre inp inn en_main en_aux a_p1 a_p2 a_p3 a_p4 a_n1 a_n2 a_n3 a_n4 vlocal_p vlocal_n vss ribe_predrive
 xcore a_p1 vlocal_p vbias
 + drain_p drain_n vss ribe_core
 xnet drain_p drain_n vdrain rfout vss ribe_network
@@ -30,7 +30,7 @@ def test_drive_block_keeps_the_chain_and_drops_rails_and_network():
     lines = block.splitlines()
     assert lines[0] == f".subckt ribe_drive {model_bench.DRIVE_PORTS}"
     assert lines[-1] == ".ends ribe_drive"
-    assert any(line.startswith("xpre_p1 ") and line.endswith("scale=1.5") for line in lines)
+    assert "xpre inp inn en_main en_aux a_p1 a_p2 a_p3 a_p4 a_n1 a_n2 a_n3 a_n4 vlocal_p vlocal_n vss ribe_predrive" in lines
     assert "xcore a_p1 vlocal_p vbias  drain_p drain_n vss ribe_core" in lines
     assert not any(line.startswith(("xrail", "xnet")) for line in lines)
 
