@@ -20,7 +20,7 @@ NT_GAP = 0.6          # pmos active to the vlocal rail
 BUS_W = 0.5           # carrier and enable buses, Metal2, between the rows
 BUS_SP = 0.35
 BUS_EDGE = 0.4        # a row's Metal2 to the nearest bus
-MID_H = 1.0           # mid band, Metal2, at the foot of the nmos row
+MID_H = 1.0           # mid band, Metal3, at the foot of the nmos row
 OUT_GAP = 0.35        # mid band to the output pad on the carrier nmos drain
 LINK_W = 0.6          # output riser, Metal3
 BAND_H = 1.0          # output band across the pmos row, Metal3
@@ -167,20 +167,25 @@ for k in range(4):
     yn = -N_WF[k]
     yp_top = GAP + P_WF[k]
 
-    # mid: the carrier nmos's outer strips to the enable nmos's middle strip, on Metal2 at the foot
+    # mid: the carrier nmos's outer strips to the enable nmos's middle strip, on Metal3 at the foot
     mid = B(a["n"][0].center().x - STRIP / 2, yn + 0.1, e["n"][1].center().x + STRIP / 2, yn + 0.1 + MID_H)
-    draw("Metal2", mid)
+    draw("Metal3", mid)
     for s in (a["n"][0], a["n"][2], e["n"][1]):
-        strip(s, yn, 0, (mid.bottom, mid.top))
+        strip(s, yn, 0)
+        pad(s, mid.bottom, mid.top, M3)
 
-    # vss: the enable nmos's outer strips down into the rail
+    # vss: the enable nmos's outer strips down into the rail, Metal2 over the Metal1
+    # A source strip alone would carry about 1.1 mA/um RMS in segment 1, over the
+    # kit's 1 mA/um, so every source strip has Metal2 on top along the whole device.
     for s in (e["n"][0], e["n"][2]):
-        strip(s, vss_top - 0.5, 0)
+        strip(s, vss_top - 0.5, 0, (yn, 0))
+        draw("Metal2", B(s.center().x - STRIP / 2, vss_top - 0.5, s.center().x + STRIP / 2, 0))
 
-    # vlocal: all four pmos outer strips up into the rail
+    # vlocal: all four pmos outer strips up into the rail, Metal2 over the Metal1
     for c in (a, e):
         for s in (c["p"][0], c["p"][2]):
-            strip(s, GAP, vlocal_bottom + 0.5)
+            strip(s, GAP, vlocal_bottom + 0.5, (GAP, yp_top))
+            draw("Metal2", B(s.center().x - STRIP / 2, GAP, s.center().x + STRIP / 2, vlocal_bottom + 0.5))
 
     # output: pads on the three drains, a Metal3 riser from the nmos up to a band across the pmos row
     n_out = pad(a["n"][1], mid.top + OUT_GAP, 0, M3)
