@@ -170,9 +170,14 @@ for k in range(4):
     # mid: the carrier nmos's outer strips to the enable nmos's middle strip, on Metal3 at the foot
     mid = B(a["n"][0].center().x - STRIP / 2, yn + 0.1, e["n"][1].center().x + STRIP / 2, yn + 0.1 + MID_H)
     draw("Metal3", mid)
-    for s in (a["n"][0], a["n"][2], e["n"][1]):
+    # The enable nmos's middle strip carries the whole stack current, so it has Metal2 and
+    # Metal3 along the device; the carrier nmos's outer strips have Metal2 and reach Metal3 at the foot.
+    for s in (a["n"][0], a["n"][2]):
         strip(s, yn, 0)
-        pad(s, mid.bottom, mid.top, M3)
+        pad(s, yn, 0, M2)
+        cuts("Via2", B(s.center().x - STRIP / 2, mid.bottom, s.center().x + STRIP / 2, mid.top))
+    strip(e["n"][1], yn, 0)
+    pad(e["n"][1], yn, 0, M3)
 
     # vss: the enable nmos's outer strips down into the rail, Metal2 over the Metal1
     # A source strip alone would carry about 1.1 mA/um RMS in segment 1, over the
