@@ -1,6 +1,6 @@
 # Drive chain, local rail and gate bias
 
-Each side of Ribe drives four switch segments from the 2.44 GHz carrier. A segment's carrier passes a NAND with the segment enable (`ribe_predrive`) and then a last inverter in the core, which drives the switch gate through a cap_cmim coupling capacitor. An rppd resistor returns the gate to `vbias`, so the gate swings about `vbias` by roughly half the coupled swing. `ribe_bias` makes `vbias` from a diode-connected replica of the switch, which puts it just above the switch threshold at every corner. The NANDs, the last inverters and the bias block run from `vlocal`, which `ribe_rail` filters from the 1.2 V logic rail.
+Each side of Ribe drives four switch segments from the 2.44 GHz carrier. A segment's carrier passes a NAND with the segment enable (`ribe_predrive`) and then a last inverter in the core, which drives the switch gate through a cap_cmim coupling capacitor. An rppd resistor returns the gate to `vbias`, so the gate swings about `vbias` by roughly half the coupled swing. `ribe_bias` makes `vbias` from a diode-connected replica of the switch, which puts it just above the switch threshold at every corner. The NANDs, the last inverters and the bias block run from `vlocal`, which `ribe_rail` filters from the 1.2 V logic rail. All eight NANDs are one drawn block, `ribe_predrive`, placed once at the top level: the p side's four on `vlocal_p` and `inp`, the n side's four on `vlocal_n` and `inn`. Segment 1's two NANDs take the enable port `en_seg1` and the other six take `en_seg234`, and the top level ties these to `en_main` and `en_aux` (design note "ribe_predrive layout").
 
 ## Sizes
 
@@ -8,7 +8,7 @@ The table gives the sizes as built. The chain, rail and bias tables further down
 
 | Item | Value | Why |
 |---|---|---|
-| NAND (`ribe_predrive`) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um, times `scale` (1.5 for segment 1, 1.17 for segments 2 to 4) | delay target at tt and rail drop together, 9 um pull-up balances the stack |
+| NAND (`ribe_predrive`) | nmos 6 um stack, pmos 9 um, 2 fingers each, L = 0.13 um, times 1.5 for segment 1 (9 / 13.5 um) and 1.17 for segments 2 to 4 (7.02 / 10.53 um) | delay target at tt and rail drop together, 9 um pull-up balances the stack |
 | Last inverter, segment 1 | nmos 22 um (11 fingers), pmos 30 um (15 fingers), L = 0.13 um | scaled with the 136 um segment; pull-down strengthened for the low range at ss and pull-up weakened to hold the low range's turn-on back (design note "Switching over the corners") |
 | Last inverter, segments 2 to 4 | nmos 14 um (7 fingers), pmos 22 um (11 fingers), L = 0.13 um | scaled with the 104 um segments, pull-up weakened to hold the turn-on back at the slow corners |
 | Coupling capacitor | cap_cmim 34.7 um square (1.8 pF) for segment 1, 30.1 um square (1.36 pF) for the others | about seven times the gate, coupling at least 0.86 at cap_bcs |
@@ -130,7 +130,7 @@ The aux segments on `vbias_aux` were not simulated with a load, and the low-rang
 Three changes were made after the figures above, in the whole-circuit work, and the tables were not rerun for them:
 
 - The replica now takes 8 um from a 10 kohm feed (the same current density, so the same `vbias`), and `vbias` and `vbias_aux` each have one 2 pF capacitor instead of 20 pF. With 20 pF the bias took about 400 ns to settle after power-up, so the `quiet` bench would have judged the switches off rather than at their bias. The two sides' gate currents cancel at the carrier, and the high range at tt lost no zero-voltage margin (bench `high` at tt: `zvs_pct` 15.1% with 20 pF and 14.9% with 2 pF). The bias current is about 40 uA at tt.
-- Segment 1 is 1.5 times the other segments, with its NAND at `scale=1.5`, a 16 / 36 um last inverter, a 1.8 pF coupling capacitor and a 1.5 um wide gate return (design note "Low range at tt").
+- Segment 1 is 1.5 times the other segments, with its NAND 1.5 times the base, a 16 / 36 um last inverter, a 1.8 pF coupling capacitor and a 1.5 um wide gate return (design note "Low range at tt").
 - The bank is on in the high range and off in the low range (`bank` follows `range`).
 
 The bias, gate returns, rail and segments 2 to 4 were changed again so that the circuit settles before the kept window and the slow corners keep their output. The sizes table above is the design as built; the reasons and runs are in the design notes "Settling after the carrier starts" and "Zero-voltage switching at tt".
