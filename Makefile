@@ -21,8 +21,8 @@ $(VENV)/requirements.txt: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 
-# the drawn blocks' GDS from the kit's PCells: build/gds/ribe_core.gds and ribe_bias.gds
-DRAWN := ribe_core ribe_bias
+# the drawn blocks' GDS from the kit's PCells, in build/gds
+DRAWN := ribe_core ribe_bias ribe_predrive
 
 layout:
 	for cell in $(DRAWN); do KLAYOUT_PATH=$(IHP_KLAYOUT) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
