@@ -6,13 +6,13 @@ We use class-E with a finite DC-feed coil. Each drain has an 8.5 nH feed coil th
 
 ```
  vdd (1.2 V) --> ribe_rail x2 --> vlocal_p, vlocal_n
-                 ribe_bias -----> vbias, vbias_aux, en_main, en_aux, bank
+                 ribe_bias (drawn) -> vbias, vbias_aux, en_main, en_aux, bank
  en, range ----> ribe_bias
 
- inp -50R-> ribe_predrive x4 --+                                                vdrain
-                               +--> ribe_core (drawn) -- drain_p, drain_n --> ribe_network --> rfout -- 50R
- inn -50R-> ribe_predrive x4 --+    last inverters, coupling caps,              feed coils, L-matches,
-                                    gate bias R, switches, banks                transformer balun
+ inp -50R-> ribe_predrive -------+                                                vdrain
+            (drawn, 8 NANDs)     +--> ribe_core (drawn) -- drain_p, drain_n --> ribe_network --> rfout -- 50R
+ inn -50R-> ribe_predrive -------+    last inverters, coupling caps,              feed coils, L-matches,
+                                      gate bias R, switches, banks                transformer balun
 ```
 
 ## Blocks
@@ -24,7 +24,7 @@ Each block is one SPICE subcircuit in `cells/`. The top level `cells/ribe.spice`
 | `ribe` | inp inn en range vdd vdrain rfout vss | top level |
 | `ribe_rail` | vdd vlocal vss | 10 ohm rppd and 1.85 nF of cap_cmim, one per side |
 | `ribe_bias` | vlocal_p vlocal_n en range vbias vbias_aux en_main en_aux bank vss | constant-gm core mirrored into two threshold replicas from both local rails, with a start-up; sleep; enable and range decode |
-| `ribe_predrive` | in en out vlocal vss | NAND of the carrier and a segment enable |
+| `ribe_predrive` | inp inn en_seg1 en_seg234 a_p1..a_p4 a_n1..a_n4 vlocal_p vlocal_n vss | the eight NANDs of the carrier and a segment enable, the n side's four the mirror image of the p side's |
 | `ribe_core` | a_p1..a_p4 a_n1..a_n4 vlocal_p vlocal_n vbias vbias_aux bank drain_p drain_n vss vss_drive | last inverters, coupling caps, gate returns, switch segments, segment 1 resistors, banks; `vss_drive` is the last inverters' ground, tied to `vss` at the top level |
 | `ribe_network` | drain_p drain_n vdrain rfout vss | feed coils, L-matches, balun |
 
@@ -51,20 +51,36 @@ The coils are on-chip spirals outside the drawn core. The kit has no inductor mo
 |---|---|---|
 | Drawn core (`ribe_core`) | 0.032 mm2 (231.11 x 138.32 um) | `signoff/ribe_core.toml` |
 | Rail filters, both sides | 2.46 mm2 (480 cap_cmim plates of 71.6 um) | cell, plates only |
-| Bias | about 0.004 mm2 (two 1 pF plates and about 1,000 um2 of devices) | estimate from the cell |
-| Pre-drivers, eight NANDs | about 0.002 mm2 | estimate from the cell |
+| Drawn bias (`ribe_bias`) | 0.010 mm2 (158.77 x 62.91 um, 9,988 um²) | `signoff/ribe_bias.toml` |
+| Drawn pre-drivers (`ribe_predrive`), eight NANDs | 0.0007 mm2 (36.02 x 19.72 um, 710 um²) | `signoff/ribe_predrive.toml` |
 | Coils | about 0.35 mm2 | estimate below |
 | Whole amplifier | about 2.85 mm2 | sum |
 
 The coils were sized as square spirals by the modified Wheeler formula, with 10 um wide turns on a 12 um pitch and an inner diameter half the outer one, which is a usual shape for a Q near 12 on a thick top metal. Their Q was not computed, so the figures size the footprint only. That gives outer diameters of about 258 um for the 8.5 nH feed coils (0.067 mm2 each), 253 um for the 8 nH L-match coils (0.064 mm2 each) and 304 um for the 14 nH balun primary (0.092 mm2), with the 5 nH secondary wound in the same footprint. Spacing between the coils is not counted. The rail filters are 86% of the area. Halving them (design note "Local rail filter") took the amplifier from about 5.3 to 2.85 mm2.
 
-## Drawn core
+## Drawn blocks
+
+Three blocks are drawn from the kit's PCells, each by a short script in `layout/` with every size a constant at its top, and each has a configuration of its own in `signoff/` with DRC, LVS and one row on the block alone. `make layout` draws all three into `build/gds`, and `make extract` extracts them with Magic (capacitance only) and merges the fingers. `signoff/ribe.toml` lists the three as its cells, so every bench simulates them extracted, while the rail filters, the output network and the top level stay schematics. A drawn block loses the estimated wire loads that its schematic carried. The routes between blocks are not drawn, so the top level keeps a 5 fF estimate on each NAND output.
+
+| Block | Size | Area | Own row (block alone) | Design note |
+|---|---|---|---|---|
+| `ribe_core` | 231.11 x 138.32 um | 31,967 um² | `cdrain_off`, the switch's off drain capacitance | "ribe_core layout" |
+| `ribe_bias` | 158.77 x 62.91 um | 9,988 um² | `aux_offset`, `vbias_aux` less `vbias` at rest, -10 to 35 mV | "ribe_bias layout" |
+| `ribe_predrive` | 36.02 x 19.72 um | 710 um² | `seg1_skew`, the two sides' segment 1 delay difference, -1 to 1 ps | "ribe_predrive layout" |
+
+The areas are `CELL.area_um2` from `signoff run` of each block's configuration.
 
 `ribe_core` is drawn by `layout/ribe_core.py` from the kit's PCells, with the n side the mirror image of the p side. It measures 231.11 x 138.32 um (31,967 um²) and passes DRC and LVS in `signoff/ribe_core.toml`. The switch sources return on Metal2 and Metal3 bands tied at both ends to a ptap guard ring, the last inverters have a ground of their own (`vss_drive`) inside a second ring, and the coupling capacitors' bottom plates sit on the inverter side. The layout note gives each power path's resistance and current density against the kit's limits, and `make ron` checks the on-resistance once on a resistance-and-capacitance extraction (9.74 ohm for the whole switch at tt against 8.32 ohm on the schematic, run on the layout of commit 4e3aae3, whose switch and ground are the ones built).
+
+`ribe_bias` puts its two threshold replicas in one 32-finger device at the switch's 2 um fingers and L = 0.45 um, interdigitated in a symmetric order with a dummy at each end, and its constant-gm pair in a common-centroid row. The mirror rows of the two local rails are one drawing and its mirror image. `ribe_predrive` holds all eight NANDs, the n side's four the mirror image of the p side's, with each rail and ground strapped on Metal1 to Metal3 for the drive current. Each layout note gives its block's current-density table against the kit's limits.
 
 Magic's netlist has every finger as a transistor of its own, so `make extract` merges the fingers back into multi-finger devices (`layout/merge_fingers.py`). The merge keeps all of Magic's capacitance and carries every device parameter that it does not sum, `pre_layout=0` among them, so each capacitance is counted once. That netlist is simulated in every bench (design note "ribe_core layout").
 
 ![ribe_core layout](doc/ribe_core.png)
+
+![ribe_bias layout](doc/ribe_bias.png)
+
+![ribe_predrive layout](doc/ribe_predrive.png)
 
 ## Results
 

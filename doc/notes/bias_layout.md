@@ -64,7 +64,7 @@ As first drawn, the bias lines and their tracks were 0.29 um with one via at eac
 
 ## Sign-off
 
-`signoff run signoff/ribe_bias.toml` ends SIGNOFF PASS on commit COMMIT:
+`signoff run signoff/ribe_bias.toml` ends SIGNOFF PASS on commit 0a7d193:
 
 - drc: no violation (antenna and density rules are not run).
 - lvs: the netlists match.
@@ -73,13 +73,18 @@ As first drawn, the bias lines and their tracks were 0.29 um with one via at eac
 
 ## Results in the whole circuit
 
-With the bias extracted as well as the core, on commit 4dbab80, `signoff sim signoff/ribe.toml BENCH --corner C --samples 0 --out build/bias/BENCH_C`, against the whole CI run of commit a0d9bf7 (core alone drawn):
+The bias and the pre-drivers were merged into one tree and run with all three blocks extracted, on commit 876ca4c, one bench at one corner (`signoff sim signoff/ribe.toml BENCH --corner C --samples 0 --out build/runs/BENCH_C`). The reference is the whole CI run of commit 34c342a, in which only the core was drawn. The two blocks' shares were not separated in these runs. The pre-driver note gives the runs with the pre-drivers alone extracted.
 
-| Bench, corner | Figure | a0d9bf7 | Bias extracted |
+| Bench, corner | Figure | 34c342a | Three drawn |
 |---|---|---|---|
-RESULTS
+| high, tt | pout_dbm, eff_pct | 6.22, 20.0 | 6.21, 19.78 |
+| high, ss_hot | pout_dbm, eff_pct | 4.13, 15.8 | 4.08, 15.59 |
+| high, ff_cold | pout_dbm, vds_peak_v | 7.22, 3.28 | 7.21, 3.276 |
+| low, ss_hot | pout_dbm, eff_pct | -7.72, 5.26 | -7.76, 5.18 |
+| wake, ss_cold | settle_ns | 36.0 | 29.0 |
+| sleep, ss_hot | idd_ua | 0.052 | 0.055 |
 
-Every run was settled: in `high` at tt, `vbias` reads 0.8734 V over both cycles 319 to 359 and 359 to 399, and the load swing 1.2380 V peak to peak in both. In `low` at ss_hot, `vbias` reads 0.9272 V and the swing 0.2579 V in both windows.
+The start-up bench at tt met its rows with `vbias` at 0.880 V and `vbias_aux` at 0.895 V. Every `high` and `low` run above settled within its 0.1 dB row (at most 0.066 dB, `high` at ss_hot). One cycle of `high` at ss_hot (cycle 398) shows each drain from 0.18 to 2.14 V, segment 1's gates from 0.45 to 1.37 V and `vbias` flat at 0.92 V, with each gate rising through `vbias` as its drain reaches its floor.
 
 ## The planted bank fault
 
