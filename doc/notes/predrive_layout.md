@@ -109,7 +109,7 @@ Each run is `signoff sim signoff/ribe.toml BENCH --corner CORNER --samples 0 --o
 | input.cin_low_ff, tt | 110.5 | 72.6 | 73.0 |
 | sleep.idd_ua, tt | 0.032 | 0.033 | 0.035 (see below) |
 
-The last `sleep` figure is from the merged tree with the bias drawn as well (commit 876ca4c, `signoff sim signoff/ribe.toml sleep --corner tt --samples 0`), because the run at 7ff6388 was lost with its machine. No output moved by more than 0.06 dB and no efficiency by more than 0.22 points. The efficiency at tt follows the rail power, which rose by 0.2 mW, and most of that is the outputs' drawn wiring. Eight outputs with about 7 to 11 fF more than the schematic's 5 fF estimate, charged to 1.15 V at 2.44 GHz, draw about 0.2 mW. One cycle of the `high` run at tt (cycle 390) shows `a_p1` swinging from -0.05 to 1.15 V, `g_p1` from 0.32 to 1.39 V and `drain_p` from 0.08 to 2.81 V, the same over cycle 120. The gate crosses its mid-level about 80 ps into the cycle with the drain at 0.14 V.
+The last `sleep` figure is from the merged tree with the bias drawn as well (commit 876ca4c, `signoff sim signoff/ribe.toml sleep --corner tt --samples 0`), because no `sleep` run was finished at 7ff6388. No output moved by more than 0.06 dB and no efficiency by more than 0.22 points. The efficiency at tt follows the rail power, which rose by 0.2 mW, and most of that is the outputs' drawn wiring. Eight outputs with about 7 to 11 fF more than the schematic's 5 fF estimate, charged to 1.15 V at 2.44 GHz, draw about 0.2 mW. One cycle of the `high` run at tt (cycle 390) shows `a_p1` swinging from -0.05 to 1.15 V, `g_p1` from 0.32 to 1.39 V and `drain_p` from 0.08 to 2.81 V, the same over cycle 120. The gate crosses its mid-level about 80 ps into the cycle with the drain at 0.14 V.
 
 The input power fell by a quarter because the capacitance at `inp` fell from 110.5 to 73.0 fF. `input` with `--schematic` reads 100.4 fF, which is the earlier figure less the 10 fF `xwi_p` estimate. The remaining 35.7 fF is the kit's `pre_layout=1` estimate of overlap and fringe capacitance on the schematic's four carrier gates (75 um of gate), which the extracted devices leave out (`pre_layout=0`) in favour of Magic's 8.3 fF of drawn wiring.
 
