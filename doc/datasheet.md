@@ -259,9 +259,25 @@ The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.
 
 ![ribe_core layout](ribe_core.png)
 
-*`ribe_core`, with the p side on the left as the mirror image of the n side. The switch rows are at the top beside the drain spines, the coupling capacitors below them and the last inverters at the outer edges. Made by `doc/plot_layout.py` from `build/gds/ribe_core.gds` (`make layout`).*
+*`ribe_core`, with the p side on the left as the mirror image of the n side. The switch rows are at the top beside the drain spines, the coupling capacitors below them and the last inverters at the outer edges.*
 
-The drawn core measures 231.11 x 138.32 um (31,967 um²). It passes DRC and LVS in `signoff/ribe_core.toml`, and its sources return on Metal2 and Metal3 bands tied to a ptap guard ring at both ends. The core is not the whole amplifier. The coils, the pre-drivers, the bias block and the local rails are not drawn yet. The rail filters hold 2 x 240 cap_cmim plates of 71.6 um square, about 2.5 mm² (from the cell netlist), and the README's area table puts the whole amplifier near 2.85 mm² with the coils estimated.
+![ribe_bias layout](ribe_bias.png)
+
+*`ribe_bias`. The two local rails' mirror rows are at the top, one drawing and its mirror image, over a channel of Metal3 tracks. The replicas, the constant-gm pair and the decode sit in two guard rings below it, and the caps of `vbias` and `vbias_aux` at the lower left.*
+
+![ribe_predrive layout](ribe_predrive.png)
+
+*`ribe_predrive`, the eight NANDs, with the p side's four on the left as the mirror image of the n side's. The local rails run along the top and ground along the bottom.*
+
+The plots are made by `doc/plot_layout.py` from `build/gds` (`make layout`).
+
+| Block | Size | Area |
+|---|---|---|
+| `ribe_core` | 231.11 x 138.32 um | 31,967 um² |
+| `ribe_bias` | 158.77 x 62.91 um | 9,988 um² |
+| `ribe_predrive` | 36.02 x 19.72 um | 710 um² |
+
+Each drawn block passes DRC and LVS in its own configuration in `signoff/`, and every bench simulates the three extracted. The coils, the local rails and the routes between the blocks are not drawn. The rail filters hold 2 x 240 cap_cmim plates of 71.6 um square, about 2.5 mm² (from the cell netlist), and the README's area table puts the whole amplifier near 2.85 mm² with the coils estimated.
 
 ## Application notes
 
