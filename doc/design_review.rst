@@ -6,8 +6,9 @@ names the case that failed, its severity, the fix taken into the design (or the 
 and the run that covers it. Runs that do not exist yet name the work that brings them. Each
 entry's figures name their run or are from the whole sign-off run of its time, with ``ribe_core``
 extracted and the other blocks as schematics. Entries 1 to 17 were written against the whole
-sign-off run of commit 67271e6, and entries 30 to 36 against runs on commits 3d87fa1 to a0d9bf7
-(design note "Sleep mode" and the README).
+sign-off run of commit 67271e6, entries 30 to 36 against runs on commits 3d87fa1 to a0d9bf7
+(design note "Sleep mode" and the README), and entries 37 to 40 against the runs named in them, with
+the bias or the pre-drivers drawn.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +366,38 @@ whole sign-off run of commit 648dad8.
        first and last tenths differ by more than 0.1 uA.
      - ``sleep_idd`` and ``sleep_idrain`` at every corner; tests in ``tests/test_measure.py``
        (a current that steps before the window, drifts of both signs).
+   * - 37
+     - The bias lines were first drawn at the small lines' 0.29 um with one via at each turn,
+       which put 2.4 mA/um and 0.71 mA through one Via3 on ``vbias_aux`` at ff_cold, against the
+       kit's 2 mA/um and 0.4 mA a via.
+     - medium
+     - ``vbias`` and ``vbias_aux`` are 1 um wide from the mirrors to the replicas, with 2 x 2
+       vias at every turn (0.71 mA/um and 0.18 mA a via).
+     - The current-density table of the design note "ribe_bias layout", from ``bias`` at ff_cold
+       in ``signoff/ribe_bias.toml`` on commit 4dbab80.
+   * - 38
+     - The bias's rppd and one cap were drawn over the end of a guard ring, and DRC and LVS
+       passed. The extraction showed one floating node, the resistor's body.
+     - medium
+     - The rings are placed after the caps, 1 um to their right.
+     - ``lvs`` and ``drc`` in ``signoff/ribe_bias.toml``; the extracted netlist has no floating
+       node (design note "ribe_bias layout").
+   * - 39
+     - The planted ``bank_control_inverted`` fault patched the bias schematic alone. Once the
+       bias is simulated extracted, the patch no longer reaches the circuit that runs.
+     - medium
+     - The patch makes the same change in the layout script, and the fault draws, extracts and
+       merges the bias again. A layout-only fault, ``bank_control_inverted_drawn``, is caught by
+       ``lvs:ribe_bias``.
+     - ``faults`` in ``signoff/ribe.toml`` (still a listed miss on ``vds_peak``) and in
+       ``signoff/ribe_bias.toml``.
+   * - 40
+     - The first pre-driver drawing ran the NAND sources on the PCells' Metal1 alone, which
+       carried 1.08 mA/um RMS in a segment 1 source strip and about 1.6 mA/um in the stack's
+       middle strip, against 1 mA/um.
+     - medium
+     - Metal2 over every source strip, the middle net on Metal3 and its strip on Metal1 to
+       Metal3 along the device. The outputs' wiring rose from 9.3 to 15.8 fF and the rail power
+       in ``high`` at tt by 0.16 mW.
+     - The current-density table of the design note "ribe_predrive layout"; ``seg1_skew`` in
+       ``signoff/ribe_predrive.toml``; ``high`` at tt (19.78% on commit 7ff6388).
