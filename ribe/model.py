@@ -274,7 +274,7 @@ class OutputNetwork:
         carriers = stored[stored < 2 * stored[0]]
         return carriers[0], carriers[-1]
 
-    def harmonics(self, frequency, gamma):
+    def harmonics(self, frequency, gamma, reflections=None):
         low, high = self.band()
         if not low * (1 - 1e-9) <= frequency <= high * (1 + 1e-9):
             raise ModelError(f"{frequency:g} Hz lies outside the touchstone's band ({low:g} to {high:g} Hz)")
@@ -283,9 +283,14 @@ class OutputNetwork:
         wanted = np.clip(order * frequency, self.network.f[0], self.network.f[-1])
         grid = self.network.interpolate(skrf.Frequency.from_f(wanted, unit="hz"))
 
-        # carrier sees gamma, every harmonic 50 ohm
-        reflection = np.zeros(len(order), dtype=complex)
-        reflection[0] = gamma
+        # carrier sees gamma, every harmonic 50 ohm, unless reflections gives each harmonic's
+        if reflections is None:
+            reflection = np.zeros(len(order), dtype=complex)
+            reflection[0] = gamma
+        else:
+            reflection = np.asarray(reflections(order), dtype=complex)
+            if reflection.shape != order.shape or np.any(np.abs(reflection) >= 1):
+                raise ModelError("the load's reflections must be one per harmonic, each of magnitude under 1")
         load = skrf.Network(frequency=grid.frequency, s=reflection.reshape(-1, 1, 1), z0=LOAD_OHM)
         drains = skrf.network.connect(grid, 2, load, 0).y
 
@@ -612,8 +617,11 @@ def local_rail(params, rail, frequency):
     raise ModelError(f"the local rail does not settle behind the filter at rail {rail:g} V")
 
 
-def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local_rail_v=None):
+def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local_rail_v=None, reflections=None):
+    """Periodic steady state; reflections, if given, maps the harmonic orders to the load's reflection at each."""
     params = parameters(params)
+    if reflections is not None:
+        gamma = complex(reflections(np.array([1]))[0])
     vdrain = params.vdrain_v if vdrain_v is None else float(vdrain_v)
     rail = params.vdd_v if rail_v is None else float(rail_v)
     frequency = params.carrier_hz if frequency_hz is None else float(frequency_hz)
@@ -630,7 +638,7 @@ def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local
     followers = [circulant(coupling) for coupling in params.coupling.spectra(frequency)]
 
     # drain admittance per harmonic, DC through the feed coil
-    harmonics = params.network.harmonics(frequency, gamma)
+    harmonics = params.network.harmonics(frequency, gamma, reflections)
     admittance = np.concatenate(([1 / params.network.dc_feed_ohm], harmonics.drain_admittance))
     omega = 2 * np.pi * frequency
 

@@ -255,6 +255,28 @@ def test_reactive_reflection_keeps_power_balance(ideal):
     assert 1e3 * side_powers(solution) == pytest.approx(solution.pout_mw, rel=1e-6)
 
 
+def test_reflections_at_the_carrier_alone_match_gamma(ideal):
+    gamma = 0.3 * np.exp(0.7j)
+    alone = model.solve(ideal, reflections=lambda order: np.where(order == 1, gamma, 0))
+    direct = model.solve(ideal, gamma=gamma)
+    assert alone.gamma == gamma
+    assert alone.pout_mw == pytest.approx(direct.pout_mw, rel=1e-9)
+    assert alone.vds_peak_v == pytest.approx(direct.vds_peak_v, rel=1e-9)
+
+
+def test_harmonic_reflections_reach_the_load(ideal):
+    gamma = 0.3 * np.exp(0.7j)
+    harmonics = ideal.network.harmonics(CARRIER_HZ, 0j, lambda order: 0.3 * np.exp(0.7j * order))
+    expected = (1 - 0.3 * np.exp(0.7j * harmonics.order)) / (1 + 0.3 * np.exp(0.7j * harmonics.order)) / 50
+    assert harmonics.load_admittance == pytest.approx(expected)
+    assert model.solve(ideal, reflections=lambda order: 0.3 * np.exp(0.7j * order)).gamma == pytest.approx(gamma)
+
+
+def test_reflection_of_one_at_a_harmonic_is_refused(ideal):
+    with pytest.raises(model.ModelError, match="reflections"):
+        model.solve(ideal, reflections=lambda order: np.where(order == 3, 1.0, 0.2))
+
+
 def test_full_reflection_is_refused(ideal):
     with pytest.raises(model.ModelError, match="reflection"):
         model.solve(ideal, gamma=-1.0)

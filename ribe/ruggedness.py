@@ -1,0 +1,405 @@
+"""Ribe at ff_cold into mismatched loads: the transistor runs of make ruggedness against the model."""
+
+import csv
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+# The model's matrices are small, so BLAS threads only take cores from the other runs.
+if __name__ == "__main__":
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np
+
+from ribe import measure, model, spectrum
+from ribe.measure import MeasureError
+from ribe.spectrum import CARRIER_HZ
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = Path("ruggedness/ribe_ruggedness.toml")
+BENCH = "ruggedness"
+GENERATOR = "ribe/ruggedness.py"
+LOAD_OHM = 50.0
+PEAK_LIMIT_V = 3.4
+WORST_COUNT = 2
+
+# settled: the carrier as in the settled row, and the drain peak held over the kept window
+SETTLE_LIMIT_DB = 0.1
+PEAK_DRIFT_LIMIT_V = 0.01
+
+COLUMNS = (
+    "rfout", "iload", "drain_p", "drain_n", "gate_p", "gate_n", "gate_p2", "gate_n2", "vbias",
+    "vlocal_p", "vlocal_n", "vdd_src", "idd", "vdrain_src", "idrain",
+)
+FIGURES = (
+    "pout_dbm", "carrier_dbm", "peak_p_v", "peak_n_v", "lowest_p_v", "lowest_n_v", "vds_peak_v",
+    "idrain_ma", "idd_ma", "eff_pct", "zvs_pct", "settle_db", "peak_drift_v",
+)
+CSV_FIELDS = (
+    "corner", "gamma_mag", "gamma_deg", "load_real_ohm", "load_imag_ohm", "vdrain_v",
+    "peak_p_v", "peak_n_v", "lowest_p_v", "lowest_n_v", "vds_peak_v", "pout_dbm", "carrier_dbm",
+    "idrain_ma", "idd_ma", "eff_pct", "zvs_pct", "settle_db", "peak_drift_v", "settled",
+    "model_carrier_dbm", "model_vds_peak_v", "model_error_db", "model_peak_error_v",
+    "model_peak_harmonics_50ohm_v", "status", "reason",
+)
+
+
+# loads
+
+def reflection(magnitude, degrees):
+    return magnitude * np.exp(1j * np.radians(degrees))
+
+
+def impedance(gamma, reference_ohm=LOAD_OHM):
+    """Load impedance of a reflection against the reference."""
+    gamma = complex(gamma)
+    if abs(gamma) >= 1:
+        raise ValueError(f"reflection {gamma:g} has a magnitude of 1 or more")
+    return reference_ohm * (1 + gamma) / (1 - gamma)
+
+
+def line_reflections(magnitude, degrees):
+    """Reflection at harmonic k of a resistor behind a lossless line that turns the carrier by degrees."""
+    return lambda order: magnitude * np.exp(1j * np.radians(degrees) * np.asarray(order))
+
+
+# one run
+
+def carrier_power_w(run):
+    """Carrier power into the load, from the carrier lines of the voltage and current at rfout."""
+    points = spectrum.KEPT_CYCLES * spectrum.POINTS_PER_CYCLE
+    voltage = run.uniform(run.column("rfout"))
+    current = run.uniform(run.column("iload"))
+    bin_index = spectrum.KEPT_CYCLES
+    v1 = 2 * np.fft.rfft(voltage)[bin_index] / points
+    i1 = 2 * np.fft.rfft(current)[bin_index] / points
+    return 0.5 * float(np.real(v1 * np.conj(i1)))
+
+
+def peak_drift_v(run):
+    """Change of the drain peak from the first to the last 40 kept cycles."""
+    span = measure.SETTLE_WINDOW_CYCLES
+    drift = 0.0
+    for name in ("drain_p", "drain_n"):
+        peaks = run.cycles(name).max(axis=1)
+        drift = max(drift, abs(peaks[-span:].max() - peaks[:span].max()))
+    return float(drift)
+
+
+def measure_run(path):
+    run = measure.Run(measure.read_wrdata(path), COLUMNS)
+
+    # power into the load: mean of v times i, harmonics included
+    pout_w = run.mean(run.column("rfout") * run.column("iload"))
+    carrier_w = carrier_power_w(run)
+    if min(pout_w, carrier_w) <= 0:
+        raise MeasureError(f"the load takes {1e3 * pout_w:.4g} mW, carrier {1e3 * carrier_w:.4g} mW, not positive")
+
+    pdrain = measure.supply_power_mw(run, "vdrain_src", "idrain")
+    pvdd, _ = measure.steady_vdd_power_mw(run)
+    drain_p = run.window("drain_p")
+    drain_n = run.window("drain_n")
+    figures = {
+        "pout_dbm": 10 * np.log10(pout_w / 1e-3),
+        "carrier_dbm": 10 * np.log10(carrier_w / 1e-3),
+        "peak_p_v": drain_p.max(),
+        "peak_n_v": drain_n.max(),
+        "lowest_p_v": drain_p.min(),
+        "lowest_n_v": drain_n.min(),
+        "vds_peak_v": max(drain_p.max(), drain_n.max()),
+        "idrain_ma": 1e3 * run.mean(run.column("idrain")),
+        "idd_ma": 1e3 * run.mean(run.column("idd")),
+        "eff_pct": 100 * 1e3 * pout_w / (pdrain + pvdd),
+        "zvs_pct": measure.zvs_pct(run)[0],
+        "settle_db": measure.settle_db(run),
+        "peak_drift_v": peak_drift_v(run),
+    }
+    return measure.finite_figures({name: figures[name] for name in FIGURES})
+
+
+def settled(figures):
+    return figures["settle_db"] <= SETTLE_LIMIT_DB and figures["peak_drift_v"] <= PEAK_DRIFT_LIMIT_V
+
+
+# the configuration's loads
+
+def corners(config=CONFIG):
+    """Every corner of the configuration that sets a load, by name: magnitude, phase and drain supply."""
+    with (ROOT / config).open("rb") as handle:
+        data = tomllib.load(handle)
+    found = {}
+    for corner in data.get("corner", []):
+        params = corner.get("params", {})
+        if "gamma_mag" in params:
+            found[corner["name"]] = {
+                "gamma_mag": float(params["gamma_mag"]),
+                "gamma_deg": float(params["gamma_deg"]),
+                "vdrain_v": float(params["vdrain_high"]),
+            }
+    return found
+
+
+def run_paths(runs, corner):
+    folder = Path(runs) / corner
+    return folder / "spec" / BENCH / corner / f"{BENCH}.dat", Path(runs) / f"{corner}.status"
+
+
+def read_run(runs, corner, load):
+    """One row of the table: the load, and the figures of its run or why it failed."""
+    gamma = reflection(load["gamma_mag"], load["gamma_deg"])
+    z = impedance(gamma)
+    row = {"corner": corner, **load, "load_real_ohm": round(z.real, 4), "load_imag_ohm": round(z.imag, 4) + 0.0,
+           "status": "failed"}
+    dat, status_file = run_paths(runs, corner)
+
+    if not status_file.exists():
+        row["reason"] = "the run was not made"
+        return row
+    code = status_file.read_text().strip()
+
+    try:
+        figures = measure_run(dat)
+    except MeasureError as error:
+        row["reason"] = str(error) if code == "0" else f"signoff sim exited {code}, and {error}"
+        return row
+
+    row.update(figures)
+    row["settled"] = "yes" if settled(figures) else "no"
+    if code != "0":
+        row["reason"] = f"signoff sim exited {code}"
+    elif row["settled"] == "no":
+        row["reason"] = (f"the carrier moves {figures['settle_db']:.3g} dB or the drain peak "
+                         f"{figures['peak_drift_v']:.3g} V over the kept window")
+    else:
+        row["status"] = "ok"
+    return row
+
+
+def made_runs(runs, prefix, config=CONFIG):
+    return [(name, load) for name, load in corners(config).items()
+            if name.startswith(prefix) and run_paths(runs, name)[1].exists()]
+
+
+def worst(runs, prefix="vswr2_", count=WORST_COUNT, config=CONFIG):
+    """Phases of the highest drain peaks among the runs of one magnitude that measured."""
+    peaks = []
+    for name, load in made_runs(runs, prefix, config):
+        row = read_run(runs, name, load)
+        if "vds_peak_v" in row:
+            peaks.append((row["vds_peak_v"], load["gamma_deg"]))
+    return [degrees for _, degrees in sorted(peaks, reverse=True)[:count]]
+
+
+# the model
+
+def model_figures(params, load):
+    """The model at a load, harmonics as the line gives them, and its peak with every harmonic at 50 ohm."""
+    gamma = reflection(load["gamma_mag"], load["gamma_deg"])
+    line = line_reflections(load["gamma_mag"], load["gamma_deg"])
+    solution = model.solve(params, vdrain_v=load["vdrain_v"], gamma=gamma, reflections=line)
+    matched = model.solve(params, vdrain_v=load["vdrain_v"], gamma=gamma)
+    return {
+        "model_carrier_dbm": solution.pout_dbm,
+        "model_vds_peak_v": solution.vds_peak_v,
+        "model_peak_harmonics_50ohm_v": matched.vds_peak_v,
+    }
+
+
+def add_model(row, params):
+    try:
+        row.update(model_figures(params, row))
+    except model.ModelError as error:
+        row["status"] = "failed"
+        row["reason"] = "; ".join(filter(None, [row.get("reason"), f"model: {error}"]))
+        return
+    if "carrier_dbm" in row:
+        row["model_error_db"] = row["model_carrier_dbm"] - row["carrier_dbm"]
+        row["model_peak_error_v"] = row["model_vds_peak_v"] - row["vds_peak_v"]
+
+
+# files
+
+def commit_name(skip):
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if not any(line.endswith(name) for name in skip)]
+    return commit + (" with uncommitted changes" if changed else "")
+
+
+def text(value):
+    if isinstance(value, (float, np.floating)):
+        return measure.number(float(value))
+    return str(value)
+
+
+def write_table(path, rows, comments):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        for line in comments:
+            handle.write(f"# {line}\n")
+        writer = csv.DictWriter(handle, CSV_FIELDS, restval="", lineterminator="\n")
+        writer.writeheader()
+        writer.writerows({name: text(value) for name, value in row.items() if name in CSV_FIELDS}
+                         for row in rows)
+
+
+def read_table(path):
+    with Path(path).open() as handle:
+        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+
+
+def smith_grid(axis):
+    circle = np.linspace(0, 2 * np.pi, 361)
+    axis.plot(np.cos(circle), np.sin(circle), color="0.2", linewidth=0.8)
+    for resistance in (0.2, 0.5, 1.0, 2.0):
+        centre, radius = resistance / (1 + resistance), 1 / (1 + resistance)
+        axis.plot(centre + radius * np.cos(circle), radius * np.sin(circle), color="0.85", linewidth=0.5)
+    for reactance in (0.2, 0.5, 1.0, 2.0):
+        for sign in (1, -1):
+            z = 1j * sign * reactance + np.linspace(0, 50, 2000) ** 2
+            gamma = (z - 1) / (z + 1)
+            axis.plot(gamma.real, gamma.imag, color="0.85", linewidth=0.5)
+    axis.axhline(0, color="0.85", linewidth=0.5)
+    for magnitude in (1 / 3, 0.5):
+        axis.plot(magnitude * np.cos(circle), magnitude * np.sin(circle), ":", color="0.6", linewidth=0.6)
+
+
+def plot(path, rows, footer):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.colors import TwoSlopeNorm
+
+    plt.rcParams.update({"font.size": 7})
+    measured = [row for row in rows if "vds_peak_v" in row and row["corner"].startswith("vswr")]
+    if not measured:
+        raise MeasureError("no run at 0.90 V measured, so there is nothing to plot")
+    peaks = np.array([row["vds_peak_v"] for row in measured])
+    gammas = np.array([reflection(row["gamma_mag"], row["gamma_deg"]) for row in measured])
+    low = min(peaks.min(), PEAK_LIMIT_V - 0.1)
+    high = max(peaks.max(), PEAK_LIMIT_V + 0.1)
+
+    figure, axis = plt.subplots(figsize=(5.2, 4.4), dpi=120)
+    smith_grid(axis)
+    points = axis.scatter(gammas.real, gammas.imag, c=peaks, cmap="coolwarm", s=36, zorder=3,
+                          norm=TwoSlopeNorm(PEAK_LIMIT_V, low, high), edgecolors="k", linewidths=0.4)
+    over = peaks > PEAK_LIMIT_V
+    axis.scatter(gammas.real[over], gammas.imag[over], s=110, facecolors="none", edgecolors="tab:red",
+                 linewidths=1.0, zorder=3, label=f"over {PEAK_LIMIT_V:g} V")
+    for gamma, peak, row in zip(gammas, peaks, measured):
+        label = f"{peak:.2f}" + ("" if row.get("settled") == "yes" else " (not settled)")
+        offset = 0.09 * gamma / abs(gamma)
+        axis.annotate(label, (gamma.real + offset.real, gamma.imag + offset.imag), ha="center", va="center",
+                      fontsize=6)
+
+    bar = figure.colorbar(points, ax=axis, shrink=0.8)
+    bar.set_label(f"drain peak (V), transistors; limit {PEAK_LIMIT_V:g} V at the black line")
+    bar.ax.axhline(PEAK_LIMIT_V, color="k", linewidth=1.5)
+    if over.any():
+        axis.legend(loc="lower right", fontsize=6, frameon=False)
+
+    axis.set_xlim(-1.05, 1.05)
+    axis.set_ylim(-1.05, 1.05)
+    axis.set_aspect("equal")
+    axis.set_xlabel("Re Γ at rfout (50 ohm)")
+    axis.set_ylabel("Im Γ at rfout")
+    axis.set_title("Drain peak at ff_cold, drain supply 0.90 V\n"
+                   "load: resistor behind a 50 ohm line, dotted circles VSWR 2:1 and 3:1", fontsize=7)
+    figure.text(0.01, 0.005, footer, fontsize=4.5, color="0.4", va="bottom", wrap=True)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
+
+    # read back, so a figure that did not come out fails the target
+    image = plt.imread(path)
+    if image.ndim != 3 or min(image.shape[:2]) < 100 or np.ptp(image) == 0:
+        raise MeasureError(f"{path} does not read back as a picture")
+
+
+def collect(runs, parameters, out_csv, out_png, config=CONFIG):
+    loads = corners(config)
+    rows = [read_run(runs, name, load) for name, load in loads.items() if run_paths(runs, name)[1].exists()]
+    if not any(row["corner"].startswith("vswr2_") for row in rows):
+        print(f"ribe.ruggedness: no VSWR 2:1 run in {runs}", file=sys.stderr)
+        return 1
+
+    try:
+        params = model.load_parameters(parameters)
+    except model.ModelError as error:
+        print(f"ribe.ruggedness: {error}", file=sys.stderr)
+        return 1
+    for row in rows:
+        add_model(row, params)
+
+    commit = commit_name(skip=(str(out_csv), str(out_png)))
+    source = (f"runs of {config} in {runs} at commit {commit}, ribe_core extracted; "
+              f"model parameters {parameters}")
+    comments = [
+        f"generated by `make ruggedness` ({GENERATOR}) from the {source}",
+        "Load: a resistor of reflection gamma_mag behind a lossless 50 ohm line that turns the carrier by "
+        "gamma_deg, so harmonic k sees gamma_mag at k times gamma_deg, in the bench and in the model.",
+        "pout_dbm is the mean of v times i at rfout, carrier_dbm its carrier alone; model_error_db and "
+        "model_peak_error_v are the model less the transistors (carrier power and drain peak).",
+        "model_peak_harmonics_50ohm_v is the model's peak with every harmonic at 50 ohm, as in doc/loadpull.csv.",
+        f"settled: the carrier within {SETTLE_LIMIT_DB:g} dB and the drain peak within "
+        f"{1e3 * PEAK_DRIFT_LIMIT_V:g} mV from kept cycles 80 to 120 to 360 to 400.",
+    ]
+    write_table(out_csv, rows, comments)
+    try:
+        plot(out_png, rows, f"{GENERATOR} from {source}")
+    except MeasureError as error:
+        print(f"ribe.ruggedness: {error}", file=sys.stderr)
+        return 1
+
+    failed = [row for row in rows if row["status"] != "ok"]
+    for row in failed:
+        print(f"ribe.ruggedness: {row['corner']} failed: {row['reason']}", file=sys.stderr)
+    for row in rows:
+        if "vds_peak_v" in row:
+            print(f"{row['corner']}: peak {row['vds_peak_v']:.3f} V (model {row.get('model_vds_peak_v', float('nan')):.3f}), "
+                  f"{row['pout_dbm']:+.2f} dBm, settled {row['settled']}")
+    print(f"wrote {out_csv} and {out_png}: {len(rows) - len(failed)} of {len(rows)} runs measured")
+    return 1 if failed else 0
+
+
+USAGE = ("usage: python3 -m ribe.ruggedness measure [FILE] | worst RUNS "
+         "| collect RUNS PARAMETERS CSV PNG")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["collect"] and len(argv) == 5:
+        return collect(*argv[1:])
+
+    if argv[:1] == ["worst"] and len(argv) == 2:
+        phases = worst(argv[1])
+        if not phases:
+            print(f"ribe.ruggedness: no VSWR 2:1 run in {argv[1]} measured", file=sys.stderr)
+            return 1
+        print(" ".join(f"vswr3_{degrees:03.0f}" for degrees in phases))
+        return 0
+
+    if argv[:1] != ["measure"] or len(argv) > 2:
+        print(USAGE, file=sys.stderr)
+        return 2
+    path = measure.data_path(argv[1:], BENCH, "ribe.ruggedness")
+    if path is None:
+        return 2
+    try:
+        figures = measure_run(path)
+    except MeasureError as error:
+        print(f"ribe.ruggedness: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

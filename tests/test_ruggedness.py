@@ -1,0 +1,199 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ribe import measure, ruggedness
+from ribe.spectrum import CARRIER_HZ
+from test_measure import run_module, uneven_time, write_table
+
+PERIOD = 1 / CARRIER_HZ
+
+
+def write_run(path, peak_p=3.2, peak_n=3.1, lowest=-0.3, load_ohm=100.0, amplitude=1.0, angle=0.3,
+              cycles=400, seed=5):
+    time = uneven_time(cycles, seed=seed)
+    phase = 2 * np.pi * CARRIER_HZ * time
+    level = np.ones_like(time)
+    gate_p = 0.6 + 0.6 * np.clip(3 * np.sin(phase + 0.1), -1, 1)
+    gate_n = 0.6 + 0.6 * np.clip(3 * np.sin(phase + np.pi + 0.1), -1, 1)
+    columns = {
+        "time": time,
+        "rfout": amplitude * np.sin(phase),
+        "iload": amplitude / load_ohm * np.sin(phase - angle),
+        "drain_p": np.maximum(-peak_p * np.sin(phase), lowest),
+        "drain_n": np.maximum(peak_n * np.sin(phase), lowest),
+        "gate_p": gate_p,
+        "gate_n": gate_n,
+        "gate_p2": gate_p,
+        "gate_n2": gate_n,
+        "vbias": 0.4 * level,
+        "vlocal_p": 1.3 * level,
+        "vlocal_n": 1.3 * level,
+        "vdd_src": 1.32 * level,
+        "idd": 9e-3 * level,
+        "vdrain_src": 0.9 * level,
+        "idrain": 14e-3 * level,
+    }
+    return write_table(path, columns)
+
+
+def write_made_run(runs, corner, status="0", **wave):
+    dat, status_file = ruggedness.run_paths(runs, corner)
+    dat.parent.mkdir(parents=True)
+    write_run(dat, **wave)
+    status_file.write_text(status + "\n")
+
+
+# loads
+
+@pytest.mark.parametrize("gamma, expected", [
+    (0, 50), (1 / 3, 100), (-1 / 3, 25), (0.5, 150), (0.5j, 30 + 40j), (-0.5j, 30 - 40j),
+])
+def test_reflection_to_impedance(gamma, expected):
+    assert ruggedness.impedance(gamma) == pytest.approx(expected)
+
+
+def test_impedance_returns_its_reflection():
+    for magnitude in (0.1, 1 / 3, 0.5, 0.9):
+        for degrees in range(0, 360, 45):
+            gamma = ruggedness.reflection(magnitude, degrees)
+            z = ruggedness.impedance(gamma)
+            assert (z - 50) / (z + 50) == pytest.approx(gamma)
+
+
+def test_full_reflection_has_no_impedance():
+    with pytest.raises(ValueError, match="magnitude"):
+        ruggedness.impedance(-1)
+
+
+@pytest.mark.parametrize("degrees", [0, 45, 135, 315])
+def test_line_of_the_deck_turns_harmonics_by_their_order(degrees):
+    # the deck's line: a delay of (360 - degrees) / (720 f0) seen twice, round trip
+    delay = (360 - degrees) / (720 * CARRIER_HZ)
+    order = np.arange(1, 8)
+    through_line = (1 / 3) * np.exp(-2j * np.pi * order * CARRIER_HZ * 2 * delay)
+    assert ruggedness.line_reflections(1 / 3, degrees)(order) == pytest.approx(through_line)
+    assert ruggedness.line_reflections(1 / 3, degrees)(np.array([1]))[0] == pytest.approx(
+        ruggedness.reflection(1 / 3, degrees))
+
+
+def test_configuration_holds_every_phase_at_both_magnitudes():
+    loads = ruggedness.corners()
+    for prefix, magnitude in (("vswr2_", 1 / 3), ("vswr3_", 0.5)):
+        chosen = {name: load for name, load in loads.items() if name.startswith(prefix)}
+        assert sorted(load["gamma_deg"] for load in chosen.values()) == list(range(0, 360, 45))
+        for name, load in chosen.items():
+            assert name == f"{prefix}{load['gamma_deg']:03.0f}"
+            assert load["gamma_mag"] == pytest.approx(magnitude, abs=1e-5)
+            assert load["vdrain_v"] == 0.90
+
+
+# one run
+
+def test_figures_of_a_run(tmp_path):
+    figures = ruggedness.measure_run(write_run(tmp_path / "run.dat", angle=0.3))
+    assert list(figures) == list(ruggedness.FIGURES)
+
+    # power into the load is the mean of v times i, not v^2 over 50 ohm
+    expected_mw = 1e3 * np.cos(0.3) / (2 * 100.0)
+    assert 10 ** (figures["pout_dbm"] / 10) == pytest.approx(expected_mw, rel=1e-3)
+    assert figures["carrier_dbm"] == pytest.approx(figures["pout_dbm"], abs=0.01)
+
+    assert figures["peak_p_v"] == pytest.approx(3.2, rel=1e-3)
+    assert figures["peak_n_v"] == pytest.approx(3.1, rel=1e-3)
+    assert figures["vds_peak_v"] == figures["peak_p_v"]
+    assert figures["lowest_p_v"] == pytest.approx(-0.3)
+    assert figures["lowest_n_v"] == pytest.approx(-0.3)
+    assert figures["idrain_ma"] == pytest.approx(14.0)
+    assert figures["idd_ma"] == pytest.approx(9.0)
+    assert ruggedness.settled(figures)
+
+
+def test_load_that_gives_power_back_is_refused(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        ruggedness.measure_run(write_run(tmp_path / "run.dat", angle=2.0))
+
+
+def test_run_without_the_load_current_is_refused(tmp_path):
+    path = write_run(tmp_path / "run.dat")
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("iload", "iprobe")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing column iload"):
+        ruggedness.measure_run(path)
+
+
+def test_measure_command_prints_every_figure(tmp_path):
+    write_run(tmp_path / "ruggedness.dat")
+    result = run_module("measure", folder=tmp_path, module="ribe.ruggedness")
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(ruggedness.FIGURES)
+
+
+# collecting
+
+def test_collected_row_carries_its_load(tmp_path):
+    write_made_run(tmp_path, "vswr2_090")
+    load = ruggedness.corners()["vswr2_090"]
+    row = ruggedness.read_run(tmp_path, "vswr2_090", load)
+    assert row["status"] == "ok" and row["settled"] == "yes"
+    assert complex(row["load_real_ohm"], row["load_imag_ohm"]) == pytest.approx(
+        ruggedness.impedance(ruggedness.reflection(1 / 3, 90)), rel=1e-5)
+    assert row["vds_peak_v"] == pytest.approx(3.2, rel=1e-3)
+
+
+def test_missing_and_failed_runs_are_rows_with_reasons(tmp_path):
+    load = ruggedness.corners()["vswr2_000"]
+    row = ruggedness.read_run(tmp_path, "vswr2_000", load)
+    assert row["status"] == "failed" and row["reason"] == "the run was not made"
+
+    write_made_run(tmp_path, "vswr2_000", status="1")
+    row = ruggedness.read_run(tmp_path, "vswr2_000", load)
+    assert row["status"] == "failed" and "exited 1" in row["reason"]
+
+    ruggedness.run_paths(tmp_path, "vswr2_000")[0].write_text("time rfout\n")
+    row = ruggedness.read_run(tmp_path, "vswr2_000", load)
+    assert row["status"] == "failed" and "no rows" in row["reason"]
+
+
+def test_run_still_moving_is_not_settled(tmp_path):
+    dat, status_file = ruggedness.run_paths(tmp_path, "vswr2_045")
+    dat.parent.mkdir(parents=True)
+    write_run(dat)
+    table = measure.read_wrdata(dat)
+    growing = 1 + 0.2 * table["time"] / table["time"][-1]
+    table["drain_p"] = table["drain_p"] * growing
+    write_table(dat, table)
+    status_file.write_text("0\n")
+    row = ruggedness.read_run(tmp_path, "vswr2_045", ruggedness.corners()["vswr2_045"])
+    assert row["settled"] == "no" and row["status"] == "failed"
+
+
+def test_worst_phases_by_drain_peak(tmp_path):
+    for degrees, peak in ((0, 3.0), (45, 3.5), (90, 3.6), (135, 3.3)):
+        write_made_run(tmp_path, f"vswr2_{degrees:03d}", peak_p=peak, peak_n=peak - 0.1, seed=degrees)
+    write_made_run(tmp_path, "vswr2_180", status="1", peak_p=4.0)
+    (ruggedness.run_paths(tmp_path, "vswr2_225")[1]).write_text("1\n")
+    # a failed run's figures still count, a run with no figures does not
+    assert ruggedness.worst(tmp_path) == [180, 90]
+
+    result = run_module("worst", str(tmp_path), module="ribe.ruggedness")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["vswr3_180", "vswr3_090"]
+
+
+def test_worst_without_runs_fails(tmp_path):
+    result = run_module("worst", str(tmp_path), module="ribe.ruggedness")
+    assert result.returncode == 1 and "measured" in result.stderr
+
+
+def test_table_reads_back(tmp_path):
+    rows = [{"corner": "vswr2_000", "gamma_mag": 1 / 3, "gamma_deg": 0.0, "vds_peak_v": 3.25,
+             "settled": "yes", "status": "ok", "ignored": 1}]
+    path = tmp_path / "table.csv"
+    ruggedness.write_table(path, rows, ["generated by a test"])
+    assert path.read_text().startswith("# generated by a test\n")
+    read = ruggedness.read_table(path)
+    assert read[0]["corner"] == "vswr2_000" and float(read[0]["vds_peak_v"]) == 3.25
+    assert "ignored" not in read[0]
