@@ -207,6 +207,15 @@ def model_figures(params, load):
     }
 
 
+def model_phase_sweep(params, magnitude=1 / 3, vdrain_v=0.90, step_deg=5):
+    """The model's highest drain peak at one magnitude over the phase in fine steps, and its phase."""
+    peaks = []
+    for degrees in np.arange(0, 360, step_deg):
+        load = {"gamma_mag": magnitude, "gamma_deg": float(degrees), "vdrain_v": vdrain_v}
+        peaks.append((model_figures(params, load)["model_vds_peak_v"], float(degrees)))
+    return max(peaks)
+
+
 def add_model(row, params):
     try:
         row.update(model_figures(params, row))
@@ -337,6 +346,13 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
         return 1
     for row in rows:
         add_model(row, params)
+    try:
+        sweep_peak, sweep_deg = model_phase_sweep(params)
+        sweep = (f"The model's highest drain peak at VSWR 2:1 and 0.90 V over the phase in 5 degree steps: "
+                 f"{sweep_peak:.3f} V at {sweep_deg:g} degrees.")
+    except model.ModelError as error:
+        print(f"ribe.ruggedness: model phase sweep: {error}", file=sys.stderr)
+        return 1
 
     commit = commit_name(skip=(str(out_csv), str(out_png)))
     source = (f"runs of {config} in {runs} at commit {commit}, ribe_core extracted; "
@@ -350,6 +366,7 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
         "model_peak_harmonics_50ohm_v is the model's peak with every harmonic at 50 ohm, as in doc/loadpull.csv.",
         f"settled: the carrier within {SETTLE_LIMIT_DB:g} dB and the drain peak within "
         f"{1e3 * PEAK_DRIFT_LIMIT_V:g} mV from kept cycles 80 to 120 to 360 to 400.",
+        sweep,
     ]
     write_table(out_csv, rows, comments)
     try:
