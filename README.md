@@ -197,8 +197,8 @@ Ribe has no logic. The enable and range decode is static CMOS inside `ribe_bias`
 ```
 make sim        # high range at tt with the extracted core, prints its figures
 make check      # unit tests, then the whole sign-off of every configuration
-make layout     # build/gds/ribe_core.gds
-make extract    # the core's merged extracted netlist in build/extracted/
+make layout     # build/gds/CELL.gds of the three drawn blocks
+make extract    # their merged extracted netlists in build/extracted/
 make crossings  # the crossings outside CI (make -k -j2 crossings to get every run)
 make modes      # range changes and sleep with the carrier running or stopped at the four corners: doc/modes.csv (make -j2 modes)
 make ron        # the switch's on-resistance on a resistance-and-capacitance extraction, against the schematic
@@ -207,6 +207,7 @@ make loadpull   # the model's load-pull at those corners: doc/loadpull.csv and .
 make sweep      # the model against drain supply, rail and frequency: doc/sweep_*.csv and .png
 make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
+make ruggedness # the high range at ff_cold into VSWR 2:1 at eight phases and 3:1 at the worst two, with the model: doc/ruggedness.csv and .png (make -j2 ruggedness)
 ```
 
 The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit a0d9bf7 with a copy of shared beside it and an empty HOME took about 34 minutes on 8 cores with nothing else running (the sign-off's spec check 748 s and its faults check 865 s, the sleep fault's 800-cycle runs the longest), passed 202 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`, and exited 0. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
