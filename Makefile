@@ -126,21 +126,27 @@ plots: extract deps
 	$(PYTHON) doc/plot_pushing.py $(PLOTS)/pushing/spec/pushing/tt/pushing.dat doc/pushing_tt.png
 
 # high range at ff_cold into mismatched loads, transistors and model, outside CI, into doc/ruggedness.csv
-# The VSWR 3:1 runs follow the two phases of VSWR 2:1 with the highest drain peak, so a
-# second make picks them once the first runs are in. Each run leaves its exit status
-# beside its folder, and the table fails the target for any run that failed.
+# The VSWR 3:1 runs and the 10 mV step above the lowered supply follow the phases of VSWR 2:1
+# with the highest drain peak, so a second make picks them once the first runs are in. Each
+# run leaves its exit status beside its folder, and the table fails the target for any run that failed.
 RUGGED_CONFIG := ruggedness/ribe_ruggedness.toml
 RUGGED := build/ruggedness
 RUGGED_PHASES := 000 045 090 135 180 225 270 315
 RUGGED_PARAMETERS := $(RUGGED)/model/spec/model/ff_cold/model_parameters.json
 
+# VSWR 2:1 with the drain supply lowered until every phase holds under 3.4 V, and one step above
+RUGGED_SUPPLY := drain084
+RUGGED_STEP := drain085
+
 .PHONY: ruggedness rugged-model
 
 ruggedness: extract deps
 	rm -rf $(RUGGED)
-	$(MAKE) --no-print-directory rugged-model $(addprefix rugged-run/vswr2_,$(RUGGED_PHASES))
+	$(MAKE) --no-print-directory rugged-model $(addprefix rugged-run/vswr2_,$(RUGGED_PHASES)) \
+		$(addprefix rugged-run/$(RUGGED_SUPPLY)_,$(RUGGED_PHASES))
 	worst=$$($(PYTHON) -m ribe.ruggedness worst $(RUGGED)/runs) && \
-		$(MAKE) --no-print-directory $$(for corner in $$worst; do echo rugged-run/$$corner; done)
+	step=$$($(PYTHON) -m ribe.ruggedness worst $(RUGGED)/runs $(RUGGED_STEP)_ 1) && \
+		$(MAKE) --no-print-directory $$(for corner in $$worst $$step; do echo rugged-run/$$corner; done)
 	$(PYTHON) -m ribe.ruggedness collect $(RUGGED)/runs $(RUGGED_PARAMETERS) doc/ruggedness.csv doc/ruggedness.png
 
 rugged-model:

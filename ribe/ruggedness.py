@@ -192,6 +192,32 @@ def worst(runs, prefix="vswr2_", count=WORST_COUNT, config=CONFIG):
     return [degrees for _, degrees in sorted(peaks, reverse=True)[:count]]
 
 
+# supplies
+
+def supply_summary(rows, magnitude=1 / 3, phases=8, limit_v=PEAK_LIMIT_V):
+    """Lines on the highest drain peak at each supply at one magnitude, and the highest safe supply."""
+    supplies = {}
+    for row in rows:
+        if abs(row["gamma_mag"] - magnitude) < 1e-4 and "vds_peak_v" in row:
+            supplies.setdefault(row["vdrain_v"], []).append((row["vds_peak_v"], row["gamma_deg"]))
+
+    lines = []
+    safe = []
+    for supply in sorted(supplies):
+        peak, degrees = max(supplies[supply])
+        count = len(supplies[supply])
+        verdict = "over" if peak > limit_v else "under"
+        lines.append(f"VSWR {(1 + magnitude) / (1 - magnitude):g}:1 at {supply:.3g} V: highest drain peak "
+                     f"{peak:.3f} V at {degrees:g} degrees over {count} of {phases} phases, {verdict} {limit_v:g} V")
+        if count == phases and peak <= limit_v:
+            safe.append(supply)
+    if safe:
+        lines.append(f"highest drain supply run with every phase under {limit_v:g} V: {max(safe):.3g} V")
+    else:
+        lines.append(f"no drain supply run holds every phase under {limit_v:g} V")
+    return lines
+
+
 # the model
 
 def model_figures(params, load):
@@ -367,6 +393,7 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
         f"settled: the carrier within {SETTLE_LIMIT_DB:g} dB and the drain peak within "
         f"{1e3 * PEAK_DRIFT_LIMIT_V:g} mV from kept cycles 80 to 120 to 360 to 400.",
         sweep,
+        *supply_summary(rows),
     ]
     write_table(out_csv, rows, comments)
     try:
@@ -382,11 +409,13 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
         if "vds_peak_v" in row:
             print(f"{row['corner']}: peak {row['vds_peak_v']:.3f} V (model {row.get('model_vds_peak_v', float('nan')):.3f}), "
                   f"{row['pout_dbm']:+.2f} dBm, settled {row['settled']}")
+    for line in supply_summary(rows):
+        print(line)
     print(f"wrote {out_csv} and {out_png}: {len(rows) - len(failed)} of {len(rows)} runs measured")
     return 1 if failed else 0
 
 
-USAGE = ("usage: python3 -m ribe.ruggedness measure [FILE] | worst RUNS "
+USAGE = ("usage: python3 -m ribe.ruggedness measure [FILE] | worst RUNS [PREFIX [COUNT]] "
          "| collect RUNS PARAMETERS CSV PNG")
 
 
@@ -395,12 +424,26 @@ def main(argv=None):
     if argv[:1] == ["collect"] and len(argv) == 5:
         return collect(*argv[1:])
 
-    if argv[:1] == ["worst"] and len(argv) == 2:
-        phases = worst(argv[1])
+    # worst phases of VSWR 2:1 at 0.90 V, named as the corners of PREFIX
+    if argv[:1] == ["worst"] and 2 <= len(argv) <= 4:
+        prefix = argv[2] if len(argv) > 2 else "vswr3_"
+        try:
+            count = int(argv[3]) if len(argv) > 3 else WORST_COUNT
+        except ValueError:
+            count = 0
+        if count < 1:
+            print(f"ribe.ruggedness: the count must be a whole number of at least 1, not {argv[3]}", file=sys.stderr)
+            return 2
+        phases = worst(argv[1], count=count)
         if not phases:
             print(f"ribe.ruggedness: no VSWR 2:1 run in {argv[1]} measured", file=sys.stderr)
             return 1
-        print(" ".join(f"vswr3_{degrees:03.0f}" for degrees in phases))
+        names = [f"{prefix}{degrees:03.0f}" for degrees in phases]
+        unknown = [name for name in names if name not in corners()]
+        if unknown:
+            print(f"ribe.ruggedness: {CONFIG} has no corner {', '.join(unknown)}", file=sys.stderr)
+            return 1
+        print(" ".join(names))
         return 0
 
     if argv[:1] != ["measure"] or len(argv) > 2:

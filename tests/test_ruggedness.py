@@ -197,3 +197,45 @@ def test_table_reads_back(tmp_path):
     read = ruggedness.read_table(path)
     assert read[0]["corner"] == "vswr2_000" and float(read[0]["vds_peak_v"]) == 3.25
     assert "ignored" not in read[0]
+
+
+def test_worst_names_the_corners_of_another_prefix(tmp_path):
+    for degrees, peak in ((0, 3.3), (45, 3.6), (90, 3.5)):
+        write_made_run(tmp_path, f"vswr2_{degrees:03d}", peak_p=peak, peak_n=peak - 0.1, seed=degrees)
+    result = run_module("worst", str(tmp_path), "drain085_", "1", module="ribe.ruggedness")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["drain085_045"]
+
+    result = run_module("worst", str(tmp_path), "vswr5_", "1", module="ribe.ruggedness")
+    assert result.returncode == 1 and "no corner vswr5_045" in result.stderr
+    result = run_module("worst", str(tmp_path), "drain085_", "none", module="ribe.ruggedness")
+    assert result.returncode == 2
+
+
+def supply_rows(supply, peaks):
+    return [{"gamma_mag": 0.333333, "gamma_deg": float(degrees), "vdrain_v": supply, "vds_peak_v": peak}
+            for degrees, peak in peaks.items()]
+
+
+def test_highest_safe_supply():
+    eight = dict(zip(range(0, 360, 45), (3.30, 3.39, 3.38, 3.29, 3.0, 2.7, 2.8, 3.1)))
+    rows = supply_rows(0.84, eight) + supply_rows(0.85, {45: 3.42}) + supply_rows(0.90, {90: 3.62, 45: 3.64})
+    lines = ruggedness.supply_summary(rows)
+    assert lines[0] == ("VSWR 2:1 at 0.84 V: highest drain peak 3.390 V at 45 degrees over 8 of 8 phases, "
+                        "under 3.4 V")
+    assert lines[1].endswith("3.420 V at 45 degrees over 1 of 8 phases, over 3.4 V")
+    assert lines[2].startswith("VSWR 2:1 at 0.9 V: highest drain peak 3.640 V at 45 degrees")
+    assert lines[-1] == "highest drain supply run with every phase under 3.4 V: 0.84 V"
+
+    # the highest peak is taken in either order, and VSWR 3:1 rows stay out
+    reordered = supply_rows(0.84, dict(reversed(list(eight.items()))))
+    reordered.append({"gamma_mag": 0.5, "gamma_deg": 45.0, "vdrain_v": 0.84, "vds_peak_v": 3.9})
+    assert ruggedness.supply_summary(reordered)[0] == lines[0]
+
+
+def test_supply_with_a_phase_missing_or_over_is_not_safe():
+    seven = dict(zip(range(0, 315, 45), (3.30, 3.39, 3.38, 3.29, 3.0, 2.7, 2.8)))
+    assert ruggedness.supply_summary(supply_rows(0.84, seven))[-1] == "no drain supply run holds every phase under 3.4 V"
+    over = {**seven, 315: 3.41}
+    assert ruggedness.supply_summary(supply_rows(0.84, over))[-1] == "no drain supply run holds every phase under 3.4 V"
+    assert ruggedness.supply_summary([])[-1] == "no drain supply run holds every phase under 3.4 V"
