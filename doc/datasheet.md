@@ -50,7 +50,7 @@ No breakdown, hot-carrier or ageing check against the kit's rules has been run. 
 
 | Item | Limit | Basis |
 |---|---|---|
-| Peak drain-source voltage of the switches (inside, at `drain_p` and `drain_n`) | 3.4 V | the specification's stress limit. The switches reach 3.28 V at ff_cold with the drain at 0.90 V. |
+| Peak drain-source voltage of the switches (inside, at `drain_p` and `drain_n`) | 3.4 V | the specification's stress limit. The switches reach 3.28 V at ff_cold with the drain at 0.90 V into 50 ohm, and up to 3.635 V into VSWR 2:1 (section "Ruggedness"). |
 | `vdd` | 1.32 V | highest rail simulated. The pre-driver uses the kit's thin-oxide devices, which are meant for 1.2 V logic (kit documentation "IHP Open Source PDK", section "SG13G2 Process Node"). |
 | `vdrain`, high range | 0.90 V | highest drain supply simulated. The drain peak above grows with it. |
 | `vdrain`, low range | 0.315 V | highest low-range drain supply simulated |
@@ -255,6 +255,40 @@ The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.
 
 *Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), model, the harmonics at 50 ohm. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +7.2 dBm at a reflection of 0.35 at 205 degrees and falls to +3.6 dBm at 0.5 at 40 degrees. At ff_cold a reflection of 0.5 near 75 degrees raises the model's peak drain voltage to 3.84 V, above the 3.4 V stress limit.
 
+## Ruggedness
+
+An antenna worn on the body detunes, and the drain peak of the class-E pair follows the load. The high range was run on transistors at ff_cold, the stress row's corner, into a resistor behind a lossless 50 ohm line at eight phases of VSWR 2:1 and at the two worst of them at VSWR 3:1, and the model was run at the same loads (design note "Ruggedness into a mismatched load"). The line gives each harmonic the carrier's reflection magnitude at its own multiple of the phase, in the bench and the model alike. Every figure below is from run R (`make -j2 ruggedness` on commit e15f5a9, extracted core, the other blocks as schematics), which writes `doc/ruggedness.csv` and the plot below. The carrier is the output at 2.44 GHz alone, which is what the model is compared with.
+
+| VSWR | `vdrain` (V) | Phase (deg) | Load (ohm) | Drain peak, transistors / model (V) | Model error, peak (V) | Carrier, transistors / model (dBm) | Model error, carrier (dB) | Drain supply current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| 2:1 | 0.90 | 0 | 100 | 3.475 / 3.548 | +0.073 | +5.53 / +5.73 | +0.20 | 9.8 |
+| 2:1 | 0.90 | 45 | 69.5 + j36.8 | 3.635 / 3.698 | +0.063 | +5.68 / +5.87 | +0.19 | 11.5 |
+| 2:1 | 0.90 | 90 | 40 + j30 | 3.618 / 3.673 | +0.055 | +6.37 / +6.56 | +0.19 | 13.8 |
+| 2:1 | 0.90 | 135 | 28.1 + j14.9 | 3.470 / 3.528 | +0.058 | +7.42 / +7.63 | +0.21 | 16.4 |
+| 2:1 | 0.90 | 180 | 25 | 3.079 / 3.148 | +0.069 | +8.00 / +8.28 | +0.28 | 16.4 |
+| 2:1 | 0.90 | 225 | 28.1 - j14.9 | 2.781 / 2.834 | +0.053 | +7.66 / +7.82 | +0.17 | 13.2 |
+| 2:1 | 0.90 | 270 | 40 - j30 | 2.895 / 2.965 | +0.070 | +6.72 / +6.91 | +0.19 | 10.0 |
+| 2:1 | 0.90 | 315 | 69.5 - j36.8 | 3.196 / 3.285 | +0.089 | +5.89 / +6.12 | +0.23 | 9.1 |
+| 3:1 | 0.90 | 45 | 69.1 + j65.1 | 3.769 / 3.826 | +0.057 | +4.43 / +4.60 | +0.17 | 10.8 |
+| 3:1 | 0.90 | 90 | 30 + j40 | 3.750 / 3.801 | +0.051 | +5.34 / +5.52 | +0.18 | 13.8 |
+| 2:1 | 0.84 | 0 | 100 | 3.226 / 3.294 | +0.068 | +4.91 / +5.12 | +0.21 | 9.0 |
+| 2:1 | 0.84 | 45 | 69.5 + j36.8 | 3.377 / 3.438 | +0.061 | +5.07 / +5.27 | +0.19 | 10.6 |
+| 2:1 | 0.84 | 90 | 40 + j30 | 3.367 / 3.418 | +0.050 | +5.77 / +5.96 | +0.19 | 12.8 |
+| 2:1 | 0.84 | 135 | 28.1 + j14.9 | 3.230 / 3.284 | +0.054 | +6.82 / +7.05 | +0.22 | 15.2 |
+| 2:1 | 0.84 | 180 | 25 | 2.868 / 2.927 | +0.059 | +7.41 / +7.69 | +0.28 | 15.2 |
+| 2:1 | 0.84 | 225 | 28.1 - j14.9 | 2.589 / 2.635 | +0.045 | +7.07 / +7.22 | +0.15 | 12.3 |
+| 2:1 | 0.84 | 270 | 40 - j30 | 2.690 / 2.752 | +0.062 | +6.12 / +6.30 | +0.18 | 9.3 |
+| 2:1 | 0.84 | 315 | 69.5 - j36.8 | 2.966 / 3.047 | +0.081 | +5.27 / +5.50 | +0.23 | 8.4 |
+| 2:1 | 0.85 | 45 | 69.5 + j36.8 | 3.423 / 3.481 | +0.059 | +5.18 / +5.37 | +0.19 | 10.8 |
+
+With the drain at 0.90 V, four of the eight phases of VSWR 2:1 take the drain above the specification's 3.4 V stress limit, up to 3.635 V at 45 degrees. Three design changes were tried (design note "Ruggedness into a mismatched load", section "Attempts"), and each one that held the peak made another row miss, so the design is unchanged and the miss stays on the pending list. The highest drain supply at which every phase of VSWR 2:1 holds under 3.4 V at ff_cold is 0.84 V. There the highest peak is 3.377 V at 45 degrees, and at 0.85 V the same phase reaches 3.423 V. Two further runs at 0.84 V between the eight phases, where the model puts the worst case, read 3.394 V at 60 degrees and 3.390 V at 70 degrees (design note "Ruggedness into a mismatched load", section "Highest drain supply"). A system that can meet VSWR 2:1 at the fast corner must therefore hold the high range's drain supply at 0.84 V or below, which costs about 0.6 dB of output at every load, or protect the amplifier by other means.
+
+The model reads the drain peak 0.045 to 0.089 V high and the carrier 0.15 to 0.28 dB high at every load, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). Its peak can therefore aim a supply or a load, and the transistors confirm it.
+
+![Drain peak at ff_cold into VSWR 2:1 and 3:1, drain at 0.90 V](ruggedness.png)
+
+*Drain peak on transistors at each load of run R with the drain at 0.90 V, on the reflection plane at `rfout`. Red rings mark the loads above 3.4 V. Made by `ribe/ruggedness.py` from the runs in `build/ruggedness/runs`.* The model's figures at the same loads are in the table above and in `doc/ruggedness.csv`, not in the plot.
+
 ## Layout
 
 ![ribe_core layout](ribe_core.png)
@@ -306,7 +340,7 @@ Every bench feeds the rail from an ideal source through 0.2 ohm. A regulator wit
 
 In the high range at tt the drain supply delivers 11.9 mA on average (run W). Its current also carries a few milliamperes at 4.88 GHz, because the even harmonics of the two drains are in phase and add at the feed coils' common node (4.1 mA peak on the circuit of commit 0bd33e0, not measured again). `vdrain` has no decoupling inside Ribe. Every bench feeds it from an ideal source through 0.2 ohm, so the chip must decouple `vdrain` close to the feed coils at the carrier's even harmonics. At those harmonics the drains see only the feed coils and the switches, which is what the class-E waveform assumes (design note "Output network"). A `vdrain` node that moves at 4.88 GHz adds to that load, and no run has one.
 
-The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner.
+The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner. Into a load of VSWR 2:1 the peak passes 3.4 V above 0.84 V (section "Ruggedness").
 
 ### Carrier input
 
@@ -314,13 +348,13 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 
 ### Output
 
-`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold a reflection of 0.5 at some phases drives the drain above its 3.4 V stress limit (3.84 V on the model), so an antenna that can be detuned that far needs an isolator or a limit on the drain supply.
+`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold with the drain at 0.90 V, a reflection of 1/3 (VSWR 2:1) at four of eight phases drives the drain above its 3.4 V stress limit, so an antenna that can detune that far needs the drain supply held at 0.84 V or an isolator (section "Ruggedness").
 
 ## Not covered
 
 - The coils are written as ideal inductors with Q = 12 at 2.44 GHz. Their self-resonance, substrate loss and layout are not modelled.
 - The pre-driver, bias, rail and network are simulated as schematics with estimated wire loads.
 - No ESD, pad or package parasitic is included.
-- At transistor level only 2.44 GHz and a 50 ohm load have been run.
+- At transistor level only 2.44 GHz has been run, and loads other than 50 ohm only at ff_cold (section "Ruggedness").
 - No noise analysis has been run.
 - Sleep has been run with `range` high and the drain at its high level only. The low range sleeps through the same devices, but no run shows its figure.
