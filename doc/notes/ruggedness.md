@@ -43,7 +43,7 @@ Four of the eight phases of VSWR 2:1 at 0.90 V put the drain above 3.4 V, by up 
 
 ## Model against transistors
 
-The model takes the same load at every harmonic (a new `reflections` argument of `ribe.model.solve`), so the two put the same impedance on the harmonics. The model reads the carrier 0.17 to 0.28 dB high and the drain peak 0.05 to 0.09 V high over the ten loads, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). With every harmonic at 50 ohm instead, as in `doc/loadpull.csv`, the model's peak moves by at most 0.03 V, so the harmonics' load matters little here. The model also gives the peak between the eight phases. Over 5 degree steps its highest peak at VSWR 2:1 was 3.711 V at 60 degrees against 3.698 V at 45 degrees, so the eight phases miss at most about 15 mV of the worst case. At 0.84 V the same sweep gives 3.451 V at 60 degrees against 3.438 V at 45 degrees.
+The model takes the same load at every harmonic (a new `reflections` argument of `ribe.model.solve`), so the two put the same impedance on the harmonics. Without the argument the model solves as before: the model bench at tt on commit 391887e (`signoff sim signoff/ribe.toml model --corner tt --samples 0 --out build/rugged/model_tt`) reads `model.pout_error_db` +0.33 dB, as in the README, and the unit tests pass. The model reads the carrier 0.17 to 0.28 dB high and the drain peak 0.05 to 0.09 V high over the ten loads, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). With every harmonic at 50 ohm instead, as in `doc/loadpull.csv`, the model's peak moves by at most 0.03 V, so the harmonics' load matters little here. The model also gives the peak between the eight phases. Over 5 degree steps its highest peak at VSWR 2:1 was 3.711 V at 60 degrees against 3.698 V at 45 degrees, so the eight phases miss at most about 15 mV of the worst case. At 0.84 V the same sweep gives 3.451 V at 60 degrees against 3.438 V at 45 degrees.
 
 ## Attempts
 
@@ -88,7 +88,7 @@ More shunt capacitance on each drain slows the off-state ring and lowers the pea
 | high at ss_hot: pout_dbm, eff_pct, zvs_pct | +4.13, 15.8, 15.0 | +4.08, 16.2, 18.1 |
 | low at tt: pout_dbm, eff_pct, zvs_pct | -5.50, 6.57, 18.7 | -5.50, 6.60, **21.3** |
 
-Bold misses a row (`function_low`, at most 20% at tt). With the bank switch off, the bank capacitor still reaches ground through the switch's drain junction, and the larger capacitor makes that series pair larger, so the low range's drain is at 0.169 V when segment 1 turns on, against 0.150 V with the 2.5 um bank. A smaller bank switch would lower that capacitance but would raise the bank's loss in the high range, and it was not tried. The other six phases and the rows at tt, ss_cold, ff_cold (high) and ss_hot, ff_cold (low) were not run.
+Bold misses a row (`function_low`, at most 20% at tt). With the bank switch off, the bank capacitor still reaches ground through the switch's drain junction, and the larger capacitor makes that series pair larger, so the low range's drain is at 0.169 V when segment 1 turns on, against 0.150 V with the 2.5 um bank. A bank switch of half the width (40 um) lowers that capacitance and raises the bank's loss in the high range. We ran it once beside the 5.5 um bank (`build/rugged/attempt4`, a copy of commit 391887e, benches `low` at tt and `high` at ss_hot only): the low range read 20.4% at tt and the high range +4.00 dBm at ss_hot, so it misses one row and meets the other with nothing to spare. The other six phases and the rows at tt, ss_cold, ff_cold (high) and ss_hot, ff_cold (low) were not run.
 
 ### Runs of the attempts
 
