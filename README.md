@@ -120,7 +120,7 @@ Every figure below is from the whole sign-off run that CI made on a clean clone 
 
 The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -61.5 to -42.8 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
 
-Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.26% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.13 dBm against +4.5 dBm), the low range's window (-7.72 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner.
+Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.26% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.13 dBm against +4.5 dBm), the low range's window (-7.72 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.635 V at worst), and every phase holds under it up to a 0.84 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
 
 ### Before and after
 
@@ -195,7 +195,7 @@ make plots      # the datasheet's waveform, spectrum and pushing plots from runs
 
 The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit a0d9bf7 with a copy of shared beside it and an empty HOME took about 34 minutes on 8 cores with nothing else running (the sign-off's spec check 748 s and its faults check 865 s, the sleep fault's 800-cycle runs the longest), passed 202 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`, and exited 0. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
 
-`make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
+`make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. `make ruggedness` runs 19 whole-circuit runs at ff_cold into mismatched loads and the model bench, about 24 minutes at `-j2` on commit e15f5a9, and writes `doc/ruggedness.csv` and `doc/ruggedness.png`. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 
 ## Documents
 
