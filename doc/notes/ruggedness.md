@@ -6,7 +6,7 @@ A patch antenna on a wrist or chest detunes by a VSWR of 2:1 or more, and the dr
 
 The bench (`benches/ruggedness.sp`) is `benches/high.sp` with the 50 ohm resistor replaced by a resistor at the end of a lossless 50 ohm line, as an antenna on its feed looks when it detunes. The resistor sets the magnitude (100 ohm for 1/3, 150 ohm for 0.5) and the line's delay sets the phase at the carrier. Harmonic k then sees the same magnitude at k times the phase. At 0 degrees the line is half a wavelength long, because ngspice's lossless line needs a delay. The drive, supplies, settling and the 400-cycle run are those of `high`, with the extracted core as `signoff/ribe.toml` gives it.
 
-The corners live in `ruggedness/ribe_ruggedness.toml`, which includes `signoff/ribe.toml`. Each is ff_cold (ff, 1.32 V, -20 C, bcs passives, 0.90 V and 0.315 V drain supplies) with the load's `gamma_mag` and `gamma_deg` added as parameters, which signoff passes to the deck as `.param` lines.
+The corners live in `ruggedness/ribe_ruggedness.toml`, which includes `signoff/ribe.toml`. Each is ff_cold (ff, 1.32 V, -20 C, bcs passives, 0.90 V and 0.315 V drain supplies) with the load's `gamma_mag` and `gamma_deg` added as parameters, which signoff passes to the deck as `.param` lines. The corners `drain084_PHASE` and `drain085_PHASE` are the same VSWR 2:1 loads with `vdrain_high` at 0.84 and 0.85 V.
 
 Output power is the mean of v(rfout) times the current into the line, harmonics included (`pout_dbm`). The carrier alone (`carrier_dbm`) is what the model is compared with. A run counts as settled when the carrier moves less than 0.1 dB and the drain peak less than 10 mV between kept cycles 80 to 120 and 360 to 400.
 
