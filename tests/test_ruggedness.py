@@ -239,3 +239,7 @@ def test_supply_with_a_phase_missing_or_over_is_not_safe():
     over = {**seven, 315: 3.41}
     assert ruggedness.supply_summary(supply_rows(0.84, over))[-1] == "no drain supply run holds every phase under 3.4 V"
     assert ruggedness.supply_summary([])[-1] == "no drain supply run holds every phase under 3.4 V"
+
+
+def test_drawn_cells_come_from_the_included_configuration():
+    assert ruggedness.drawn_cells() == ["ribe_core", "ribe_bias", "ribe_predrive"]
