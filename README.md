@@ -84,113 +84,153 @@ Magic's netlist has every finger as a transistor of its own, so `make extract` m
 
 ## Results
 
-Every figure below is from the whole sign-off run that CI made on a clean clone of commit a0d9bf7 (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core` extracted (capacitance only, fingers merged with every device parameter kept) and the other blocks as schematics with junction areas and estimated wire loads. The commits after it change only documents. signoff words the status of every row as "on the schematic", because four of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core`, `ribe_bias` and `ribe_predrive` extracted (capacitance only, fingers merged with every device parameter kept) and the rail filters and the output network as schematics. The commits after it change only documents. signoff words the status of every row as "on the schematic", because two of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| high.pout_dbm | at least +4 dBm | 6.22 | 5.07 | 4.13 | 7.22 |
-| high.eff_pct | at least 15% | 20.0 | 19.2 | 15.8 | 21.3 |
-| high.pae_pct |  | 18.7 | 18.0 | 14.5 | 20.0 |
-| high.pin_mw |  | 0.268 | 0.214 | 0.213 | 0.321 |
-| high.pdc_mw | at most 25 mW (tt) | 20.9 | 16.7 | 16.4 | 24.7 |
-| high.vds_peak_v | at most 3.4 V (ff_cold) | 2.82 | 2.42 | 2.16 | 3.28 |
-| high.zvs_pct | at most 20% | 5.1 | 9.4 | 15.0 | 1.5 |
-| high.settle_db | at most 0.1 dB (project row) | 0.014 | 0.063 | 0.065 | 0.003 |
-| high.drain_eff_pct |  | 41.3 | 36.1 | 31.1 | 46.3 |
-| high.pvdd_mw |  | 10.77 | 7.79 | 8.05 | 13.30 |
-| high.h2_dbc |  | -93 | -88 | -88 | -99 |
-| high.h3_dbc | stretch, at most -30 dBc | -25.5 | -28.6 | -30.5 | -22.2 |
-| high.gate_overdrive_v |  | 0.52 | 0.47 | 0.46 | 0.54 |
-| low.pout_dbm | -8 to -4 dBm | -5.50 | -6.53 | -7.72 | -4.14 |
-| low.eff_pct | at least 6% | 6.57 | 6.97 | **5.26** | 7.24 |
-| low.pae_pct |  | 4.10 | 4.31 | 2.62 | 4.90 |
-| low.pin_mw |  | 0.106 | 0.085 | 0.085 | 0.125 |
-| low.zvs_pct | at most 20% (tt, project row) | 18.7 | 20.4 | 24.9 | 13.3 |
-| low.settle_db | at most 0.1 dB (project row) | 0.011 | 0.033 | 0.034 | 0.003 |
-| low.pvdd_mw |  | 3.39 | 2.40 | 2.52 | 4.28 |
-| pushing.sideband_dbc | at most -30 dBc | -39.2 | -34.0 | -35.5 | -43.6 |
-| quiet.max_line_dbm | at most -60 dBm | -278 | -278 | -276 | -284 |
-| quiet.max_drain_line_dbm | at most -60 dBm (project row) | -208 | -207 | -192 | -209 |
-| quiet_low.max_line_dbm | at most -60 dBm (project row) | -288 | -285 | -290 | -292 |
-| quiet_low.max_drain_line_dbm | at most -60 dBm (project row) | -203 | -321 | -205 | -216 |
+| high.pout_dbm | at least +4 dBm | 6.21 | 5.03 | 4.08 | 7.21 |
+| high.eff_pct | at least 15% | 19.8 | 19.0 | 15.6 | 21.1 |
+| high.pae_pct |  | 18.8 | 18.1 | 14.6 | 20.2 |
+| high.pin_mw |  | 0.199 | 0.157 | 0.156 | 0.239 |
+| high.pdc_mw | at most 25 mW (tt) | 21.1 | 16.8 | 16.4 | 24.9 |
+| high.vds_peak_v | at most 3.4 V (ff_cold) | 2.82 | 2.41 | 2.14 | 3.28 |
+| high.zvs_pct | at most 20% | 5.2 | 9.8 | 15.3 | 1.5 |
+| high.settle_db | at most 0.1 dB (project row) | 0.014 | 0.063 | 0.066 | 0.003 |
+| high.drain_eff_pct |  | 41.2 | 35.8 | 30.9 | 46.3 |
+| high.pvdd_mw |  | 10.97 | 7.88 | 8.12 | 13.53 |
+| high.h2_dbc |  | -93 | -88 | -88 | -100 |
+| high.h3_dbc | stretch, at most -30 dBc | -25.5 | -28.6 | -30.7 | -22.2 |
+| high.gate_overdrive_v |  | 0.52 | 0.46 | 0.45 | 0.54 |
+| low.pout_dbm | -8 to -4 dBm | -5.52 | -6.57 | -7.76 | -4.14 |
+| low.eff_pct | at least 6% | 6.47 | 6.87 | **5.18** | 7.13 |
+| low.pae_pct |  | 4.77 | 5.00 | 3.33 | 5.46 |
+| low.pin_mw |  | 0.074 | 0.060 | 0.060 | 0.090 |
+| low.zvs_pct | at most 20% (tt, project row) | 18.8 | 20.6 | 24.9 | 13.3 |
+| low.settle_db | at most 0.1 dB (project row) | 0.009 | 0.031 | 0.033 | 0.003 |
+| low.pvdd_mw |  | 3.45 | 2.42 | 2.54 | 4.35 |
+| pushing.sideband_dbc | at most -30 dBc | -39.1 | -34.0 | -35.5 | -43.8 |
+| quiet.max_line_dbm | at most -60 dBm | -283 | -279 | -280 | -283 |
+| quiet.max_drain_line_dbm | at most -60 dBm (project row) | -208 | -202 | -207 | -198 |
+| quiet_low.max_line_dbm | at most -60 dBm (project row) | -296 | -289 | -296 | -292 |
+| quiet_low.max_drain_line_dbm | at most -60 dBm (project row) | -192 | -321 | -218 | -322 |
 | quiet.idle_ma (rail, standby, high range) |  | 0.924 | 0.447 | 0.699 | 1.161 |
 | quiet.idle_drain_ma (drain supply, standby, high range) |  | 12.25 | 5.84 | 9.07 | 15.75 |
 | quiet_low.idle_ma (rail, standby, low range) |  | 0.290 | 0.150 | 0.237 | 0.341 |
 | quiet_low.idle_drain_ma (drain supply, standby, low range) |  | 2.97 | 1.50 | 2.37 | 3.57 |
-| sleep.idd_ua | at most 1 uA (project row) | 0.032 | 0.011 | 0.052 | 0.056 |
-| sleep.idrain_ua | at most 1 uA (project row) | 0.0002 | -0.0001 | 0.0002 | 0.0003 |
-| sleep.leak_dbm |  | -83.4 | -81.1 | -79.3 | -86.7 |
-| wake.settle_ns | at most 100 ns (project row) | 14.3 | 36.0 | 33.6 | 6.5 |
-| wake_low.settle_ns | at most 100 ns (project row) | 11.9 | 23.3 | 32.4 | 5.3 |
-| wake.vds_peak_v | at most 3.4 V (ff_cold, project row) | 2.84 | 2.42 | 2.17 | 3.29 |
+| sleep.idd_ua | at most 1 uA (project row) | 0.035 | 0.013 | 0.055 | 0.056 |
+| sleep.idrain_ua | at most 1 uA (project row) | 0.0003 | 0.0000 | 0.0003 | 0.0004 |
+| sleep.leak_dbm |  | -85.8 | -83.5 | -81.6 | -89.2 |
+| wake.settle_ns | at most 100 ns (project row) | 11.8 | 29.0 | 30.7 | 5.7 |
+| wake_low.settle_ns | at most 100 ns (project row) | 23.3 | 14.3 | 21.3 | 17.6 |
+| wake.vds_peak_v | at most 3.4 V (ff_cold, project row) | 2.84 | 2.41 | 2.16 | 3.28 |
 | wake.sense_v, wake_low.sense_v | at most 0.1 V (project rows) | 0.017 | 0.018 | 0.013 | 0.022 |
 | zdrain.min_real_diff_ohm | at least 0 ohm (project row) | 13.7 | 13.8 | 13.8 | 13.7 |
 | zdrain.min_real_cm_ohm | at least 0 ohm (project row) | 5.54 | 5.57 | 5.57 | 5.52 |
-| startup.error_mv | at most 5 mV (project row) | 0.017 | 0.001 | 0.025 | 0.013 |
+| startup.error_mv | at most 5 mV (project row) | 0.017 | 0.000 | 0.025 | 0.013 |
 | startup.vbias_op_v |  | 0.880 | 0.867 | 0.931 | 0.815 |
-| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.33 | | | |
-| model.drain_eff_pct (model) | stretch, at least 40% (tt) | 44.0 | | | |
-| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.6 | | | |
+| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.33 |  |  |  |
+| model.drain_eff_pct (model) | stretch, at least 40% (tt) | 43.9 |  |  |  |
+| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.4 |  |  |  |
 
 `sleep.idrain_ua` is a leakage of a fraction of a nanoampere and reads slightly negative at ss_cold, which is numerical. The `sense_v` row gives the larger of the two wake benches. `pin_mw` is the power that the two carrier sources deliver into `inp` and `inn`, and `pae_pct` is the output less that power over all DC power.
 
-The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -61.5 to -42.8 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
+The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -62.9 to -40.5 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
 
-Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.26% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.13 dBm against +4.5 dBm), the low range's window (-7.72 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.635 V at worst), and every phase holds under it up to a 0.84 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
+Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.18% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.635 V at worst), and every phase holds under it up to a 0.84 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
 
-### Before and after
+### Core alone drawn and three blocks drawn
 
-The sleep mode (commit 3d87fa1) and the bias's resize for the wake (commit 69b1d19) in the whole sign-off run of commit a0d9bf7, against that of commit 648dad8 (the circuit of 75d289c). Each cell gives before / after.
+The whole sign-off run of commit 34c342a, in which only `ribe_core` was drawn, against that of commit 1e6e1b1 with the bias and the pre-drivers drawn as well. Each cell gives core alone / three drawn. The run of 34c342a gave the same figures as that of a0d9bf7.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| high.pout_dbm | at least +4 dBm | 6.22 / 6.22 | 5.07 / 5.07 | 4.13 / 4.13 | 7.22 / 7.22 |
-| high.eff_pct | at least 15% | 20.1 / 20.0 | 19.3 / 19.2 | 15.8 / 15.8 | 21.4 / 21.3 |
-| high.vds_peak_v | at most 3.4 V (ff_cold) | | | | 3.28 / 3.28 |
-| low.pout_dbm | -8 to -4 dBm | -5.50 / -5.50 | -6.53 / -6.53 | -7.72 / -7.72 | -4.14 / -4.14 |
-| low.eff_pct | at least 6% | 6.57 / 6.57 | 6.97 / 6.97 | 5.26 / 5.26 | 7.23 / 7.24 |
-| pushing.sideband_dbc | at most -30 dBc | -39.1 / -39.2 | -34.0 / -34.0 | -35.5 / -35.5 | -43.5 / -43.6 |
-| quiet.idle_vdd_mw (standby) |  | 1.06 / 1.11 | 0.46 / 0.48 | 0.72 / 0.76 | 1.46 / 1.53 |
-| quiet.idle_drain_mw (standby) |  | 10.42 / 10.42 | 4.67 / 4.67 | 7.26 / 7.26 | 14.17 / 14.17 |
+| high.pout_dbm | at least +4 dBm | 6.22 / 6.21 | 5.07 / 5.03 | 4.13 / 4.08 | 7.22 / 7.21 |
+| high.eff_pct | at least 15% | 20.0 / 19.8 | 19.2 / 19.0 | 15.8 / 15.6 | 21.3 / 21.1 |
+| high.pae_pct |  | 18.7 / 18.8 | 18.0 / 18.1 | 14.5 / 14.6 | 20.0 / 20.2 |
+| high.pin_mw |  | 0.268 / 0.199 | 0.214 / 0.157 | 0.213 / 0.156 | 0.321 / 0.239 |
+| high.pdc_mw | at most 25 mW (tt) | 20.9 / 21.1 | 16.7 / 16.8 | 16.4 / 16.4 | 24.7 / 24.9 |
+| high.vds_peak_v | at most 3.4 V (ff_cold) | 2.82 / 2.82 | 2.42 / 2.41 | 2.16 / 2.14 | 3.28 / 3.28 |
+| high.zvs_pct | at most 20% | 5.1 / 5.2 | 9.4 / 9.8 | 15.0 / 15.3 | 1.5 / 1.5 |
+| high.settle_db | at most 0.1 dB (project row) | 0.014 / 0.014 | 0.063 / 0.063 | 0.065 / 0.066 | 0.003 / 0.003 |
+| high.drain_eff_pct |  | 41.3 / 41.2 | 36.1 / 35.8 | 31.1 / 30.9 | 46.3 / 46.3 |
+| high.pvdd_mw |  | 10.77 / 10.97 | 7.79 / 7.88 | 8.05 / 8.12 | 13.30 / 13.53 |
+| high.h2_dbc |  | -93 / -93 | -88 / -88 | -88 / -88 | -99 / -100 |
+| high.h3_dbc | stretch, at most -30 dBc | -25.5 / -25.5 | -28.6 / -28.6 | -30.5 / -30.7 | -22.2 / -22.2 |
+| high.gate_overdrive_v |  | 0.52 / 0.52 | 0.47 / 0.46 | 0.46 / 0.45 | 0.54 / 0.54 |
+| low.pout_dbm | -8 to -4 dBm | -5.50 / -5.52 | -6.53 / -6.57 | -7.72 / -7.76 | -4.14 / -4.14 |
+| low.eff_pct | at least 6% | 6.57 / 6.47 | 6.97 / 6.87 | 5.26 / 5.18 | 7.24 / 7.13 |
+| low.pae_pct |  | 4.10 / 4.77 | 4.31 / 5.00 | 2.62 / 3.33 | 4.90 / 5.46 |
+| low.pin_mw |  | 0.106 / 0.074 | 0.085 / 0.060 | 0.085 / 0.060 | 0.125 / 0.090 |
+| low.zvs_pct | at most 20% (tt, project row) | 18.7 / 18.8 | 20.4 / 20.6 | 24.9 / 24.9 | 13.3 / 13.3 |
+| low.settle_db | at most 0.1 dB (project row) | 0.011 / 0.009 | 0.033 / 0.031 | 0.034 / 0.033 | 0.003 / 0.003 |
+| low.pvdd_mw |  | 3.39 / 3.45 | 2.40 / 2.42 | 2.52 / 2.54 | 4.28 / 4.35 |
+| pushing.sideband_dbc | at most -30 dBc | -39.2 / -39.1 | -34.0 / -34.0 | -35.5 / -35.5 | -43.6 / -43.8 |
+| quiet.max_line_dbm | at most -60 dBm | -278 / -283 | -278 / -279 | -276 / -280 | -284 / -283 |
+| quiet.max_drain_line_dbm | at most -60 dBm (project row) | -208 / -208 | -207 / -202 | -192 / -207 | -209 / -198 |
+| quiet_low.max_line_dbm | at most -60 dBm (project row) | -288 / -296 | -285 / -289 | -290 / -296 | -292 / -292 |
+| quiet_low.max_drain_line_dbm | at most -60 dBm (project row) | -203 / -192 | -321 / -321 | -205 / -218 | -216 / -322 |
+| quiet.idle_ma (rail, standby, high range) |  | 0.924 / 0.924 | 0.447 / 0.447 | 0.699 / 0.699 | 1.161 / 1.161 |
+| quiet.idle_drain_ma (drain supply, standby, high range) |  | 12.25 / 12.25 | 5.84 / 5.84 | 9.07 / 9.07 | 15.75 / 15.75 |
+| quiet_low.idle_ma (rail, standby, low range) |  | 0.290 / 0.290 | 0.150 / 0.150 | 0.237 / 0.237 | 0.341 / 0.341 |
+| quiet_low.idle_drain_ma (drain supply, standby, low range) |  | 2.97 / 2.97 | 1.50 / 1.50 | 2.37 / 2.37 | 3.57 / 3.57 |
+| sleep.idd_ua | at most 1 uA (project row) | 0.032 / 0.035 | 0.011 / 0.013 | 0.052 / 0.055 | 0.056 / 0.056 |
+| sleep.idrain_ua | at most 1 uA (project row) | 0.0002 / 0.0003 | -0.0001 / 0.0000 | 0.0002 / 0.0003 | 0.0003 / 0.0004 |
+| sleep.leak_dbm |  | -83.4 / -85.8 | -81.1 / -83.5 | -79.3 / -81.6 | -86.7 / -89.2 |
+| wake.settle_ns | at most 100 ns (project row) | 14.3 / 11.8 | 36.0 / 29.0 | 33.6 / 30.7 | 6.5 / 5.7 |
+| wake_low.settle_ns | at most 100 ns (project row) | 11.9 / 23.3 | 23.3 / 14.3 | 32.4 / 21.3 | 5.3 / 17.6 |
+| wake.vds_peak_v | at most 3.4 V (ff_cold, project row) | 2.84 / 2.84 | 2.42 / 2.41 | 2.17 / 2.16 | 3.29 / 3.28 |
+| wake.sense_v, wake_low.sense_v | at most 0.1 V (project rows) | 0.017 / 0.017 | 0.018 / 0.018 | 0.013 / 0.013 | 0.022 / 0.022 |
+| zdrain.min_real_diff_ohm | at least 0 ohm (project row) | 13.7 / 13.7 | 13.8 / 13.8 | 13.8 / 13.8 | 13.7 / 13.7 |
+| zdrain.min_real_cm_ohm | at least 0 ohm (project row) | 5.54 / 5.54 | 5.57 / 5.57 | 5.57 / 5.57 | 5.52 / 5.52 |
+| startup.error_mv | at most 5 mV (project row) | 0.017 / 0.017 | 0.001 / 0.000 | 0.025 / 0.025 | 0.013 / 0.013 |
+| startup.vbias_op_v |  | 0.880 / 0.880 | 0.867 / 0.867 | 0.931 / 0.931 | 0.815 / 0.815 |
+| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.33 / +0.33 |  |  |  |
+| model.drain_eff_pct (model) | stretch, at least 40% (tt) | 44.0 / 43.9 |  |  |  |
+| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.6 / -39.4 |  |  |  |
 
-At tt the high range went from +6.220 dBm and 20.07% to +6.220 dBm and 20.02%. The aux mirror's larger copy of the core's diode costs 0.05 mW from the rail, awake and in standby. Standby (`en` high, carrier stopped) is what every state between bursts was before the sleep mode. Asleep both supplies now draw under 0.06 uA at every corner.
+No output moved by more than 0.06 dB and no overall efficiency by more than 0.25 points, so no row changed its status. Three moves are larger in their own terms:
+
+- The input power fell by about a quarter in both ranges (0.268 to 0.199 mW in the high range at tt), and the power-added efficiency rose with it by 0.6 to 0.7 points in the low range. The capacitance at `inp` fell from 110.5 to 73.0 fF at tt, because the schematic's 10 fF estimate for the carrier line is gone and the extracted devices leave out the kit's own overlap and fringe estimate (`pre_layout=0`) in favour of Magic's drawn wiring (design note "ribe_predrive layout").
+- The power from the 1.2 V rail rose by 0.2 mW in the high range at tt (10.77 to 10.97 mW), which is most of the 0.24 points of overall efficiency lost there. The drawn NAND outputs carry 7 to 11 fF more than the schematic's estimate, charged to the local rail at the carrier.
+- The low range's wake time rose from 11.9 to 23.3 ns at tt and from 5.3 to 17.6 ns at ff_cold, and fell at the slow corners. The carrier now overshoots its final level by about 0.15 dB at tt and 0.22 dB at ff_cold after `en` rises, following `vbias`, which the start-up kick takes to 0.95 V at tt and 1.02 V at ff_cold before it settles at 0.88 and 0.81 V, and the time is read where the overshoot falls back under 0.1 dB. The run of 34c342a's waveforms was not kept, so the overshoot was not compared. Every wake stays under a third of its 100 ns row.
 
 ## Model
 
 `ribe/model.py` solves the periodic steady state of the class-E pair from the parameters of block runs at one corner: the extracted core's switch tables, drain capacitance and gate coupling, the pre-drivers' gate waveforms and rail charge against the rail, the output network as a scikit-rf three-port, and the rail filters' response in place. The `model` bench (`ribe/model_bench.py`, decks in `benches/model/`) makes those runs through signoff, writes the parameter file, runs the model, and runs the high-range transient for the comparison. The design note "The model" gives its equations and how it was brought within the specification's 0.5 dB.
 
-The figures are from the whole sign-off run of commit a0d9bf7 in CI.
+The figures are from the whole sign-off run of commit 1e6e1b1 in CI.
 
 | Figure | Row | tt |
 |---|---|---|
-| model.pout_dbm | | 6.55 |
+| model.pout_dbm | | 6.54 |
 | model.pout_error_db | -0.5 to +0.5 dB (model_agreement) | +0.33 |
-| model.drain_eff_pct | stretch, at least 40% (drain_eff_model) | 44.0 |
-| model.eff_pct | | 22.3 |
-| model.sideband_dbc | at most -30 dBc (model_pushing, project row) | -39.6 |
+| model.drain_eff_pct | stretch, at least 40% (drain_eff_model) | 43.9 |
+| model.eff_pct | | 22.1 |
+| model.sideband_dbc | at most -30 dBc (model_pushing, project row) | -39.4 |
 
 The model's load-pull and its sweeps of the drain supply, the rail and the frequency at tt, ss_hot and ff_cold are in the datasheet, with the points that were also run on transistors.
 
 ## Sign-off
 
-The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the drawn core's DRC and LVS, and plants the faults listed in `signoff/ribe.toml` and `signoff/ribe_core.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
+The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the DRC and LVS of the three drawn blocks, each in its own configuration, and plants the faults listed in `signoff/ribe.toml`, `signoff/ribe_core.toml` and `signoff/ribe_bias.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Six planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults check of the whole sign-off run that CI made on a clean clone of commit a0d9bf7 (extracted core).
+Seven planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults checks of the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (three blocks extracted).
 
 | Fault | Slip | Item it fails |
 |---|---|---|
-| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -69.3 to -72.6 dBm at the four corners |
-| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, so the bank is off in the high range | none: the peak at ff_cold reads 3.294 V against 3.278 V without it, because the bank is only 10 fF; a listed miss |
-| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -22.0 dBc at ss_cold, and past -30 dBc at three of the four corners |
-| `rail_ports_swapped_model` | the same slip as `rail_ports_swapped`, judged on the model | `model_pushing`, -28.2 dBc at tt, because the model's in-place run of the rail filters reads their gain at 30.5 MHz as about 1 |
-| `sleep_segment1_enabled` | segment 1's NANDs keep their enable on the local rail, as before the sleep mode, so segment 1's chain runs on while Ribe sleeps | `sleep_idd`, 1651 to 2331 uA at the four corners |
+| `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -71.7 to -75.2 dBm at the four corners |
+| `bank_control_inverted` | the bank inverter takes `range` instead of its complement, in the bias's schematic and its layout alike, so the bank is off in the high range; the fault draws, extracts and merges the bias again | none: the peak at ff_cold reads 3.292 V against 3.276 V without it, because the bank is only 10 fF; a listed miss |
+| `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -22.3 dBc at ss_cold, and past -30 dBc at three of the four corners |
+| `rail_ports_swapped_model` | the same slip as `rail_ports_swapped`, judged on the model | `model_pushing`, -28.0 dBc at tt, because the model's in-place run of the rail filters reads their gain at 30.5 MHz as about 1 |
+| `sleep_segment1_enabled` | segment 1's NANDs keep their enable on the local rail, as before the sleep mode, so segment 1's chain runs on while Ribe sleeps | `sleep_idd`, 1679 to 2384 uA at the four corners |
 | `bank_plate_unconnected` | the bank cap's top plate is drawn without its via to the drain spine | `lvs:ribe_core` |
+| `bank_control_inverted_drawn` | the drawn bank inverter's gates sit on `range` while the bias's schematic keeps `range_n` | `lvs:ribe_bias` |
 
 The release check, `signoff run signoff/ribe.toml --release`, was last run on a clean clone of commit 2166ac8 and was not run for this revision. At release the pending list excuses nothing, so it would fail on the listed fault above and on `eff_low`, whose out-of-reach records signoff does not accept as written (section "Results"). No release can be cut while they stand.
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
 
-Ribe has no logic. The enable and range decode is static CMOS inside `ribe_bias`, so no logic bench, reset test or digital flow applies. The bias is a constant-gm core, a self-biased loop with a zero-current state, so the `startup` bench shows its start-up at every corner from a rail that ramps over 1 us and from one already up with the core held off by a testbench device, and its project row holds `vbias` and `vbias_aux` within 5 mV of their operating point at 1.5 us, with the start-up let go (0.025 mV worst in the whole sign-off run of commit a0d9bf7). The benches `wake` and `wake_low` start the bias from sleep, where the core sits at zero current, with the carrier running in each range, and their rows hold the start-up's `sense` node low at the end of the run. Stability is shown by the `quiet` and `quiet_low` benches, which run with the bias live. With the carrier off and both switches sitting at the bias with gain, it starts from the DC operating point, kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides. The measurement refuses a `quiet` run whose supply currents still move across the kept window.
+Ribe has no logic. The enable and range decode is static CMOS inside `ribe_bias`, so no logic bench, reset test or digital flow applies. The bias is a constant-gm core, a self-biased loop with a zero-current state, so the `startup` bench shows its start-up at every corner from a rail that ramps over 1 us and from one already up with the core held off by a testbench device, and its project row holds `vbias` and `vbias_aux` within 5 mV of their operating point at 1.5 us, with the start-up let go (0.025 mV worst in the whole sign-off run of commit 1e6e1b1). The benches `wake` and `wake_low` start the bias from sleep, where the core sits at zero current, with the carrier running in each range, and their rows hold the start-up's `sense` node low at the end of the run. Stability is shown by the `quiet` and `quiet_low` benches, which run with the bias live. With the carrier off and both switches sitting at the bias with gain, it starts from the DC operating point, kicks one drain with 10 fC before the kept window and reads the largest line at the load and at both drains. The drains are read as well as the load because the balun cancels a common-mode oscillation of the two sides. The measurement refuses a `quiet` run whose supply currents still move across the kept window.
 
 ## Use
 
@@ -210,7 +250,7 @@ make plots      # the datasheet's waveform, spectrum and pushing plots from runs
 make ruggedness # the high range at ff_cold into VSWR 2:1 at eight phases and 3:1 at the worst two, with the model: doc/ruggedness.csv and .png (make -j2 ruggedness)
 ```
 
-The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit a0d9bf7 with a copy of shared beside it and an empty HOME took about 34 minutes on 8 cores with nothing else running (the sign-off's spec check 748 s and its faults check 865 s, the sleep fault's 800-cycle runs the longest), passed 202 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_core`, and exited 0. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
+The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit 1e6e1b1 with a copy of shared beside it and an empty HOME took 28 minutes on 8 cores, with two simulations of `make ruggedness` running beside it (the sign-off's spec check 770 s and its faults check 787 s), passed 233 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_bias`, `ribe_core` and `ribe_predrive`, and exited 0. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
 
 `make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. `make ruggedness` runs 19 whole-circuit runs at ff_cold into mismatched loads and the model bench, about 24 minutes at `-j2` on commit e15f5a9, and writes `doc/ruggedness.csv` and `doc/ruggedness.png`. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 

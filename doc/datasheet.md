@@ -84,67 +84,69 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 | ss_hot | ss | 1.08 | 85 | wcs | 0.80 / 0.285 |
 | ff_cold | ff | 1.32 | -20 | bcs | 0.90 / 0.315 |
 
-The column "From" says what was simulated. "Extracted" means `ribe_core` from its drawn layout with its wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the other four blocks as schematics with estimated wire loads. signoff words these figures "on the schematic" because four of the five blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
+The column "From" says what was simulated. "Extracted" means `ribe_core`, `ribe_bias` and `ribe_predrive` from their drawn layouts with their wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the rail filters and the output network as schematics. signoff words these figures "on the schematic" because those two blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run that CI made on a clean clone of commit a0d9bf7 (`signoff run signoff/ribe.toml`). The commits after it change only documents.
-- P: the runs made for this datasheet on commit 648dad8, each named where it is quoted. The circuit has changed since only in the bias and its sleep gating, which the input does not see.
+- W: the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`). The commits after it change only documents.
+- P: the runs made for this datasheet on commit 1e6e1b1, each named where it is quoted.
+
+The section "Core alone drawn and three blocks drawn" below sets these figures beside those of the whole sign-off run of commit 34c342a, in which only the core was drawn.
 
 Limits marked "project" are the project's own rows and limits marked "stretch" gate nothing. The bold figures miss their row and stand on `signoff/pending`.
 
 | Figure | Bench figure | Min | Typ | Max | Unit | Limit | From | Run |
 |---|---|---|---|---|---|---|---|---|
 | **High range**, `range` = 1, `en` = 1 | | | | | | | | |
-| Output power | `high.pout_dbm` | 4.13 (ss_hot) | 6.22 | 7.22 (ff_cold) | dBm | at least 4 | extracted | W |
-| Overall efficiency | `high.eff_pct` | 15.8 (ss_hot) | 20.0 | 21.3 (ff_cold) | % | at least 15 | extracted | W |
-| Power-added efficiency | `high.pae_pct` | 14.5 (ss_hot) | 18.7 | 20.0 (ff_cold) | % |  | extracted | W |
-| Input power into `inp` and `inn` | `high.pin_mw` | 0.213 (ss_hot) | 0.268 | 0.321 (ff_cold) | mW |  | extracted | W |
-| Drain efficiency | `high.drain_eff_pct` | 31.1 (ss_hot) | 41.3 | 46.3 (ff_cold) | % |  | extracted | W |
-| Total DC power | `high.pdc_mw` | 16.4 (ss_hot) | 20.9 | 24.7 (ff_cold) | mW | at most 25 at tt | extracted | W |
-| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.79 (ss_cold) | 10.77 | 13.30 (ff_cold) | mW |  | extracted | W |
-| Power from the drain supply | `high.pdrain_mw` | 8.30 (ss_hot) | 10.14 | 11.39 (ff_cold) | mW |  | extracted | W |
-| Peak drain voltage | `high.vds_peak_v` | 2.16 (ss_hot) | 2.82 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold | extracted | W |
-| Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.5 (ff_cold) | 5.1 | 15.0 (ss_hot) | % | at most 20 | extracted | W |
-| Second harmonic, matched pair | `high.h2_dbc` | -99 (ff_cold) | -93 | -88 (ss_hot) | dBc |  | extracted | W |
-| Third harmonic | `high.h3_dbc` | -30.5 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
-| Carrier change over the kept window | `high.settle_db` | 0.003 (ff_cold) | 0.014 | 0.065 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
-| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.46 (ss_hot) | 0.52 | 0.54 (ff_cold) | V |  | extracted | W |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.6 (ff_cold) | -39.2 | -34.0 (ss_cold) | dBc | at most -30 | extracted | W |
+| Output power | `high.pout_dbm` | 4.08 (ss_hot) | 6.21 | 7.21 (ff_cold) | dBm | at least 4 | extracted | W |
+| Overall efficiency | `high.eff_pct` | 15.6 (ss_hot) | 19.8 | 21.1 (ff_cold) | % | at least 15 | extracted | W |
+| Power-added efficiency | `high.pae_pct` | 14.6 (ss_hot) | 18.8 | 20.2 (ff_cold) | % |  | extracted | W |
+| Input power into `inp` and `inn` | `high.pin_mw` | 0.156 (ss_hot) | 0.199 | 0.239 (ff_cold) | mW |  | extracted | W |
+| Drain efficiency | `high.drain_eff_pct` | 30.9 (ss_hot) | 41.2 | 46.3 (ff_cold) | % |  | extracted | W |
+| Total DC power | `high.pdc_mw` | 16.4 (ss_hot) | 21.1 | 24.9 (ff_cold) | mW | at most 25 at tt | extracted | W |
+| Power from the 1.2 V rail, steady | `high.pvdd_mw` | 7.88 (ss_cold) | 10.97 | 13.53 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `high.pdrain_mw` | 8.28 (ss_hot) | 10.14 | 11.38 (ff_cold) | mW |  | extracted | W |
+| Peak drain voltage | `high.vds_peak_v` | 2.14 (ss_hot) | 2.82 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold | extracted | W |
+| Drain voltage at turn-on, share of its peak, worst segment and side | `high.zvs_pct` | 1.5 (ff_cold) | 5.2 | 15.3 (ss_hot) | % | at most 20 | extracted | W |
+| Second harmonic, matched pair | `high.h2_dbc` | -100 (ff_cold) | -93 | -88 (ss_hot) | dBc |  | extracted | W |
+| Third harmonic | `high.h3_dbc` | -30.7 (ss_hot) | -25.5 | -22.2 (ff_cold) | dBc | at most -30 (stretch) | extracted | W |
+| Carrier change over the kept window | `high.settle_db` | 0.003 (ff_cold) | 0.014 | 0.066 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Gate overdrive above the bias | `high.gate_overdrive_v` | 0.45 (ss_hot) | 0.52 | 0.54 (ff_cold) | V |  | extracted | W |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `pushing.sideband_dbc` | -43.8 (ff_cold) | -39.1 | -34.0 (ss_cold) | dBc | at most -30 | extracted | W |
 | **Low range**, `range` = 0, `en` = 1 | | | | | | | | |
-| Output power | `low.pout_dbm` | -7.72 (ss_hot) | -5.50 | -4.14 (ff_cold) | dBm | -8 to -4 | extracted | W |
-| Overall efficiency | `low.eff_pct` | **5.26** (ss_hot) | 6.57 | 7.24 (ff_cold) | % | at least 6 | extracted | W |
-| Power-added efficiency | `low.pae_pct` | 2.62 (ss_hot) | 4.10 | 4.90 (ff_cold) | % |  | extracted | W |
-| Input power into `inp` and `inn` | `low.pin_mw` | 0.085 (ss_cold) | 0.106 | 0.125 (ff_cold) | mW |  | extracted | W |
-| Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.40 (ss_cold) | 3.39 | 4.28 (ff_cold) | mW |  | extracted | W |
-| Power from the drain supply | `low.pdrain_mw` | 0.70 (ss_hot) | 0.89 | 1.05 (ff_cold) | mW |  | extracted | W |
-| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 13.3 (ff_cold) | 18.7 | 24.9 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
-| Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.011 | 0.034 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
+| Output power | `low.pout_dbm` | -7.76 (ss_hot) | -5.52 | -4.14 (ff_cold) | dBm | -8 to -4 | extracted | W |
+| Overall efficiency | `low.eff_pct` | **5.18** (ss_hot) | 6.47 | 7.13 (ff_cold) | % | at least 6 | extracted | W |
+| Power-added efficiency | `low.pae_pct` | 3.33 (ss_hot) | 4.77 | 5.46 (ff_cold) | % |  | extracted | W |
+| Input power into `inp` and `inn` | `low.pin_mw` | 0.060 (ss_hot) | 0.074 | 0.090 (ff_cold) | mW |  | extracted | W |
+| Power from the 1.2 V rail, steady | `low.pvdd_mw` | 2.42 (ss_cold) | 3.45 | 4.35 (ff_cold) | mW |  | extracted | W |
+| Power from the drain supply | `low.pdrain_mw` | 0.69 (ss_hot) | 0.89 | 1.05 (ff_cold) | mW |  | extracted | W |
+| Drain voltage at turn-on, share of its peak | `low.zvs_pct` | 13.3 (ff_cold) | 18.8 | 24.9 (ss_hot) | % | at most 20 at tt (project) | extracted | W |
+| Carrier change over the kept window | `low.settle_db` | 0.003 (ff_cold) | 0.009 | 0.033 (ss_hot) | dB | at most 0.1 (project) | extracted | W |
 | **Asleep**, `en` = 0, carrier running, high-range drain supply | | | | | | | | |
-| Current from the 1.2 V rail | `sleep.idd_ua` | 0.011 (ss_cold) | 0.032 | 0.056 (ff_cold) | uA | at most 1 (project) | extracted | W |
-| Current from the drain supply | `sleep.idrain_ua` | -0.0001 (ss_cold) | 0.0002 | 0.0003 (ff_cold) | uA | at most 1 (project) | extracted | W |
-| Carrier leaking to the load | `sleep.leak_dbm` | -86.7 (ff_cold) | -83.4 | -79.3 (ss_hot) | dBm |  | extracted | W |
+| Current from the 1.2 V rail | `sleep.idd_ua` | 0.013 (ss_cold) | 0.035 | 0.056 (ff_cold) | uA | at most 1 (project) | extracted | W |
+| Current from the drain supply | `sleep.idrain_ua` | 0.0000 (ss_cold) | 0.0003 | 0.0004 (ff_cold) | uA | at most 1 (project) | extracted | W |
+| Carrier leaking to the load | `sleep.leak_dbm` | -89.2 (ff_cold) | -85.8 | -81.6 (ss_hot) | dBm |  | extracted | W |
 | **Waking**, `en` rising with the carrier running | | | | | | | | |
-| Time to within 0.1 dB of the final level, high range | `wake.settle_ns` | 6.5 (ff_cold) | 14.3 | 36.0 (ss_cold) | ns | at most 100 (project) | extracted | W |
-| Time to within 0.1 dB of the final level, low range | `wake_low.settle_ns` | 5.3 (ff_cold) | 11.9 | 32.4 (ss_hot) | ns | at most 100 (project) | extracted | W |
-| Peak drain voltage over the wake, high range | `wake.vds_peak_v` | 2.17 (ss_hot) | 2.84 | 3.29 (ff_cold) | V | at most 3.4 at ff_cold (project) | extracted | W |
+| Time to within 0.1 dB of the final level, high range | `wake.settle_ns` | 5.7 (ff_cold) | 11.8 | 30.7 (ss_hot) | ns | at most 100 (project) | extracted | W |
+| Time to within 0.1 dB of the final level, low range | `wake_low.settle_ns` | 14.3 (ss_cold) | 23.3 | 23.3 (tt) | ns | at most 100 (project) | extracted | W |
+| Peak drain voltage over the wake, high range | `wake.vds_peak_v` | 2.16 (ss_hot) | 2.84 | 3.28 (ff_cold) | V | at most 3.4 at ff_cold (project) | extracted | W |
 | **Standby**, `en` = 1, carrier held low | | | | | | | | |
 | Current from the 1.2 V rail, high range | `quiet.idle_ma` | 0.447 (ss_cold) | 0.924 | 1.161 (ff_cold) | mA |  | extracted | W |
 | Current from the drain supply, high range | `quiet.idle_drain_ma` | 5.84 (ss_cold) | 12.25 | 15.75 (ff_cold) | mA |  | extracted | W |
 | Current from the 1.2 V rail, low range | `quiet_low.idle_ma` | 0.150 (ss_cold) | 0.290 | 0.341 (ff_cold) | mA |  | extracted | W |
 | Current from the drain supply, low range | `quiet_low.idle_drain_ma` | 1.50 (ss_cold) | 2.97 | 3.57 (ff_cold) | mA |  | extracted | W |
-| Largest line at the load, 50 MHz to 10 GHz, one drain kicked, high range | `quiet.max_line_dbm` | -284 (ff_cold) | -278 | -276 (ss_hot) | dBm | at most -60 | extracted | W |
-| Largest line at either drain, high range | `quiet.max_drain_line_dbm` | -209 (ff_cold) | -208 | -192 (ss_hot) | dBm | at most -60 (project) | extracted | W |
-| Largest line at the load, low range | `quiet_low.max_line_dbm` | -292 (ff_cold) | -288 | -285 (ss_cold) | dBm | at most -60 (project) | extracted | W |
-| Largest line at either drain, low range | `quiet_low.max_drain_line_dbm` | -321 (ss_cold) | -203 | -203 (tt) | dBm | at most -60 (project) | extracted | W |
+| Largest line at the load, 50 MHz to 10 GHz, one drain kicked, high range | `quiet.max_line_dbm` | -283 (ff_cold) | -283 | -279 (ss_cold) | dBm | at most -60 | extracted | W |
+| Largest line at either drain, high range | `quiet.max_drain_line_dbm` | -208 (tt) | -208 | -198 (ff_cold) | dBm | at most -60 (project) | extracted | W |
+| Largest line at the load, low range | `quiet_low.max_line_dbm` | -296 (ss_hot) | -296 | -289 (ss_cold) | dBm | at most -60 (project) | extracted | W |
+| Largest line at either drain, low range | `quiet_low.max_drain_line_dbm` | -322 (ff_cold) | -192 | -192 (tt) | dBm | at most -60 (project) | extracted | W |
 | Lowest real part at the drains, differential, 10 MHz to 10 GHz | `zdrain.min_real_diff_ohm` | 13.7 (ff_cold) | 13.7 | 13.8 (ss_cold) | ohm | at least 0 (project) | extracted | W |
 | Lowest real part at the drains, common mode | `zdrain.min_real_cm_ohm` | 5.52 (ff_cold) | 5.54 | 5.57 (ss_cold) | ohm | at least 0 (project) | extracted | W |
 | **Bias start-up** | | | | | | | | |
 | `vbias` | `startup.vbias_op_v` | 0.815 (ff_cold) | 0.880 | 0.931 (ss_hot) | V |  | extracted | W |
-| Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0005 (ss_cold) | 0.017 | 0.025 (ss_hot) | mV | at most 5 (project) | extracted | W |
+| Distance from the operating point at 1.5 us, ramped or already-up rail | `startup.error_mv` | 0.0003 (ss_cold) | 0.017 | 0.025 (ss_hot) | mV | at most 5 (project) | extracted | W |
 | Start-up's `sense` node at the end of the wake, larger of the two ranges | `wake.sense_v`, `wake_low.sense_v` | 0.013 (ss_hot) | 0.017 | 0.022 (ff_cold) | V | at most 0.1 (project) | extracted | W |
-| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -61.5 | | -42.8 | dBc | at most -40 (stretch) | extracted | W |
+| Second harmonic, 8 mismatch samples at tt | `high.h2_dbc` | -62.9 | | -40.5 | dBc | at most -40 (stretch) | extracted | W |
 | **Carrier input** | | | | | | | | |
-| Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 107.9 (ss_hot) | 110.5 | 112.9 (ff_cold) | fF | | extracted | P |
-| Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 101.0 (ss_hot) | 103.7 | 106.3 (ff_cold) | fF | | extracted | P |
+| Capacitance at `inp`, carrier held low | `input.cin_low_ff` | 70.9 (ss_hot) | 73.0 | 75.1 (ff_cold) | fF | | extracted | P |
+| Capacitance at `inp`, carrier held high | `input.cin_high_ff` | 70.6 (ss_hot) | 73.0 | 75.4 (ff_cold) | fF | | extracted | P |
 
 Three notes on the figures:
 
@@ -154,16 +156,16 @@ Three notes on the figures:
 
 ### Input capacitance
 
-The capacitance is the imaginary part of the small-signal admittance at `inp` at 2.44 GHz, divided by the angular frequency, with both carrier inputs held at a DC level through 50 ohm, the high range selected and the drains at `vdrain_high`. `inn` was not measured, but the two sides are the same circuit. It contains the four NAND inputs of one side and the 10 fF wire load estimated for the carrier line. The runs are `signoff sim signoff/ribe.toml input --corner CORNER --samples 0 --out build/plots/input` (tt) and `--out build/plots/input_CORNER` (the others), bench `benches/input.sp`, on the circuit of commit 648dad8 (P).
+The capacitance is the imaginary part of the small-signal admittance at `inp` at 2.44 GHz, divided by the angular frequency, with both carrier inputs held at a DC level through 50 ohm, the high range selected and the drains at `vdrain_high`. `inn` was not measured, but the two sides are one drawing and its mirror image. It contains the four extracted NAND inputs of one side and the drawn carrier bus across them. The runs are `signoff sim signoff/ribe.toml input --corner CORNER --samples 0 --out build/runs/input_CORNER`, bench `benches/input.sp`, on commit 1e6e1b1 (P).
 
 | Corner | Carrier held low (fF) | Carrier held high (fF) |
 |---|---|---|
-| tt | 110.5 | 103.7 |
-| ss_cold | 109.2 | 102.3 |
-| ss_hot | 107.9 | 101.0 |
-| ff_cold | 112.9 | 106.3 |
+| tt | 73.0 | 73.0 |
+| ss_cold | 71.6 | 71.5 |
+| ss_hot | 70.9 | 70.6 |
+| ff_cold | 75.1 | 75.4 |
 
-With the 50 ohm source of the benches this is a time constant of under 6 ps, against the carrier's 30 ps edges. The figures are taken at the two static states. While the carrier switches, each NAND input also carries the Miller charge of its output swing, which this bench does not see.
+With the pre-drivers drawn the capacitance at tt fell from 110.5 fF (the same bench on commit 648dad8, core alone drawn) to 73.0 fF. The schematic's 10 fF estimate for the carrier line is gone, and the extracted devices leave out the kit's own estimate of overlap and fringe capacitance (`pre_layout=0`, about 36 fF on the four carrier gates) in favour of the drawn wiring (design note "ribe_predrive layout"). The two static states now read the same within 0.3 fF. With the 50 ohm source of the benches this is a time constant of under 4 ps, against the carrier's 30 ps edges. The figures are taken at the two static states. While the carrier switches, each NAND input also carries the Miller charge of its output swing, which this bench does not see.
 
 ### Standby, sleep and what a burst costs
 
@@ -173,19 +175,19 @@ Between bursts Ribe can wait in standby or asleep. In standby (`en` = 1, carrier
 |---|---|---|---|
 | standby, high range | tt / ss_cold / ss_hot / ff_cold | 0.924 / 0.447 / 0.699 / 1.161 | 12.25 / 5.84 / 9.07 / 15.75 |
 | standby, low range | tt / ss_cold / ss_hot / ff_cold | 0.290 / 0.150 / 0.237 / 0.341 | 2.97 / 1.50 / 2.37 / 3.57 |
-| asleep, high-range drain | tt / ss_cold / ss_hot / ff_cold | 0.000032 / 0.000011 / 0.000052 / 0.000056 | under 0.000001 at every corner |
+| asleep, high-range drain | tt / ss_cold / ss_hot / ff_cold | 0.000035 / 0.000013 / 0.000055 / 0.000056 | under 0.000001 at every corner |
 
-The sleep currents are averages over carrier cycles 480 to 800 of an 800-cycle transient that starts asleep, and the bench refuses a run whose current still moves by more than 0.1 uA across that window. The drain supply's figure reads -0.07 nA at ss_cold, which is numerical. ngspice's own operating point of the sleeping circuit does not converge (the core's nodes sit at zero current) and falls back to a transient one, which is why no figure is read from it. No pad or ESD device is in the circuit, so their leakage is not counted.
+The sleep currents are averages over carrier cycles 480 to 800 of an 800-cycle transient that starts asleep, and the bench refuses a run whose current still moves by more than 0.1 uA across that window. ngspice's own operating point of the sleeping circuit does not converge (the core's nodes sit at zero current) and falls back to a transient one, which is why no figure is read from it. No pad or ESD device is in the circuit, so their leakage is not counted.
 
-As an example, take a 1 ms burst in the high range every 100 ms at tt (a duty cycle of 1%). The burst itself takes 20.9 mW for 1 ms, 20.9 uJ. The 99 ms between bursts cost the following, and the average power follows from the sum.
+As an example, take a 1 ms burst in the high range every 100 ms at tt (a duty cycle of 1%). The burst itself takes 21.1 mW for 1 ms, 21.1 uJ. The 99 ms between bursts cost the following, and the average power follows from the sum.
 
 | Between bursts | Energy in 99 ms | Average power over 100 ms |
 |---|---|---|
-| asleep, both supplies up | 0.004 uJ | 0.209 mW |
+| asleep, both supplies up | 0.004 uJ | 0.211 mW |
 | standby, both supplies up | 1,140 uJ (11.5 mW) | 11.6 mW |
 | standby, drain supply switched off | 110 uJ (1.11 mW) | 1.31 mW |
 
-Waking takes at most 36 ns at any corner (`wake.settle_ns`), which is 0.8 nJ at the burst's power, so sleeping between bursts costs nothing that these figures can show. Standby with the drain supply left on costs 55 times the burst itself.
+Waking takes at most 31 ns at any corner (`wake.settle_ns`), which is 0.65 nJ at the burst's power, so sleeping between bursts costs nothing that these figures can show. Standby with the drain supply left on costs 54 times the burst itself.
 
 ## Typical curves
 
@@ -321,8 +323,8 @@ Ribe waits between bursts asleep, with both supplies up and the carrier free to 
 
 1. Bring up the 1.2 V rail and the drain supply with `en` low. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst. Asleep both supplies draw under 0.06 uA at every corner.
 2. Set `range` for the next burst and move the drain supply to its level (table below). Asleep this costs nothing, and the order does not matter.
-3. Raise `en` about 40 ns before the burst's first symbol. The bias starts from zero, and the carrier at the load is within 0.1 dB of its final level 14 ns (tt) to 36 ns (ss_cold) after `en` in the high range and 12 to 32 ns in the low range. The carrier may already be running when `en` rises. During the wake the drain peaks at 3.29 V at ff_cold, 11 mV above steady operation and inside the 3.4 V limit.
-4. At the end of the burst, lower `en`. With the carrier still running, the output falls 60 dB within 2.5 ns at every corner and then leaks -79 to -87 dBm to the load.
+3. Raise `en` about 40 ns before the burst's first symbol. The bias starts from zero, and the carrier at the load is within 0.1 dB of its final level 12 ns (tt) to 31 ns (ss_hot) after `en` in the high range and 14 to 23 ns in the low range. The carrier may already be running when `en` rises. During the wake the drain peaks at 3.28 V at ff_cold, 8 mV above steady operation and inside the 3.4 V limit.
+4. At the end of the burst, lower `en`. With the carrier still running, the output falls 60 dB within 2.5 ns at every corner and then leaks -82 to -89 dBm to the load.
 
 Standby, with `en` high and the carrier stopped, is the old way to wait and costs the drain supply's 12 mA at tt (section "Standby, sleep and what a burst costs"). If the carrier is stopped while `en` is high, it starts again within 0.07 dB of its final level by cycle 80 (33 ns) at every corner. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
 
@@ -346,7 +348,7 @@ With the carrier running, the output follows the drain ramp and settles as the r
 
 ### The 1.2 V rail
 
-The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.0 mA at tt and about 10 mA at ff_cold, and in the low range about 2.8 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
+The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.1 mA at tt and about 10 mA at ff_cold, and in the low range about 2.9 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
 
 Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -34.0 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 80 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The local filter is 10 ohm and 1.85 nF, the same 18 ns as the 5 ohm and 3.7 nF before, whose rejection at 30.5 MHz the second design review put at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
 
