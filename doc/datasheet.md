@@ -191,19 +191,19 @@ Waking takes at most 31 ns at any corner (`wake.settle_ns`), which is 0.65 nJ at
 
 ## Typical curves
 
-The three plots below are made by `make plots`, which runs the benches `high`, `pushing` and `input` at tt into `build/plots/BENCH` (`signoff sim signoff/ribe.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`, extracted core) and then the plot scripts.
+The three plots below are made by `make plots`, which runs the benches `high`, `pushing` and `input` at tt into `build/plots/BENCH` (`signoff sim signoff/ribe.toml BENCH --corner tt --samples 0 --out build/plots/BENCH`, three blocks extracted) and then the plot scripts. Run P of these plots is `make plots` on commit 1e6e1b1.
 
 ![Drain, gate and bias waveforms, high range, tt](waveforms_tt.png)
 
-*Drains, segment 1 gates and `vbias` over carrier cycles 398 to 400, high range, tt, run P on commit 648dad8. Made by `doc/plot_waveforms.py` from `build/plots/high/spec/high/tt/high.dat`.* Each drain peaks at 2.82 V and rests at 0.08 to 0.15 V while its switch conducts. The gate rises through `vbias` (0.873 V on average) as the drain reaches the bottom of its fall, at 0.15 V, which is the 5% of `high.zvs_pct`. The gate swings from 0.32 to 1.39 V. These two cycles differ from the two before them by under 0.7 mV.
+*Drains, segment 1 gates and `vbias` over carrier cycles 398 to 400, high range, tt, run P. Made by `doc/plot_waveforms.py` from `build/plots/high/spec/high/tt/high.dat`.* Each drain peaks at 2.81 V and rests at 0.08 to 0.16 V while its switch conducts. The gate rises through `vbias` (0.873 V on average) as the drain reaches the bottom of its fall, at 0.15 V, which is the 5% of `high.zvs_pct`. The gate swings from 0.32 to 1.39 V. These two cycles differ from the two before them by under 0.1 mV.
 
 ![Spectrum at the load, high range, tt](spectrum_tt.png)
 
-*Spectrum at the load from 0 to 10 GHz over kept cycles 80 to 400, high range, tt, with the carrier and its harmonics marked. Made by `doc/plot_spectrum.py` from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum` (Hann window, 7.625 MHz bins).* The third harmonic is the largest at -25.5 dBc (run P on commit 648dad8). The even harmonics of the matched pair cancel in the balun. The floor near -140 dBm is the simulation's numerical floor.
+*Spectrum at the load from 0 to 10 GHz over kept cycles 80 to 400, high range, tt, with the carrier and its harmonics marked. Made by `doc/plot_spectrum.py` from `build/plots/high/spec/high/tt/high.dat` with `ribe.spectrum` (Hann window, 7.625 MHz bins).* The third harmonic is the largest at -25.5 dBc (run P). The even harmonics of the matched pair cancel in the balun. The floor near -140 dBm is the simulation's numerical floor.
 
 ![Supply pushing sidebands, tt](pushing_tt.png)
 
-*Spectrum at the load within 100 MHz of the carrier with 50 mV at 30.5 MHz on `vdd`, high range, tt. Made by `doc/plot_pushing.py` from `build/plots/pushing/spec/pushing/tt/pushing.dat`.* The 30.5 MHz sidebands are at -39.1 dBc on both sides, and the second-order ones at 61 MHz near -78 dBc (run P on commit 648dad8). The Hann window spreads every line into its two neighbouring bins at -6 dB, which gives the lines at 7.6 MHz beside the carrier and at 22.9 and 38.1 MHz beside the sidebands.
+*Spectrum at the load within 100 MHz of the carrier with 50 mV at 30.5 MHz on `vdd`, high range, tt. Made by `doc/plot_pushing.py` from `build/plots/pushing/spec/pushing/tt/pushing.dat`.* The 30.5 MHz sidebands are at -39.1 and -39.2 dBc, and the second-order ones at 61 MHz near -77 dBc (run P). The Hann window spreads every line into its two neighbouring bins at -6 dB, which gives the lines at 7.6 MHz beside the carrier and at 22.9 and 38.1 MHz beside the sidebands.
 
 ## Model figures and curves
 
