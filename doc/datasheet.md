@@ -14,20 +14,20 @@ The design notes under `doc/notes` give the reasons for each value, and the desi
 
 ```
  vdd (1.2 V) ---> ribe_rail (x2) ---> vlocal_p, vlocal_n
-                  ribe_bias --------> vbias, vbias_aux, en_main, en_aux, bank
+                  ribe_bias (drawn) > vbias, vbias_aux, en_main, en_aux, bank
  en, range -----> ribe_bias
 
- inp --> ribe_predrive (x4) --+                                            vdrain
-                              +--> ribe_core (drawn) --> drain_p, drain_n --> ribe_network --> rfout
- inn --> ribe_predrive (x4) --+    last inverters, coupling caps,              feed coils, L-matches,
+ inp --> ribe_predrive ------+                                              vdrain
+         (drawn, 8 NANDs)    +---> ribe_core (drawn) --> drain_p, drain_n --> ribe_network --> rfout
+ inn --> ribe_predrive ------+     last inverters, coupling caps,              feed coils, L-matches,
                                    gate returns, switches, banks               balun
 ```
 
 | Block | Contents |
 |---|---|
 | `ribe_rail` | 10 ohm rppd and 1.85 nF of cap_cmim from `vdd` to each side's local rail (18 ns) |
-| `ribe_bias` | constant-gm core with its start-up, mirrored from both local rails into two threshold replicas (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), sleep, enable and range decode |
-| `ribe_predrive` | NAND of the carrier and a segment enable, one per segment |
+| `ribe_bias` | constant-gm core with its start-up, mirrored from both local rails into two threshold replicas (`vbias` for segment 1, `vbias_aux` for segments 2 to 4), sleep, enable and range decode (drawn) |
+| `ribe_predrive` | NAND of the carrier and a segment enable for each of the eight segments, the n side's four the mirror image of the p side's (drawn) |
 | `ribe_core` | last inverters, coupling capacitors, gate returns, switch segments, segment 1 series resistors, drain banks (drawn, with the last inverters' ground on a pin of its own, `vss_drive`, tied to `vss` at the top level) |
 | `ribe_network` | feed coils, L-match coils, shunt capacitor across the pair, balun with its secondary capacitor in series with the load |
 
@@ -371,7 +371,7 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 ## Not covered
 
 - The coils are written as ideal inductors with Q = 12 at 2.44 GHz. Their self-resonance, substrate loss and layout are not modelled.
-- The pre-driver, bias, rail and network are simulated as schematics with estimated wire loads.
+- The rail filters and the network are simulated as schematics, and the routes between the drawn blocks as a 5 fF estimate on each NAND output.
 - No ESD, pad or package parasitic is included.
 - At transistor level only 2.44 GHz has been run, and loads other than 50 ohm only at ff_cold (section "Ruggedness").
 - No noise analysis has been run.

@@ -84,7 +84,9 @@ The bias and the pre-drivers were merged into one tree and run with all three bl
 | wake, ss_cold | settle_ns | 36.0 | 29.0 |
 | sleep, ss_hot | idd_ua | 0.052 | 0.055 |
 
-The start-up bench at tt met its rows with `vbias` at 0.880 V and `vbias_aux` at 0.895 V. Every `high` and `low` run above settled within its 0.1 dB row (at most 0.066 dB, `high` at ss_hot). One cycle of `high` at ss_hot (cycle 398) shows each drain from 0.18 to 2.14 V, segment 1's gates from 0.45 to 1.37 V and `vbias` flat at 0.92 V, with each gate rising through `vbias` as its drain reaches its floor.
+The start-up bench at tt met its rows with `vbias` at 0.880 V and `vbias_aux` at 0.895 V.
+
+In the whole sign-off run of commit 1e6e1b1 (README, section "Core alone drawn and three blocks drawn"), the low range's wake took 23.3 ns at tt and 17.6 ns at ff_cold, against 11.9 and 5.3 ns with the core alone drawn, and less than before at the slow corners. Its waveforms show why. After `en` rises, the start-up kick takes `vbias` to 0.95 V at tt and 1.02 V at ff_cold, above its final 0.88 and 0.81 V, and the carrier follows it up to 0.15 dB (tt) and 0.22 dB (ff_cold) over its final level. The time is read where that overshoot falls back under 0.1 dB. The waveforms of the core-alone run were not kept, so whether the overshoot grew with the drawn bias was not checked. Every wake stays under a third of its 100 ns row. Every `high` and `low` run above settled within its 0.1 dB row (at most 0.066 dB, `high` at ss_hot). One cycle of `high` at ss_hot (cycle 398) shows each drain from 0.18 to 2.14 V, segment 1's gates from 0.45 to 1.37 V and `vbias` flat at 0.92 V, with each gate rising through `vbias` as its drain reaches its floor.
 
 ## The planted bank fault
 
