@@ -37,9 +37,10 @@ set num_threads=1
 save v(rfout) i(vload) v(xdut.drain_p) v(xdut.drain_n) v(xdut.xcore.g_p1) v(xdut.xcore.g_n1)
 + v(xdut.xcore.g_p2) v(xdut.xcore.g_n2) v(xdut.vbias) v(xdut.vlocal_p) v(xdut.vlocal_n)
 + v(vdd_src) i(vvdd) v(vdrain_src) i(vvdrain)
-* Steps held to 2 ps, because at 4 ps the kit's MOS stopped with 'timestep too small'
-* at inp in one run (0.84 V drain, 0 degrees) once the pre-drivers were drawn.
-tran 2p 163.9344n 0 2p
+* Steps held to 1 ps. With the pre-drivers drawn, the kit's MOS stopped with 'timestep
+* too small' at inp in one load at 4 ps and in another at 2 ps, and 4 ps read the peak
+* about 8 mV low.
+tran 2p 163.9344n 0 1p
 let rfout = v(rfout)
 let iload = i(vload)
 let drain_p = v(xdut.drain_p)

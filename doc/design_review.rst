@@ -7,7 +7,7 @@ and the run that covers it. Runs that do not exist yet name the work that brings
 entry's figures name their run or are from the whole sign-off run of its time, with ``ribe_core``
 extracted and the other blocks as schematics. Entries 1 to 17 were written against the whole
 sign-off run of commit 67271e6, entries 30 to 36 against runs on commits 3d87fa1 to a0d9bf7
-(design note "Sleep mode" and the README), and entries 37 to 40 against the runs named in them, with
+(design note "Sleep mode" and the README), and entries 37 to 42 against the runs named in them, with
 the bias or the pre-drivers drawn.
 
 .. list-table::
@@ -401,3 +401,22 @@ whole sign-off run of commit 648dad8.
        in ``high`` at tt by 0.16 mW.
      - The current-density table of the design note "ribe_predrive layout"; ``seg1_skew`` in
        ``signoff/ribe_predrive.toml``; ``high`` at tt (19.78% on commit 7ff6388).
+   * - 41
+     - Ruggedness. Into VSWR 2:1 at ff_cold with the 0.90 V drain, four of eight phases take the
+       drain above the 3.4 V stress limit, up to 3.641 V at 45 degrees, and VSWR 3:1 reaches
+       3.77 V. The rows judge a 50 ohm load alone, where the peak is 3.28 V.
+     - high
+     - None kept. Three changes held the peak and each made another row miss: feed coils of
+       9.6 nH (``function_low`` 25.0% at tt), the same with a weaker segment 1 pull-up
+       (``pout_high`` +3.90 dBm at ss_hot) and a 5.5 um bank (``function_low`` 21.3% at tt).
+       Every phase of VSWR 2:1 holds under the limit up to a 0.84 V drain supply, and 0.83 V
+       also between the eight phases.
+     - ``make ruggedness`` (``doc/ruggedness.csv``); ``ruggedness_vswr2`` on
+       ``signoff/pending``; design note "Ruggedness into a mismatched load".
+   * - 42
+     - With the pre-drivers drawn, one ruggedness run (0.84 V drain, 0 degrees) stopped with
+       'timestep too small' at ``inp`` 41 ns into the run, at the benches' 4 ps step limit.
+     - medium
+     - The ruggedness bench limits its step to 2 ps. The other runs read 0.4 to 10 mV more
+       drain peak than at 4 ps at the same loads, always higher.
+     - ``make ruggedness`` on commit ea2cecd, every run settled.
