@@ -138,16 +138,19 @@ RUGGED := build/ruggedness
 RUGGED_PHASES := 000 045 090 135 180 225 270 315
 RUGGED_PARAMETERS := $(RUGGED)/model/spec/model/ff_cold/model_parameters.json
 
-# VSWR 2:1 with the drain supply lowered until every phase holds under 3.4 V, and one step above
-RUGGED_SUPPLY := drain084
-RUGGED_STEP := drain085
+# VSWR 2:1 with the drain supply lowered until every phase holds under 3.4 V, and one step above,
+# each also between the eight phases where the model puts the worst case
+RUGGED_SUPPLY := drain083
+RUGGED_STEP := drain084
+RUGGED_BETWEEN := 060 070
 
 .PHONY: ruggedness rugged-model
 
 ruggedness: extract deps
 	rm -rf $(RUGGED)
 	$(MAKE) --no-print-directory rugged-model $(addprefix rugged-run/vswr2_,$(RUGGED_PHASES)) \
-		$(addprefix rugged-run/$(RUGGED_SUPPLY)_,$(RUGGED_PHASES))
+		$(addprefix rugged-run/$(RUGGED_SUPPLY)_,$(RUGGED_PHASES) $(RUGGED_BETWEEN)) \
+		$(addprefix rugged-run/$(RUGGED_STEP)_,$(RUGGED_BETWEEN))
 	worst=$$($(PYTHON) -m ribe.ruggedness worst $(RUGGED)/runs) && \
 	step=$$($(PYTHON) -m ribe.ruggedness worst $(RUGGED)/runs $(RUGGED_STEP)_ 1) && \
 		$(MAKE) --no-print-directory $$(for corner in $$worst $$step; do echo rugged-run/$$corner; done)

@@ -205,7 +205,11 @@ def worst(runs, prefix="vswr2_", count=WORST_COUNT, config=CONFIG):
 # supplies
 
 def supply_summary(rows, magnitude=1 / 3, phases=8, limit_v=PEAK_LIMIT_V):
-    """Lines on the highest drain peak at each supply at one magnitude, and the highest safe supply."""
+    """Lines on the highest drain peak at each supply at one magnitude, and the highest safe supply.
+
+    A supply is safe when all of the eight phases were run and every run at it, those between
+    the eight phases too, holds under the limit."""
+    step_deg = 360 / phases
     supplies = {}
     for row in rows:
         if abs(row["gamma_mag"] - magnitude) < 1e-4 and "vds_peak_v" in row:
@@ -215,11 +219,13 @@ def supply_summary(rows, magnitude=1 / 3, phases=8, limit_v=PEAK_LIMIT_V):
     safe = []
     for supply in sorted(supplies):
         peak, degrees = max(supplies[supply])
-        count = len(supplies[supply])
+        on_grid = sum(1 for _, phase in supplies[supply] if abs(phase / step_deg - round(phase / step_deg)) < 1e-6)
+        between = len(supplies[supply]) - on_grid
         verdict = "over" if peak > limit_v else "under"
+        extra = f" and {between} between them" if between else ""
         lines.append(f"VSWR {(1 + magnitude) / (1 - magnitude):g}:1 at {supply:.3g} V: highest drain peak "
-                     f"{peak:.3f} V at {degrees:g} degrees over {count} of {phases} phases, {verdict} {limit_v:g} V")
-        if count == phases and peak <= limit_v:
+                     f"{peak:.3f} V at {degrees:g} degrees over {on_grid} of {phases} phases{extra}, {verdict} {limit_v:g} V")
+        if on_grid == phases and peak <= limit_v:
             safe.append(supply)
     if safe:
         lines.append(f"highest drain supply run with every phase under {limit_v:g} V: {max(safe):.3g} V")

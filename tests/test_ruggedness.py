@@ -241,5 +241,22 @@ def test_supply_with_a_phase_missing_or_over_is_not_safe():
     assert ruggedness.supply_summary([])[-1] == "no drain supply run holds every phase under 3.4 V"
 
 
+def test_run_between_the_phases_counts_against_its_supply():
+    eight = dict(zip(range(0, 360, 45), (3.30, 3.39, 3.38, 3.29, 3.0, 2.7, 2.8, 3.1)))
+    lower = {degrees: peak - 0.04 for degrees, peak in eight.items()}
+    rows = supply_rows(0.84, {**eight, 60: 3.402}) + supply_rows(0.83, {**lower, 60: 3.36, 70: 3.35})
+    lines = ruggedness.supply_summary(rows)
+    assert lines[0] == ("VSWR 2:1 at 0.83 V: highest drain peak 3.360 V at 60 degrees over 8 of 8 phases "
+                        "and 2 between them, under 3.4 V")
+    assert lines[1] == ("VSWR 2:1 at 0.84 V: highest drain peak 3.402 V at 60 degrees over 8 of 8 phases "
+                        "and 1 between them, over 3.4 V")
+    assert lines[-1] == "highest drain supply run with every phase under 3.4 V: 0.83 V"
+
+    # a run between the phases does not stand in for a missing one
+    seven = {degrees: peak for degrees, peak in lower.items() if degrees != 315}
+    assert ruggedness.supply_summary(supply_rows(0.83, {**seven, 60: 3.36}))[-1] == (
+        "no drain supply run holds every phase under 3.4 V")
+
+
 def test_drawn_cells_come_from_the_included_configuration():
     assert ruggedness.drawn_cells() == ["ribe_core", "ribe_bias", "ribe_predrive"]

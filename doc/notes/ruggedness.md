@@ -4,7 +4,7 @@ A patch antenna on a wrist or chest detunes by a VSWR of 2:1 or more, and the dr
 
 ## The load
 
-The bench (`benches/ruggedness.sp`) is `benches/high.sp` with the 50 ohm resistor replaced by a resistor at the end of a lossless 50 ohm line, as an antenna on its feed looks when it detunes. The resistor sets the magnitude (100 ohm for 1/3, 150 ohm for 0.5) and the line's delay sets the phase at the carrier. Harmonic k then sees the same magnitude at k times the phase. At 0 degrees the line is half a wavelength long, because ngspice's lossless line needs a delay. The drive, supplies, settling and the 400-cycle run are those of `high`, with the extracted core as `signoff/ribe.toml` gives it.
+The bench (`benches/ruggedness.sp`) is `benches/high.sp` with the 50 ohm resistor replaced by a resistor at the end of a lossless 50 ohm line, as an antenna on its feed looks when it detunes. The resistor sets the magnitude (100 ohm for 1/3, 150 ohm for 0.5) and the line's delay sets the phase at the carrier. Harmonic k then sees the same magnitude at k times the phase. At 0 degrees the line is half a wavelength long, because ngspice's lossless line needs a delay. The drive, supplies, settling and the 400-cycle run are those of `high`, with the three drawn blocks extracted as `signoff/ribe.toml` gives them. The bench limits its step to 1 ps where `high` takes 4 ps (section "Time step").
 
 The corners live in `ruggedness/ribe_ruggedness.toml`, which includes `signoff/ribe.toml`. Each is ff_cold (ff, 1.32 V, -20 C, bcs passives, 0.90 V and 0.315 V drain supplies) with the load's `gamma_mag` and `gamma_deg` added as parameters, which signoff passes to the deck as `.param` lines. The corners `drain084_PHASE` and `drain085_PHASE` are the same VSWR 2:1 loads with `vdrain_high` at 0.84 and 0.85 V.
 
@@ -12,7 +12,7 @@ Output power is the mean of v(rfout) times the current into the line, harmonics 
 
 ## Running
 
-`make -j2 -o .venv/requirements.txt ruggedness` in a worktree, `make -j2 ruggedness` in the main tree. The target extracts the core, clears `build/ruggedness`, and runs the model bench at ff_cold, the eight VSWR 2:1 runs and the same eight phases with the drain supply at 0.84 V. It then asks `ribe/ruggedness.py worst` for the phases of VSWR 2:1 with the highest peak at 0.90 V, runs VSWR 3:1 at the worst two and the 0.85 V supply at the worst one, and collects. The model bench is rerun each time, so the model always sees the present network. A run that fails or does not settle fails the target after the table and figure are written, and so does a figure that does not read back. The table's header states the highest supply run at which every phase of VSWR 2:1 holds under 3.4 V.
+`make -j2 -o .venv/requirements.txt ruggedness` in a worktree, `make -j2 ruggedness` in the main tree. The target extracts the drawn blocks, clears `build/ruggedness`, and runs the model bench at ff_cold, the eight VSWR 2:1 runs and the same eight phases with the drain supply at 0.84 V. It then asks `ribe/ruggedness.py worst` for the phases of VSWR 2:1 with the highest peak at 0.90 V, runs VSWR 3:1 at the worst two and the 0.85 V supply at the worst one, and collects. The model bench is rerun each time, so the model always sees the present network. A run that fails or does not settle fails the target after the table and figure are written, and so does a figure that does not read back. The table's header states the highest supply run at which every phase of VSWR 2:1 holds under 3.4 V.
 
 ## Results
 
