@@ -403,20 +403,25 @@ whole sign-off run of commit 648dad8.
        ``signoff/ribe_predrive.toml``; ``high`` at tt (19.78% on commit 7ff6388).
    * - 41
      - Ruggedness. Into VSWR 2:1 at ff_cold with the 0.90 V drain, four of eight phases take the
-       drain above the 3.4 V stress limit, up to 3.641 V at 45 degrees, and VSWR 3:1 reaches
-       3.77 V. The rows judge a 50 ohm load alone, where the peak is 3.28 V.
+       drain above the 3.4 V stress limit, up to 3.645 V at 45 degrees, and VSWR 3:1 reaches
+       3.78 V (45 degrees, 2 ps steps). The rows judge a 50 ohm load alone, where the peak is 3.28 V.
      - high
      - None kept. Three changes held the peak and each made another row miss: feed coils of
        9.6 nH (``function_low`` 25.0% at tt), the same with a weaker segment 1 pull-up
        (``pout_high`` +3.90 dBm at ss_hot) and a 5.5 um bank (``function_low`` 21.3% at tt).
-       Every phase of VSWR 2:1 holds under the limit up to a 0.84 V drain supply, and 0.83 V
-       also between the eight phases.
+       Every phase of VSWR 2:1, between the eight too, holds under the limit up to a 0.83 V
+       drain supply. At 0.84 V the worst point, 60 degrees, reaches 3.402 V.
      - ``make ruggedness`` (``doc/ruggedness.csv``); ``ruggedness_vswr2`` on
        ``signoff/pending``; design note "Ruggedness into a mismatched load".
    * - 42
-     - With the pre-drivers drawn, one ruggedness run (0.84 V drain, 0 degrees) stopped with
-       'timestep too small' at ``inp`` 41 ns into the run, at the benches' 4 ps step limit.
+     - With the pre-drivers drawn, ruggedness runs stopped with 'timestep too small' at ``inp``,
+       one load at the benches' 4 ps step limit (0.84 V, 0 degrees) and another at 2 ps
+       (VSWR 3:1, 90 degrees).
      - medium
-     - The ruggedness bench limits its step to 2 ps. The other runs read 0.4 to 10 mV more
-       drain peak than at 4 ps at the same loads, always higher.
-     - ``make ruggedness`` on commit ea2cecd, every run settled.
+     - The ruggedness bench limits its step to 1 ps, where both loads run through. Where the
+       coarser steps ran, 4 ps read the VSWR 3:1 peak 8 mV under 1 ps and 2 ps the 0 degree
+       peak 4 mV under. The 1 ps target still lost four other runs, one to the same error and
+       three that ran past half an hour. Their loads are taken from the 2 ps target or a hand
+       rerun, and the cause is open.
+     - ``make ruggedness`` on commit 11fa550 (design note "Ruggedness into a mismatched load",
+       section "Time step").

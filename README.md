@@ -84,7 +84,7 @@ Magic's netlist has every finger as a transistor of its own, so `make extract` m
 
 ## Results
 
-Every figure below is from the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core`, `ribe_bias` and `ribe_predrive` extracted (capacitance only, fingers merged with every device parameter kept) and the rail filters and the output network as schematics. The commits after it change only documents. signoff words the status of every row as "on the schematic", because two of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core`, `ribe_bias` and `ribe_predrive` extracted (capacitance only, fingers merged with every device parameter kept) and the rail filters and the output network as schematics. The commits after it change the ruggedness bench, its target and documents, and CI's whole sign-off run of commit 11fa550 gave the same figure for every row to the printed digit. signoff words the status of every row as "on the schematic", because two of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ Every figure below is from the whole sign-off run that CI made on a clean clone 
 
 The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -62.9 to -40.5 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
 
-Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.18% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.635 V at worst), and every phase holds under it up to a 0.84 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
+Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.18% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.645 V at worst), and every phase, with the worst point between them, holds under it up to a 0.83 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
 
 ### Core alone drawn and three blocks drawn
 
@@ -247,10 +247,10 @@ make loadpull   # the model's load-pull at those corners: doc/loadpull.csv and .
 make sweep      # the model against drain supply, rail and frequency: doc/sweep_*.csv and .png
 make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
-make ruggedness # the high range at ff_cold into VSWR 2:1 at eight phases and 3:1 at the worst two, with the model: doc/ruggedness.csv and .png (make -j2 ruggedness)
+make ruggedness # the high range at ff_cold into VSWR 2:1 at eight phases, 3:1 at the worst two and lower drain supplies, with the model: doc/ruggedness.csv and .png (make -j7 ruggedness, about 40 minutes)
 ```
 
-The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit 1e6e1b1 with a copy of shared beside it and an empty HOME took 28 minutes on 8 cores, with two simulations of `make ruggedness` running beside it (the sign-off's spec check 770 s and its faults check 787 s), passed 233 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_bias`, `ribe_core` and `ribe_predrive`, and exited 0. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
+The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit 11fa550 with a copy of shared beside it and an empty HOME took 29 minutes on 8 cores, with four ruggedness simulations running beside it (the sign-off's spec check 803 s and its faults check 781 s), passed 234 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_bias`, `ribe_core` and `ribe_predrive`, and exited 0. The run of commit 1e6e1b1, which the tables quote, took 28 minutes and ended the same way. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
 
 `make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. `make ruggedness` runs 19 whole-circuit runs at ff_cold into mismatched loads and the model bench, about 24 minutes at `-j2` on commit e15f5a9, and writes `doc/ruggedness.csv` and `doc/ruggedness.png`. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 

@@ -86,7 +86,7 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 
 The column "From" says what was simulated. "Extracted" means `ribe_core`, `ribe_bias` and `ribe_predrive` from their drawn layouts with their wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the rail filters and the output network as schematics. signoff words these figures "on the schematic" because those two blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`). The commits after it change only documents.
+- W: the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`). The commits after it change the ruggedness bench, its target and documents, and CI's run of commit 11fa550 gave the same figure for every row.
 - P: the runs made for this datasheet on commit 1e6e1b1, each named where it is quoted.
 
 The section "Core alone drawn and three blocks drawn" below sets these figures beside those of the whole sign-off run of commit 34c342a, in which only the core was drawn.
@@ -259,37 +259,39 @@ The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.
 
 ## Ruggedness
 
-An antenna worn on the body detunes, and the drain peak of the class-E pair follows the load. The high range was run on transistors at ff_cold, the stress row's corner, into a resistor behind a lossless 50 ohm line at eight phases of VSWR 2:1 and at the two worst of them at VSWR 3:1, and the model was run at the same loads (design note "Ruggedness into a mismatched load"). The line gives each harmonic the carrier's reflection magnitude at its own multiple of the phase, in the bench and the model alike. Every figure below is from run R (`make -j2 ruggedness` on commit e15f5a9, extracted core, the other blocks as schematics), which writes `doc/ruggedness.csv` and the plot below. The carrier is the output at 2.44 GHz alone, which is what the model is compared with.
+An antenna worn on the body detunes, and the drain peak of the class-E pair follows the load. The high range was run on transistors at ff_cold, the stress row's corner, into a resistor behind a lossless 50 ohm line at eight phases of VSWR 2:1, at two phases of VSWR 3:1, and with the drain supply lowered, and the model was run at the same loads (design note "Ruggedness into a mismatched load"). The line gives each harmonic the carrier's reflection magnitude at its own multiple of the phase, in the bench and the model alike. The table is run R (`make -j7 ruggedness` on commit 11fa550, with the core, the bias and the pre-drivers extracted and 1 ps steps), which writes `doc/ruggedness.csv` and the plot below. The carrier is the output at 2.44 GHz alone, which is what the model is compared with.
 
 | VSWR | `vdrain` (V) | Phase (deg) | Load (ohm) | Drain peak, transistors / model (V) | Model error, peak (V) | Carrier, transistors / model (dBm) | Model error, carrier (dB) | Drain supply current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| 2:1 | 0.90 | 0 | 100 | 3.475 / 3.548 | +0.073 | +5.53 / +5.73 | +0.20 | 9.8 |
-| 2:1 | 0.90 | 45 | 69.5 + j36.8 | 3.635 / 3.698 | +0.063 | +5.68 / +5.87 | +0.19 | 11.5 |
-| 2:1 | 0.90 | 90 | 40 + j30 | 3.618 / 3.673 | +0.055 | +6.37 / +6.56 | +0.19 | 13.8 |
-| 2:1 | 0.90 | 135 | 28.1 + j14.9 | 3.470 / 3.528 | +0.058 | +7.42 / +7.63 | +0.21 | 16.4 |
-| 2:1 | 0.90 | 180 | 25 | 3.079 / 3.148 | +0.069 | +8.00 / +8.28 | +0.28 | 16.4 |
-| 2:1 | 0.90 | 225 | 28.1 - j14.9 | 2.781 / 2.834 | +0.053 | +7.66 / +7.82 | +0.17 | 13.2 |
-| 2:1 | 0.90 | 270 | 40 - j30 | 2.895 / 2.965 | +0.070 | +6.72 / +6.91 | +0.19 | 10.0 |
-| 2:1 | 0.90 | 315 | 69.5 - j36.8 | 3.196 / 3.285 | +0.089 | +5.89 / +6.12 | +0.23 | 9.1 |
-| 3:1 | 0.90 | 45 | 69.1 + j65.1 | 3.769 / 3.826 | +0.057 | +4.43 / +4.60 | +0.17 | 10.8 |
-| 3:1 | 0.90 | 90 | 30 + j40 | 3.750 / 3.801 | +0.051 | +5.34 / +5.52 | +0.18 | 13.8 |
-| 2:1 | 0.84 | 0 | 100 | 3.226 / 3.294 | +0.068 | +4.91 / +5.12 | +0.21 | 9.0 |
-| 2:1 | 0.84 | 45 | 69.5 + j36.8 | 3.377 / 3.438 | +0.061 | +5.07 / +5.27 | +0.19 | 10.6 |
-| 2:1 | 0.84 | 90 | 40 + j30 | 3.367 / 3.418 | +0.050 | +5.77 / +5.96 | +0.19 | 12.8 |
-| 2:1 | 0.84 | 135 | 28.1 + j14.9 | 3.230 / 3.284 | +0.054 | +6.82 / +7.05 | +0.22 | 15.2 |
-| 2:1 | 0.84 | 180 | 25 | 2.868 / 2.927 | +0.059 | +7.41 / +7.69 | +0.28 | 15.2 |
-| 2:1 | 0.84 | 225 | 28.1 - j14.9 | 2.589 / 2.635 | +0.045 | +7.07 / +7.22 | +0.15 | 12.3 |
-| 2:1 | 0.84 | 270 | 40 - j30 | 2.690 / 2.752 | +0.062 | +6.12 / +6.30 | +0.18 | 9.3 |
-| 2:1 | 0.84 | 315 | 69.5 - j36.8 | 2.966 / 3.047 | +0.081 | +5.27 / +5.50 | +0.23 | 8.4 |
-| 2:1 | 0.85 | 45 | 69.5 + j36.8 | 3.423 / 3.481 | +0.059 | +5.18 / +5.37 | +0.19 | 10.8 |
+| 2:1 | 0.90 | 0 | 100 | 3.484 / 3.544 | +0.060 | +5.53 / +5.72 | +0.19 | 9.9 |
+| 2:1 | 0.90 | 45 | 69.5 + j36.8 | 3.645 / 3.695 | +0.050 | +5.69 / +5.86 | +0.17 | 11.6 |
+| 2:1 | 0.90 | 135 | 28.1 + j14.9 | 3.475 / 3.525 | +0.050 | +7.43 / +7.63 | +0.20 | 16.5 |
+| 2:1 | 0.90 | 180 | 25 | 3.079 / 3.145 | +0.065 | +7.99 / +8.28 | +0.28 | 16.4 |
+| 2:1 | 0.90 | 225 | 28.1 - j14.9 | 2.782 / 2.832 | +0.050 | +7.64 / +7.82 | +0.17 | 13.1 |
+| 2:1 | 0.90 | 315 | 69.5 - j36.8 | 3.203 / 3.282 | +0.079 | +5.88 / +6.12 | +0.23 | 9.1 |
+| 3:1 | 0.90 | 0 | 150 | 3.575 / 3.629 | +0.054 | +4.25 / +4.42 | +0.17 | 8.7 |
+| 2:1 | 0.84 | 45 | 69.5 + j36.8 | 3.388 / 3.434 | +0.046 | +5.08 / +5.26 | +0.18 | 10.7 |
+| 2:1 | 0.84 | 60 | 57.1 + j37.1 | 3.402 / 3.447 | +0.046 | +5.25 / +5.43 | +0.18 | 11.4 |
+| 2:1 | 0.84 | 70 | 50.3 + j35.5 | 3.397 / 3.443 | +0.046 | +5.40 / +5.58 | +0.18 | 11.9 |
+| 2:1 | 0.83 | 0 | 100 | 3.192 / 3.249 | +0.057 | +4.80 / +5.01 | +0.20 | 8.9 |
+| 2:1 | 0.83 | 45 | 69.5 + j36.8 | 3.345 / 3.391 | +0.046 | +4.97 / +5.16 | +0.18 | 10.5 |
+| 2:1 | 0.83 | 60 | 57.1 + j37.1 | 3.359 / 3.404 | +0.045 | +5.15 / +5.33 | +0.18 | 11.2 |
+| 2:1 | 0.83 | 70 | 50.3 + j35.5 | 3.354 / 3.399 | +0.045 | +5.29 / +5.48 | +0.18 | 11.7 |
+| 2:1 | 0.83 | 90 | 40 + j30 | 3.330 / 3.372 | +0.041 | +5.67 / +5.85 | +0.18 | 12.7 |
+| 2:1 | 0.83 | 135 | 28.1 + j14.9 | 3.195 / 3.240 | +0.045 | +6.73 / +6.94 | +0.21 | 15.1 |
+| 2:1 | 0.83 | 180 | 25 | 2.832 / 2.888 | +0.057 | +7.30 / +7.58 | +0.28 | 15.0 |
+| 2:1 | 0.83 | 225 | 28.1 - j14.9 | 2.558 / 2.600 | +0.042 | +6.96 / +7.12 | +0.16 | 12.1 |
+| 2:1 | 0.83 | 315 | 69.5 - j36.8 | 2.933 / 3.005 | +0.072 | +5.16 / +5.39 | +0.23 | 8.3 |
 
-With the drain at 0.90 V, four of the eight phases of VSWR 2:1 take the drain above the specification's 3.4 V stress limit, up to 3.635 V at 45 degrees. Three design changes were tried (design note "Ruggedness into a mismatched load", section "Attempts"), and each one that held the peak made another row miss, so the design is unchanged and the miss stays on the pending list. The highest drain supply at which every phase of VSWR 2:1 holds under 3.4 V at ff_cold is 0.84 V. There the highest peak is 3.377 V at 45 degrees, and at 0.85 V the same phase reaches 3.423 V. Two further runs at 0.84 V between the eight phases, where the model puts the worst case, read 3.394 V at 60 degrees and 3.390 V at 70 degrees (design note "Ruggedness into a mismatched load", section "Highest drain supply"). A system that can meet VSWR 2:1 at the fast corner must therefore hold the high range's drain supply at 0.84 V or below, which costs about 0.6 dB of output at every load, or protect the amplifier by other means.
+Four runs of R did not finish, and the CSV lists them as failed (design note "Ruggedness into a mismatched load", section "Results"). For those loads the transistor figures come from elsewhere, and they have no model column here. VSWR 2:1 at 0.90 V reads 3.620 V (+6.45 dBm) at 90 degrees and 2.897 V (+6.72 dBm) at 270 degrees in the same target at 2 ps on commit ea2cecd, and 2.661 V (+6.01 dBm) at 0.83 V and 270 degrees in a hand rerun at 1 ps. VSWR 3:1 at 0.90 V reads 3.775 V (+4.50 dBm) at 45 degrees at 2 ps (ea2cecd) and 3.755 V at 90 degrees in a hand rerun at 1 ps. Because the 90 degree run at VSWR 2:1 was missing, R chose 0 and 45 degrees for VSWR 3:1.
 
-The model reads the drain peak 0.045 to 0.089 V high and the carrier 0.15 to 0.28 dB high at every load, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). Its peak can therefore aim a supply or a load, and the transistors confirm it.
+With the drain at 0.90 V, four of the eight phases of VSWR 2:1 take the drain above the specification's 3.4 V stress limit, up to 3.645 V at 45 degrees. Three design changes were tried (design note "Ruggedness into a mismatched load", section "Attempts"), and each one that held the peak made another row miss, so the design is unchanged and the miss stays on the pending list. The model puts the worst point between the eight phases near 60 degrees, where 0.84 V reads 3.402 V. The highest drain supply at which every phase of VSWR 2:1 holds under 3.4 V at ff_cold is therefore 0.83 V, with 3.359 V at 60 degrees. A system that can meet VSWR 2:1 at the fast corner must hold the high range's drain supply at 0.83 V or below, which costs about 0.7 dB of output at every load, or protect the amplifier by other means.
+
+The model reads the drain peak 0.041 to 0.079 V high and the carrier 0.16 to 0.28 dB high at every load, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB in run R's model bench). Its peak can therefore aim a supply or a load, and the transistors confirm it.
 
 ![Drain peak at ff_cold into VSWR 2:1 and 3:1, drain at 0.90 V](ruggedness.png)
 
-*Drain peak on transistors at each load of run R with the drain at 0.90 V, on the reflection plane at `rfout`. Red rings mark the loads above 3.4 V. Made by `ribe/ruggedness.py` from the runs in `build/ruggedness/runs`.* The model's figures at the same loads are in the table above and in `doc/ruggedness.csv`, not in the plot.
+*Drain peak on transistors at each load of run R with the drain at 0.90 V, on the reflection plane at `rfout`, with the model's drain peak over the plane as grey contours (3.4 V drawn bold). Red rings mark the loads above 3.4 V. Made by `ribe/ruggedness.py` from the runs in `build/ruggedness/runs` and the model bench of the same run.*
 
 ## Layout
 

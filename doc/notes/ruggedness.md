@@ -6,15 +6,30 @@ A patch antenna on a wrist or chest detunes by a VSWR of 2:1 or more, and the dr
 
 The bench (`benches/ruggedness.sp`) is `benches/high.sp` with the 50 ohm resistor replaced by a resistor at the end of a lossless 50 ohm line, as an antenna on its feed looks when it detunes. The resistor sets the magnitude (100 ohm for 1/3, 150 ohm for 0.5) and the line's delay sets the phase at the carrier. Harmonic k then sees the same magnitude at k times the phase. At 0 degrees the line is half a wavelength long, because ngspice's lossless line needs a delay. The drive, supplies, settling and the 400-cycle run are those of `high`, with the three drawn blocks extracted as `signoff/ribe.toml` gives them. The bench limits its step to 1 ps where `high` takes 4 ps (section "Time step").
 
-The corners live in `ruggedness/ribe_ruggedness.toml`, which includes `signoff/ribe.toml`. Each is ff_cold (ff, 1.32 V, -20 C, bcs passives, 0.90 V and 0.315 V drain supplies) with the load's `gamma_mag` and `gamma_deg` added as parameters, which signoff passes to the deck as `.param` lines. The corners `drain084_PHASE` and `drain085_PHASE` are the same VSWR 2:1 loads with `vdrain_high` at 0.84 and 0.85 V.
+The corners live in `ruggedness/ribe_ruggedness.toml`, which includes `signoff/ribe.toml`. Each is ff_cold (ff, 1.32 V, -20 C, bcs passives, 0.90 V and 0.315 V drain supplies) with the load's `gamma_mag` and `gamma_deg` added as parameters, which signoff passes to the deck as `.param` lines. The corners `drain083_PHASE`, `drain084_PHASE` and `drain085_PHASE` are the same VSWR 2:1 loads with `vdrain_high` at 0.83, 0.84 and 0.85 V, with 60 and 70 degrees as well at 0.83 and 0.84 V.
 
 Output power is the mean of v(rfout) times the current into the line, harmonics included (`pout_dbm`). The carrier alone (`carrier_dbm`) is what the model is compared with. A run counts as settled when the carrier moves less than 0.1 dB and the drain peak less than 10 mV between kept cycles 80 to 120 and 360 to 400.
 
 ## Running
 
-`make -j2 -o .venv/requirements.txt ruggedness` in a worktree, `make -j2 ruggedness` in the main tree. The target extracts the drawn blocks, clears `build/ruggedness`, and runs the model bench at ff_cold, the eight VSWR 2:1 runs and the same eight phases with the drain supply at 0.84 V. It then asks `ribe/ruggedness.py worst` for the phases of VSWR 2:1 with the highest peak at 0.90 V, runs VSWR 3:1 at the worst two and the 0.85 V supply at the worst one, and collects. The model bench is rerun each time, so the model always sees the present network. A run that fails or does not settle fails the target after the table and figure are written, and so does a figure that does not read back. The table's header states the highest supply run at which every phase of VSWR 2:1 holds under 3.4 V.
+`make -j7 ruggedness` in the main tree (`-o .venv/requirements.txt` in a worktree). The target extracts the drawn blocks, clears `build/ruggedness`, and runs the model bench at ff_cold, the eight VSWR 2:1 runs at 0.90 V, the same eight phases at 0.83 V, and 60 and 70 degrees at 0.83 and 0.84 V. It then asks `ribe/ruggedness.py worst` for the phases of VSWR 2:1 with the highest peak at 0.90 V, runs VSWR 3:1 at the worst two and 0.84 V at the worst one, and collects. The model bench is rerun each time, so the model always sees the present network. A run that fails or does not settle fails the target after the table and figure are written, and so does a figure that does not read back. The table's header states the highest supply at which all eight phases were run and every run, those between the phases too, holds under 3.4 V. On commit 11fa550 the target took about 45 minutes on seven jobs, with CI running beside it for part of that time.
 
 ## Results
+
+The committed `doc/ruggedness.csv` and `doc/ruggedness.png` are from `make -j7 ruggedness` on commit 11fa550, run R, with the core, the bias and the pre-drivers extracted and the bench at 1 ps steps. Its table is in the datasheet (section "Ruggedness"), with the model beside each point. Four of its runs did not finish (section "Time step"), and they stand in the CSV as failed, with the reason, so the target exits with an error:
+
+| Run | What happened | Figure used instead |
+|---|---|---|
+| VSWR 2:1, 0.90 V, 90 degrees | ngspice had not finished after signoff's 30 minutes | 3.620 V, +6.45 dBm from the target on commit ea2cecd (2 ps) |
+| VSWR 2:1, 0.90 V, 270 degrees | stopped by hand after 27 minutes with no end in sight, to free the machine | 2.897 V, +6.72 dBm from the target on commit ea2cecd (2 ps) |
+| VSWR 2:1, 0.83 V, 270 degrees | 'timestep too small' at `inp` 14.9 ns in | 2.661 V, +6.01 dBm, rerun by hand in a scratch copy of commit 11fa550 with `option trtol=1` added to the bench (`signoff sim ruggedness/ribe_ruggedness.toml ruggedness --corner drain083_270 --samples 0`) |
+| VSWR 3:1, 0.90 V, 45 degrees | ngspice had not finished after signoff's 30 minutes | 3.775 V, +4.50 dBm from the target on commit ea2cecd (2 ps) |
+
+Because the 90 degree run is missing, the target took 0 and 45 degrees as the worst two phases for VSWR 3:1 instead of 45 and 90, and it read 3.575 V at 0 degrees. At 90 degrees a hand run at 1 ps read 3.755 V (section "Time step").
+
+With the drain at 0.90 V the peak passes 3.4 V at four phases of VSWR 2:1: 3.484 V at 0, 3.645 V at 45, 3.620 V at 90 and 3.475 V at 135 degrees. These are 5 to 10 mV above the runs with the core alone drawn, which used 4 ps steps, and the step accounts for most of that. Every run that finished settled (the peak held to within 6 mV over the kept window). We looked at one cycle and the envelope of the 45 degree run at 0.90 V on commit ea2cecd: each drain peaks at 3.64 V and rings down to -0.46 V before its switch turns on, and the cycle peak reaches its level by cycle 30 and stays there.
+
+## Results with the core alone drawn
 
 The figures below are from `make -j2 -o .venv/requirements.txt ruggedness` on commit e15f5a9 (feed coils 8.5 nH, core extracted alone, the other blocks as schematics), which wrote `doc/ruggedness.csv` and `doc/ruggedness.png` of commit 0b620af. The target took 24 min on two jobs. The rows at 0.90 V repeat those of the first run on commit 2d3e629 to the printed digit.
 
@@ -43,7 +58,7 @@ Four of the eight phases of VSWR 2:1 at 0.90 V put the drain above 3.4 V, by up 
 
 ## Model against transistors
 
-The model takes the same load at every harmonic (a new `reflections` argument of `ribe.model.solve`), so the two put the same impedance on the harmonics. Without the argument the model solves as before: the model bench at tt on commit 391887e (`signoff sim signoff/ribe.toml model --corner tt --samples 0 --out build/rugged/model_tt`) reads `model.pout_error_db` +0.33 dB, as in the README, and the unit tests pass. The model reads the carrier 0.17 to 0.28 dB high and the drain peak 0.05 to 0.09 V high over the ten loads, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). With every harmonic at 50 ohm instead, as in `doc/loadpull.csv`, the model's peak moves by at most 0.03 V, so the harmonics' load matters little here. The model also gives the peak between the eight phases. Over 5 degree steps its highest peak at VSWR 2:1 was 3.711 V at 60 degrees against 3.698 V at 45 degrees, so the eight phases miss at most about 15 mV of the worst case. At 0.84 V the same sweep gives 3.451 V at 60 degrees against 3.438 V at 45 degrees.
+The model takes the same load at every harmonic (a new `reflections` argument of `ribe.model.solve`), so the two put the same impedance on the harmonics. Without the argument the model solves as before: the model bench at tt on commit 391887e (`signoff sim signoff/ribe.toml model --corner tt --samples 0 --out build/rugged/model_tt`) reads `model.pout_error_db` +0.33 dB, as in the README, and the unit tests pass. Over the loads of run R that finished, the model reads the carrier 0.16 to 0.28 dB high and the drain peak 0.041 to 0.079 V high, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB). With every harmonic at 50 ohm instead, as in `doc/loadpull.csv`, the model's peak moves by at most 0.03 V, so the harmonics' load matters little here. The model also gives the peak between the eight phases. Over 5 degree steps its highest peak at VSWR 2:1 and 0.90 V is 3.708 V at 60 degrees against 3.695 V at 45 degrees (run R), so the eight phases miss about 13 mV of the worst case, which is why the target also runs 60 and 70 degrees.
 
 ## Attempts
 
@@ -96,10 +111,31 @@ Attempts 2 and 3 ran on copies of commit 391887e in `build/rugged/attempt2` and 
 
 ## Highest drain supply
 
-None of the three attempts holds every row, so the design stays as it is, and the high range must be held at a lower drain supply where the antenna can detune to VSWR 2:1 at the fast corner. The peak moves by about 45 mV for each 10 mV of drain supply. The model's sweep aimed at 0.84 V (3.451 V at its worst phase, less its error of about 0.06 V), and `make ruggedness` confirms it on transistors (table above): at 0.84 V every phase of VSWR 2:1 holds under 3.4 V, the highest being 3.377 V at 45 degrees, and one step of 10 mV above it the same phase reaches 3.423 V. The high range then gives +4.94 to +7.44 dBm into VSWR 2:1 at ff_cold.
+None of the three attempts holds every row, so the design stays as it is, and the high range must be held at a lower drain supply where the antenna can detune to VSWR 2:1 at the fast corner. The peak moves by about 45 mV for each 10 mV of drain supply. The model's phase sweep puts the worst point between the eight phases near 60 degrees, so the target runs 60 and 70 degrees as well at the supply it tests and at the step above it.
 
-Between the eight phases the model puts the worst case near 60 degrees, so two more runs at 0.84 V were made with a copy of the configuration that adds those corners (`signoff sim build/rugged/between.toml ruggedness --corner drain084_060 --samples 0 --out build/rugged/between/drain084_060`, and the same at 70 degrees, on commit 0b620af). They read 3.394 V at 60 degrees and 3.390 V at 70 degrees, under the limit by 6 mV. These two points are not part of the make target.
+| Drain supply | Runs | Highest peak (V) | Verdict |
+|---|---|---|---|
+| 0.90 V | eight phases | 3.645 at 45 degrees | four phases over 3.4 V |
+| 0.84 V | 45, 60 and 70 degrees | 3.402 at 60 degrees | over at 60 degrees (3.388 V at 45) |
+| 0.83 V | eight phases, 60 and 70 degrees | 3.359 at 60 degrees | every run under 3.4 V |
+
+The 0.84 V supply holds at the eight phases (the target on commit ea2cecd read at most 3.384 V there at 2 ps), but at 60 degrees it reads 3.398 V at 2 ps and 3.402 V at 1 ps, at the limit within what the simulation can tell. The highest drain supply at which every phase of VSWR 2:1 stays under 3.4 V at ff_cold is therefore 0.83 V, which leaves 41 mV at the worst point. The high range then gives +4.83 to +7.33 dBm into VSWR 2:1 at ff_cold, about 0.7 dB under the 0.90 V supply at every load. Earlier, with the core alone drawn and 4 ps steps, the same question gave 0.84 V (section "Results with the core alone drawn").
+
+## Time step
+
+With the pre-drivers drawn, the first `make ruggedness` on the merged tree (commit 1e6e1b1, 4 ps step limit as in `high`) lost one run: at 0.84 V and 0 degrees ngspice stopped 41 ns in with 'timestep too small', trouble at node `inp`. A 2 ps limit ran that load through, but the next target (commit ea2cecd) lost VSWR 3:1 at 90 degrees 30 ns in, again at `inp`. Each failing run was repeated by hand in a scratch folder with the step options varied:
+
+| Step limit, option | 0.84 V, 0 degrees (V) | VSWR 3:1, 90 degrees (V) |
+|---|---|---|
+| 4 ps | stops at 41 ns | 3.747 |
+| 4 ps, maxord=2 | stops at 41 ns | 3.747 |
+| 4 ps, trtol=1 | 3.231 | not run |
+| 2 ps | 3.230 | stops at 30 ns |
+| 2 ps, trtol=1 | not run | 3.754 |
+| 1 ps | 3.234 | 3.755 |
+
+The failures have no pattern in load or step, so the bench takes 1 ps, where both run through and the peak has converged to about 1 mV. The 1 ps target on commit 11fa550 then lost four other runs of its own (section "Results"): one more 'timestep too small' at `inp`, and three runs that went on for half an hour. The cause was not found. The node named is the carrier input, which the drawn pre-drivers load with their gates alone, and only the ruggedness bench, with its line, meets it; the `high` bench at every corner of the sign-off runs through. Over the other loads, 4 ps read the peak 0.4 to 10 mV lower than 2 ps (the target on 1e6e1b1 against that on ea2cecd), which matters here because the highest safe supply is decided by a few millivolts. A run at 1 ps takes about five minutes on one core.
 
 ## Not covered
 
-Only ff_cold was run into mismatched loads, and VSWR 3:1 only at the two phases named. The 0.84 V supply holds with 6 mV to spare and leaves no room for the bias and pre-driver layouts, whose wiring has not been extracted, so the target must be rerun once they are drawn. The line model gives the harmonics a reflection of the same magnitude as the carrier's, which a real antenna need not. The coils are still ideal inductors with a flat Q of 12.
+Only ff_cold was run into mismatched loads, and VSWR 3:1 only at the two phases named. The line model gives the harmonics a reflection of the same magnitude as the carrier's, which a real antenna need not. The coils are still ideal inductors with a flat Q of 12.
