@@ -360,7 +360,7 @@ Every bench feeds the rail from an ideal source through 0.2 ohm. A regulator wit
 
 In the high range at tt the drain supply delivers 11.9 mA on average (run W). Its current also carries a few milliamperes at 4.88 GHz, because the even harmonics of the two drains are in phase and add at the feed coils' common node (4.1 mA peak on the circuit of commit 0bd33e0, not measured again). `vdrain` has no decoupling inside Ribe. Every bench feeds it from an ideal source through 0.2 ohm, so the chip must decouple `vdrain` close to the feed coils at the carrier's even harmonics. At those harmonics the drains see only the feed coils and the switches, which is what the class-E waveform assumes (design note "Output network"). A `vdrain` node that moves at 4.88 GHz adds to that load, and no run has one.
 
-The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner. Into a load of VSWR 2:1 the peak passes 3.4 V above 0.84 V (section "Ruggedness").
+The output power follows the drain supply at about 10 dB per volt at tt (model, section "Curves"). The peak drain voltage follows it too, and at ff_cold it passes 3.4 V at about 0.93 V, so the 0.90 V maximum of the high range must hold at the fast corner. Into a load of VSWR 2:1 the peak passes 3.4 V above 0.83 V (section "Ruggedness").
 
 ### Carrier input
 
@@ -368,7 +368,7 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 
 ### Output
 
-`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold with the drain at 0.90 V, a reflection of 1/3 (VSWR 2:1) at four of eight phases drives the drain above its 3.4 V stress limit, so an antenna that can detune that far needs the drain supply held at 0.84 V or an isolator (section "Ruggedness").
+`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold with the drain at 0.90 V, a reflection of 1/3 (VSWR 2:1) at four of eight phases drives the drain above its 3.4 V stress limit, so an antenna that can detune that far needs the drain supply held at 0.83 V or an isolator (section "Ruggedness").
 
 ## Not covered
 
