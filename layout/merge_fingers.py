@@ -1,4 +1,4 @@
-"""Merge the finger-by-finger MOS of Magic's netlists (ribe_core, ribe_bias) into multi-finger devices."""
+"""Merge the finger-by-finger MOS of Magic's netlists of the drawn blocks into multi-finger devices."""
 
 import re
 import sys

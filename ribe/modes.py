@@ -127,7 +127,8 @@ def read_run(runs, case, corner):
     return row
 
 
-def commit_name():
+def commit_name(skip=("doc/modes.csv",)):
+    """HEAD's short hash, and whether files other than the ones in skip are changed."""
     root = Path(__file__).resolve().parent.parent
 
     def git(*arguments):
@@ -135,7 +136,7 @@ def commit_name():
 
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
     changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not line.endswith("doc/modes.csv")]
+               if not any(line.endswith(name) for name in skip)]
     return commit + (" with uncommitted changes" if changed else "")
 
 

@@ -1,8 +1,6 @@
 """Ribe at ff_cold into mismatched loads: the transistor runs of make ruggedness against the model."""
 
-import csv
 import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +11,8 @@ if __name__ == "__main__":
 
 import numpy as np
 
-from ribe import measure, model, spectrum
+from ribe import measure, model, spectrum, sweeps
+from ribe.modes import commit_name
 from ribe.measure import MeasureError
 from ribe.spectrum import CARRIER_HZ
 
@@ -125,12 +124,15 @@ def settled(figures):
 
 # the configuration's loads
 
+def load_config(config):
+    with (ROOT / config).open("rb") as handle:
+        return tomllib.load(handle)
+
+
 def corners(config=CONFIG):
     """Every corner of the configuration that sets a load, by name: magnitude, phase and drain supply."""
-    with (ROOT / config).open("rb") as handle:
-        data = tomllib.load(handle)
     found = {}
-    for corner in data.get("corner", []):
+    for corner in load_config(config).get("corner", []):
         params = corner.get("params", {})
         if "gamma_mag" in params:
             found[corner["name"]] = {
@@ -143,8 +145,7 @@ def corners(config=CONFIG):
 
 def drawn_cells(config=CONFIG):
     """The cells that the configuration, or the one it includes, simulates extracted."""
-    with (ROOT / config).open("rb") as handle:
-        data = tomllib.load(handle)
+    data = load_config(config)
     cells = [cell["name"] for cell in data.get("cell", [])]
     if not cells and "include" in data:
         return drawn_cells(Path(data["include"]))
@@ -249,6 +250,13 @@ def model_figures(params, load):
     }
 
 
+def model_peak_v(params, magnitude, degrees, vdrain_v):
+    """The model's drain peak at one load behind the line."""
+    gamma = reflection(magnitude, degrees)
+    line = line_reflections(magnitude, degrees)
+    return model.solve(params, vdrain_v=vdrain_v, gamma=gamma, reflections=line).vds_peak_v
+
+
 def model_peak_map(params, vdrain_v=0.90, top_magnitude=0.55, steps=12, step_deg=10):
     """The model's drain peak over a polar grid of loads behind the line, for the plot's contours."""
     magnitudes = np.linspace(0.0, top_magnitude, steps)
@@ -256,21 +264,15 @@ def model_peak_map(params, vdrain_v=0.90, top_magnitude=0.55, steps=12, step_deg
     peaks = np.empty((len(magnitudes), len(phases)))
     for i, magnitude in enumerate(magnitudes):
         for j, degrees in enumerate(phases):
-            load = {"gamma_mag": float(magnitude), "gamma_deg": float(degrees), "vdrain_v": vdrain_v}
-            gamma = reflection(load["gamma_mag"], load["gamma_deg"])
-            line = line_reflections(load["gamma_mag"], load["gamma_deg"])
-            peaks[i, j] = model.solve(params, vdrain_v=vdrain_v, gamma=gamma, reflections=line).vds_peak_v
+            peaks[i, j] = model_peak_v(params, float(magnitude), float(degrees), vdrain_v)
     grid = magnitudes[:, None] * np.exp(1j * np.radians(phases))[None, :]
     return grid, peaks
 
 
 def model_phase_sweep(params, magnitude=1 / 3, vdrain_v=0.90, step_deg=5):
     """The model's highest drain peak at one magnitude over the phase in fine steps, and its phase."""
-    peaks = []
-    for degrees in np.arange(0, 360, step_deg):
-        load = {"gamma_mag": magnitude, "gamma_deg": float(degrees), "vdrain_v": vdrain_v}
-        peaks.append((model_figures(params, load)["model_vds_peak_v"], float(degrees)))
-    return max(peaks)
+    return max((model_peak_v(params, magnitude, float(degrees), vdrain_v), float(degrees))
+               for degrees in np.arange(0, 360, step_deg))
 
 
 def add_model(row, params):
@@ -287,16 +289,6 @@ def add_model(row, params):
 
 # files
 
-def commit_name(skip):
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
-               if not any(line.endswith(name) for name in skip)]
-    return commit + (" with uncommitted changes" if changed else "")
-
-
 def text(value):
     if isinstance(value, (float, np.floating)):
         return measure.number(float(value))
@@ -304,20 +296,9 @@ def text(value):
 
 
 def write_table(path, rows, comments):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        for line in comments:
-            handle.write(f"# {line}\n")
-        writer = csv.DictWriter(handle, CSV_FIELDS, restval="", lineterminator="\n")
-        writer.writeheader()
-        writer.writerows({name: text(value) for name, value in row.items() if name in CSV_FIELDS}
-                         for row in rows)
-
-
-def read_table(path):
-    with Path(path).open() as handle:
-        return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    """The table's columns alone, each figure written as the benches print it."""
+    sweeps.write_csv(path, comments, CSV_FIELDS,
+                     [{name: text(value) for name, value in row.items() if name in CSV_FIELDS} for row in rows])
 
 
 def smith_grid(axis):
