@@ -86,6 +86,8 @@ mode/%: extract deps
 		--samples 0 --out $(MODES)/$(subst /,_,$*); echo $$? > $(MODES)/$(subst /,_,$*).status
 
 # the model bench at three corners, and the model's load-pull, sweeps and transistor checks
+# The model bench runs its block runs and also three transistor transients (high, low and
+# pushing) to compare against, about 9 minutes a corner with the three corners side by side.
 MODEL_CORNERS := tt ss_hot ff_cold
 model_parameters = build/model/$(1)/spec/model/$(1)/model_parameters.json
 MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),$(call model_parameters,$(corner)))
@@ -107,15 +109,22 @@ model-parameters: extract deps
 		test -f $(call model_parameters,$$corner) || $(MODEL_BENCH) || status=1; \
 	done; exit $$status
 
+# model load-pull at the three corners, high range, into doc/loadpull.csv and .png
 loadpull: model-parameters
 	$(SWEEPS) loadpull --out doc $(MODEL_PARAMETERS)
 
+# model sweeps at the three corners into doc/sweep_*.csv and .png: drain supply, rail and
+# carrier in the high range, and drain supply in the low range
 sweep: model-parameters
 	$(SWEEPS) sweep --out doc $(MODEL_PARAMETERS)
 
-# transistor runs of the high bench at tt, one at a time in build/checks
+# 15 transistor runs at tt into doc/model_checks.csv, each in its own folder under build/checks:
+# high.sp at seven sweep points, pushing.sp at the five of them on the corner's rail, and
+# low.sp at three drain supplies. CHECK_JOBS of them run at once, each ngspice on one thread.
+CHECK_JOBS ?= 2
+
 model-checks: model-parameters
-	$(SWEEPS) checks --out doc --userinit build/model/tt/spice $(call model_parameters,tt)
+	$(SWEEPS) checks --out doc --jobs $(CHECK_JOBS) --userinit build/model/tt/spice $(call model_parameters,tt)
 
 # the datasheet's plots and input capacitance, from the benches at tt
 PLOTS := build/plots

@@ -1,9 +1,12 @@
-"""Periodic steady state of the Ribe class-E pair, from the parameter file of the block runs."""
+"""Periodic steady state of the Ribe class-E pair, from the parameter file of the block runs.
+
+The equations and the test of each term are in the model note (doc/notes/model.md).
+"""
 
 import json
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # The matrices are only 256 square, so BLAS threads add no speed and take every core of the machine.
@@ -17,11 +20,11 @@ from scipy.interpolate import RectBivariateSpline
 
 from ribe.measure import print_figures
 
-FORMAT = "ribe model parameters 1"
+FORMAT = "ribe model parameters 2"
 PORTS = ["drain_p", "drain_n", "rfout"]
+MODES = ("high", "low")
 POINTS = 256
 LOAD_OHM = 50.0
-RAIL_STEP_V = 0.025
 LOCAL_RAIL_STEPS = 50
 LOCAL_RAIL_TOLERANCE_V = 1e-7
 
@@ -32,8 +35,8 @@ TOLERANCE_V = 1e-9
 SMALLEST_DAMPING = 1 / 64
 SMALLEST_RAMP = 1 / 256
 
-# A symmetric network puts no even harmonic on the load at all, so harmonics and sidebands
-# are floored here to keep every printed figure finite.
+# A symmetric network puts no even harmonic on the load at all, so a sideband is floored
+# here to keep every printed figure finite.
 FLOOR_DBC = -300.0
 
 GATE_STEP_V = 1e-4
@@ -85,8 +88,8 @@ class Fields:
             raise ModelError(f"{self.name(key)} is {value}, not positive")
         return float(value)
 
-    def table(self, key, shape, meaning=None):
-        """Array of the given shape; None in the shape takes any length of at least 2."""
+    def table(self, key, shape, meaning=None, shortest=2):
+        """Array of the given shape; None in the shape takes any length of at least shortest."""
         name = self.name(key)
         try:
             values = np.asarray(self.raw(key), dtype=float)
@@ -99,14 +102,14 @@ class Fields:
         if values.ndim != len(shape):
             raise ModelError(f"{name} has {values.ndim} dimensions, expected {expected}")
         for size, wanted in zip(values.shape, shape):
-            if (wanted is None and size < 2) or (wanted is not None and size != wanted):
+            if (wanted is None and size < shortest) or (wanted is not None and size != wanted):
                 raise ModelError(f"{name} is {' x '.join(map(str, values.shape))}, expected {expected}")
         if not np.isfinite(values).all():
             raise ModelError(f"{name} holds a non-finite value")
         return values
 
-    def ascending(self, key):
-        values = self.table(key, (None,))
+    def ascending(self, key, shortest=2):
+        values = self.table(key, (None,), shortest=shortest)
         if np.any(np.diff(values) <= 0):
             raise ModelError(f"{self.name(key)} is not in ascending order")
         return values
@@ -114,6 +117,13 @@ class Fields:
 
 @dataclass
 class Switch:
+    """DC drain current of one side against gate and drain voltage.
+
+    segment1_a is segment 1 with segments 2 to 4 off, so it holds the off segments' junction
+    and leakage. segments2to4_a is what segments 2 to 4 add to that, so it is zero with their
+    gate at the table's lowest gate voltage, and the off segments are counted once.
+    """
+
     gate_v: np.ndarray
     drain_v: np.ndarray
     segment1_a: np.ndarray
@@ -130,6 +140,7 @@ class Switch:
         """Drain current of one side, its slope against the drain and against each gate."""
         # Beyond the drain sweep the current goes on along its edge slope, so Newton's
         # trial points outside the table still see a monotonic, differentiable switch.
+        # A solution that ends there is flagged by outside().
         inside = np.clip(drain, self.drain_v[0], self.drain_v[-1])
         beyond = drain - inside
         current = np.zeros_like(drain)
@@ -150,11 +161,21 @@ class Switch:
 
 @dataclass
 class DrainCapacitance:
+    """Off-state drain of one side: a junction-law charge, the drive edges through Cgd and a linear rest.
+
+    loss_s holds, at loss_frequency_hz, what the measured drain admittance at the drain supply has
+    beyond j w C(vdrain): the gate network's resistance seen through Cgd, and the capacitance's fall
+    with frequency. It is linear, so it joins the network's admittance at each harmonic.
+    """
+
     fixed_f: float
     junction_f: float
     phi_v: float
     grading: float
     gate_drain_f: tuple = (0.0, 0.0)
+    swept_v: tuple = (-np.inf, np.inf)
+    loss_frequency_hz: np.ndarray = field(default_factory=lambda: np.array([1.0, 2.0]))
+    loss_s: np.ndarray = field(default_factory=lambda: np.zeros(2, dtype=complex))
 
     def capacitance(self, drain):
         x = 1 + drain / self.phi_v
@@ -181,6 +202,12 @@ class DrainCapacitance:
         depth = np.minimum(x - knee, 0.0)
         below = knee**-m * (depth - m * depth**2 / (2 * knee))
         return self.fixed_f * drain + self.junction_f * self.phi_v * (above + below)
+
+    def loss(self, frequencies):
+        """The linear rest of the drain admittance at these frequencies, held beyond the stored ones."""
+        stored = self.loss_frequency_hz
+        return np.interp(frequencies, stored, self.loss_s.real) + 1j * np.interp(
+            frequencies, stored, self.loss_s.imag)
 
 
 @dataclass
@@ -217,7 +244,7 @@ class Drive:
         ]
 
     def current(self, rail, frequency):
-        """Both local rails' current at this rail and carrier."""
+        """Both local rails' current at this rail and carrier, drains held still."""
         return self.at("charge_c", rail) * frequency + self.at("static_a", rail)
 
 
@@ -304,22 +331,61 @@ class OutputNetwork:
 
 
 @dataclass
+class Mode:
+    """One range of the amplifier: its drain supply, drain capacitance, gate coupling and drive."""
+
+    name: str
+    vdrain_v: float
+    drain_capacitance: DrainCapacitance
+    coupling: GateCoupling
+    drive: Drive
+    moving_rail_v: np.ndarray
+    moving_charge_c: np.ndarray
+
+    def rail_current(self, local, frequency):
+        """Both local rails' current: the drive with the drains still, and the charge their motion adds."""
+        return self.drive.current(local, frequency) + self.moving_charge(local) * frequency
+
+    def moving_charge(self, local):
+        """Rail charge per cycle that the drains' motion adds, linear between the measured local rails.
+
+        One measured rail gives the same charge at every rail.
+        """
+        return float(np.interp(local, self.moving_rail_v, self.moving_charge_c))
+
+
+@dataclass
+class Tone:
+    """The gates over one period of the rail tone, one carrier cycle a row, from the tone run."""
+
+    tone_hz: float
+    tone_v: float
+    rail_v: float
+    phase: np.ndarray
+    segment1_v: np.ndarray
+    segments2to4_v: np.ndarray
+
+    def gates(self, cycle, phase):
+        return [np.interp(phase, self.phase, wave[cycle], period=1.0)
+                for wave in (self.segment1_v, self.segments2to4_v)]
+
+
+@dataclass
 class Parameters:
     path: Path
     corner: str
     vdd_v: float
-    vdrain_v: float
     carrier_hz: float
     runs: dict
     switch: Switch
-    drain_capacitance: DrainCapacitance
-    coupling: GateCoupling
-    drive: Drive
     network: OutputNetwork
-    tone_hz: float
-    tone_v: float
-    rail_gain: complex
     rail_dc_ohm: float
+    modes: dict
+    tone: Tone
+
+    @property
+    def vdrain_v(self):
+        return self.modes["high"].vdrain_v
 
 
 def read_switch(fields):
@@ -338,14 +404,20 @@ def read_switch(fields):
 
 
 def read_drain_capacitance(fields):
-    measured = fields.table("drain_v", (None,))
+    measured = fields.ascending("drain_v")
     fields.table("farad", (len(measured),), "one per drain_v")
+    frequency = fields.ascending("frequency")
+    shape = (len(frequency),)
     capacitance = DrainCapacitance(
         fixed_f=fields.number("fixed_f"),
         junction_f=fields.number("junction_f"),
         phi_v=fields.number("phi_v", positive=True),
         grading=fields.number("grading"),
         gate_drain_f=(fields.number("segment1_gate_drain_f"), fields.number("segments2to4_gate_drain_f")),
+        swept_v=(float(measured[0]), float(measured[-1])),
+        loss_frequency_hz=frequency,
+        loss_s=fields.table("loss_re", shape, "one per frequency")
+        + 1j * fields.table("loss_im", shape, "one per frequency"),
     )
     if capacitance.grading < 0:
         raise ModelError(f"{fields.name('grading')} is {capacitance.grading}, below 0")
@@ -365,34 +437,57 @@ def read_coupling(fields):
     return GateCoupling(frequency_hz=frequency_hz, **transfer)
 
 
-def read_drive(fields, carrier_hz, switch):
-    rail_v = fields.ascending("rail_v")
+def one_period(fields, carrier_hz):
+    """Phases of a time_s list that spans one carrier period, less a closing point."""
     time_s = fields.ascending("time_s")
-    rails = len(rail_v)
-    waves = (rails, len(time_s))
-    meaning = "rail_v by time_s"
-    segment1_v = fields.table("segment1_v", waves, meaning)
-    segments2to4_v = fields.table("segments2to4_v", waves, meaning)
-
     phase = time_s * carrier_hz
-    if phase[-1] - phase[0] >= 1 - 1e-6:
-        # a closing point one period on repeats the first
+    closing = phase[-1] - phase[0] >= 1 - 1e-6
+    if closing:
         phase = phase[:-1]
-        segment1_v = segment1_v[:, :-1]
-        segments2to4_v = segments2to4_v[:, :-1]
     if time_s[0] < 0 or phase[-1] - phase[0] >= 1:
         raise ModelError(f"{fields.name('time_s')} spans more than one carrier period")
+    return phase, len(time_s), closing
 
-    for name, wave in (("segment1_v", segment1_v), ("segments2to4_v", segments2to4_v)):
-        if wave.max() > switch.gate_v[-1] + 1e-3:
-            raise ModelError(
-                f"{fields.name(name)} reaches {wave.max():.4g} V, above the top of switch.gate_v "
-                f"({switch.gate_v[-1]:.4g} V)"
-            )
+
+def below_gate_table(fields, name, wave, switch):
+    if wave.max() > switch.gate_v[-1] + 1e-3:
+        raise ModelError(
+            f"{fields.name(name)} reaches {wave.max():.4g} V, above the top of switch.gate_v "
+            f"({switch.gate_v[-1]:.4g} V)"
+        )
+
+
+def read_gates(fields, rows, samples, closing, meaning, switch):
+    """Both gate groups' waveforms, a row each of rows, less a closing point one period on."""
+    waves = {}
+    for name in ("segment1_v", "segments2to4_v"):
+        wave = fields.table(name, (rows, samples), meaning)
+        waves[name] = wave[:, :-1] if closing else wave
+        below_gate_table(fields, name, waves[name], switch)
+    return waves
+
+
+def read_drive(fields, carrier_hz, switch):
+    rail_v = fields.ascending("rail_v")
+    phase, samples, closing = one_period(fields, carrier_hz)
+    rails = len(rail_v)
+    waves = read_gates(fields, rails, samples, closing, "rail_v by time_s", switch)
 
     per_rail = {name: fields.table(name, (rails,), "one per rail_v")
                 for name in ("delay_s", "high_v", "charge_c", "static_a")}
-    return Drive(rail_v=rail_v, phase=phase, segment1_v=segment1_v, segments2to4_v=segments2to4_v, **per_rail)
+    return Drive(rail_v=rail_v, phase=phase, **waves, **per_rail)
+
+
+def read_tone(fields, carrier_hz, switch):
+    phase, samples, closing = one_period(fields, carrier_hz)
+    tone_hz = fields.number("tone_hz", positive=True)
+    cycles = carrier_hz / tone_hz
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise ModelError(f"{fields.name('tone_hz')}: the carrier is {cycles:.6g} tone periods, not a whole number")
+    waves = read_gates(fields, int(round(cycles)), samples, closing,
+                       "one carrier cycle a row over one tone period, by time_s", switch)
+    return Tone(tone_hz=tone_hz, tone_v=fields.number("tone_v", positive=True),
+                rail_v=fields.number("rail_v", positive=True), phase=phase, **waves)
 
 
 def read_network(fields, folder, carrier_hz):
@@ -423,6 +518,30 @@ def read_network(fields, folder, carrier_hz):
     return network
 
 
+def read_mode(name, fields, carrier_hz, switch):
+    sections = {key: fields.section(key) for key in ("drain", "coupling", "gate", "moving")}
+    moving = sections["moving"]
+    mode = Mode(
+        name=name,
+        vdrain_v=fields.number("vdrain_v", positive=True),
+        drain_capacitance=read_drain_capacitance(sections["drain"]),
+        coupling=read_coupling(sections["coupling"]),
+        drive=read_drive(sections["gate"], carrier_hz, switch),
+        **read_moving(moving),
+    )
+    runs = {f"{name}.{key}": section.text("run") for key, section in sections.items()}
+    return mode, runs
+
+
+def read_moving(fields):
+    """Local rails in ascending order, at least one, and the motion's charge at each."""
+    rails = fields.ascending("rail_v", shortest=1)
+    if np.any(rails <= 0):
+        raise ModelError(f"{fields.name('rail_v')} holds a rail that is not positive")
+    return {"moving_rail_v": rails,
+            "moving_charge_c": fields.table("charge_c", (len(rails),), "one per rail_v")}
+
+
 def load_parameters(path):
     path = Path(path)
     try:
@@ -442,28 +561,25 @@ def load_parameters(path):
     top.number("temp_c")
     carrier_hz = top.number("carrier_hz", positive=True)
 
-    sections = {key: top.section(key)
-                for key in ("switch", "drain_capacitance", "gate_coupling", "gate", "network", "rail_filter")}
+    sections = {key: top.section(key) for key in ("switch", "network", "rail_filter", "tone")}
     runs = {key: fields.text("run") for key, fields in sections.items()}
     switch = read_switch(sections["switch"])
-    rail = sections["rail_filter"]
+    modes = {}
+    for name in MODES:
+        modes[name], mode_runs = read_mode(name, top.section(name), carrier_hz, switch)
+        runs.update(mode_runs)
 
     return Parameters(
         path=path,
         corner=top.text("corner"),
         vdd_v=top.number("vdd_v", positive=True),
-        vdrain_v=top.number("vdrain_v", positive=True),
         carrier_hz=carrier_hz,
         runs=runs,
         switch=switch,
-        drain_capacitance=read_drain_capacitance(sections["drain_capacitance"]),
-        coupling=read_coupling(sections["gate_coupling"]),
-        drive=read_drive(sections["gate"], carrier_hz, switch),
         network=read_network(sections["network"], path.parent, carrier_hz),
-        tone_hz=rail.number("tone_hz", positive=True),
-        tone_v=rail.number("tone_v", positive=True),
-        rail_gain=complex(rail.number("gain_re"), rail.number("gain_im")),
-        rail_dc_ohm=rail_dc_ohm(rail),
+        rail_dc_ohm=rail_dc_ohm(sections["rail_filter"]),
+        modes=modes,
+        tone=read_tone(sections["tone"], carrier_hz, switch),
     )
 
 
@@ -476,6 +592,12 @@ def rail_dc_ohm(fields):
 
 def parameters(source):
     return source if isinstance(source, Parameters) else load_parameters(source)
+
+
+def mode_of(params, mode):
+    if mode not in params.modes:
+        raise ModelError(f"no range {mode!r}; the model has {', '.join(params.modes)}")
+    return params.modes[mode]
 
 
 # periodic steady state
@@ -513,13 +635,13 @@ def newton(system, drain):
     return None, MAX_STEPS
 
 
-def periodic_drain(params, gates, followers, admittance, omega, vdrain):
-    """Drain waveform of one side at POINTS instants and the Newton steps it took."""
+def periodic_drain(params, capacitance, gates, followers, derivative, network, vdrain, start=None):
+    """Drain waveform of one side at POINTS instants and the Newton steps it took.
+
+    derivative and network are the circulant matrices of d/dt and of the drain's admittance.
+    start, if given, is tried first as Newton's starting waveform (the previous cycle of a tone).
+    """
     switch = params.switch
-    capacitance = params.drain_capacitance
-    order = np.arange(POINTS // 2 + 1)
-    derivative = circulant(1j * order * omega)
-    network = circulant(admittance)
 
     # The drain capacitance was measured with the gates following the drain, so only the
     # drive's own edges are missing: they push current into the drain through Cgd.
@@ -541,13 +663,15 @@ def periodic_drain(params, gates, followers, admittance, omega, vdrain):
 
         return system
 
-    flat = np.full(POINTS, vdrain)
-    drain, steps = newton(system_at(vdrain), flat)
-    if drain is not None:
-        return drain, steps
+    total = 0
+    for first in ([] if start is None else [start]) + [np.full(POINTS, vdrain)]:
+        drain, steps = newton(system_at(vdrain), first)
+        total += steps
+        if drain is not None:
+            return drain, total
 
     # ramp the drain supply up from a tenth, where the switch is nearly linear
-    total = steps
+    flat = np.full(POINTS, vdrain)
     fraction, ramp = 0.0, 0.1
     drain = 0.1 * flat
     while fraction < 1.0:
@@ -567,10 +691,33 @@ def periodic_drain(params, gates, followers, admittance, omega, vdrain):
     return drain, total
 
 
+def outside(params, mode, drain, gates, local=None):
+    """Where the solution leaves the block runs' tables, or '' if it stays inside them."""
+    switch = params.switch
+    capacitance = mode.drain_capacitance
+    limits = [
+        ("drain", drain, switch.drain_v[0], switch.drain_v[-1], "switch.drain_v"),
+        ("drain", drain, *capacitance.swept_v, "the drain capacitance sweep"),
+        ("segment 1's gate", gates[0], switch.gate_v[0], switch.gate_v[-1], "switch.gate_v"),
+        ("the gate of segments 2 to 4", gates[1], switch.gate_v[0], switch.gate_v[-1], "switch.gate_v"),
+    ]
+    if local is not None and len(mode.moving_rail_v) > 1:
+        rails = mode.moving_rail_v
+        limits.append(("the local rail", np.array([local]), rails[0], rails[-1], f"{mode.name}.moving.rail_v"))
+    found = []
+    for name, wave, low, high, table in limits:
+        if wave.min() < low - 1e-9:
+            found.append(f"{name} reaches {wave.min():.3g} V, below {table} ({low:g} V)")
+        if wave.max() > high + 1e-9:
+            found.append(f"{name} reaches {wave.max():.3g} V, above {table} ({high:g} V)")
+    return "; ".join(found)
+
+
 # figures
 
 @dataclass
 class Solution:
+    mode: str
     vdrain_v: float
     rail_v: float
     local_rail_v: float
@@ -578,19 +725,18 @@ class Solution:
     gamma: complex
     pout_dbm: float
     pout_mw: float
-    h2_dbc: float
-    h3_dbc: float
     load_v: complex
     output_phase_deg: float
     drain_admittance_s: complex
     drain_dc_ma: float
     pdrain_mw: float
     prail_mw: float
+    prail_moving_mw: float
     drain_eff_pct: float
     eff_pct: float
     vds_peak_v: float
-    turn_on_v: float
-    zvs_pct: float
+    drain_min_v: float
+    out_of_table: str
     newton_steps: int
     time_s: np.ndarray
     drain_v: np.ndarray
@@ -600,29 +746,39 @@ class Solution:
     rfout_v: np.ndarray
 
 
-def dbc(power, carrier):
-    if power <= 0:
-        return FLOOR_DBC
-    return float(max(10 * np.log10(power / carrier), FLOOR_DBC))
-
-
-def local_rail(params, rail, frequency):
+def local_rail(params, rail, frequency, mode="high"):
     """Local rail behind the filter's DC resistance, which carries half the chain's current."""
-    local = rail
+    mode = mode_of(params, mode)
+    # from the top of the drive's rails, since the pin itself may lie above them
+    local = min(rail, mode.drive.rail_v[-1])
     for _ in range(LOCAL_RAIL_STEPS):
-        following = rail - params.rail_dc_ohm * params.drive.current(local, frequency) / 2
+        following = rail - params.rail_dc_ohm * mode.rail_current(local, frequency) / 2
         if abs(following - local) < LOCAL_RAIL_TOLERANCE_V:
             return following
         local = following
     raise ModelError(f"the local rail does not settle behind the filter at rail {rail:g} V")
 
 
-def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local_rail_v=None, reflections=None):
-    """Periodic steady state; reflections, if given, maps the harmonic orders to the load's reflection at each."""
-    params = parameters(params)
+@dataclass
+class Setting:
+    """One operating point, resolved against the parameter file."""
+
+    mode: Mode
+    vdrain: float
+    rail: float
+    frequency: float
+    gamma: complex
+    harmonics: Harmonics
+    followers: list
+    derivative: np.ndarray
+    network: np.ndarray
+
+
+def setting(params, mode, vdrain_v, rail_v, frequency_hz, gamma, reflections):
+    mode = mode_of(params, mode)
     if reflections is not None:
         gamma = complex(reflections(np.array([1]))[0])
-    vdrain = params.vdrain_v if vdrain_v is None else float(vdrain_v)
+    vdrain = mode.vdrain_v if vdrain_v is None else float(vdrain_v)
     rail = params.vdd_v if rail_v is None else float(rail_v)
     frequency = params.carrier_hz if frequency_hz is None else float(frequency_hz)
     gamma = complex(gamma)
@@ -631,28 +787,49 @@ def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local
     if vdrain <= 0 or frequency <= 0:
         raise ModelError(f"vdrain {vdrain:g} V and frequency {frequency:g} Hz must be positive")
 
-    # gates keep their shape in phase
-    local = local_rail(params, rail, frequency) if local_rail_v is None else float(local_rail_v)
-    phase = np.arange(POINTS) / POINTS
-    gates = params.drive.gates(local, phase)
-    followers = [circulant(coupling) for coupling in params.coupling.spectra(frequency)]
-
-    # drain admittance per harmonic, DC through the feed coil
+    # drain admittance per harmonic: the network, and the linear rest of the switch's own;
+    # DC through the feed coil
     harmonics = params.network.harmonics(frequency, gamma, reflections)
-    admittance = np.concatenate(([1 / params.network.dc_feed_ohm], harmonics.drain_admittance))
-    omega = 2 * np.pi * frequency
+    drain = harmonics.drain_admittance + mode.drain_capacitance.loss(harmonics.order * frequency)
+    admittance = np.concatenate(([1 / params.network.dc_feed_ohm], drain))
+    followers = [circulant(coupling) for coupling in mode.coupling.spectra(frequency)]
+    derivative = circulant(1j * np.arange(POINTS // 2 + 1) * 2 * np.pi * frequency)
+    return Setting(mode, vdrain, rail, frequency, gamma, harmonics, followers, derivative, circulant(admittance))
 
-    drain, steps = periodic_drain(params, gates, followers, admittance, omega, vdrain)
-    gates = [gate + follower @ drain for gate, follower in zip(gates, followers)]
-    switch_a = params.switch.current(gates, drain)[0]
 
-    # output at rfout, n side half a period later
+def load_voltage(harmonics, drain):
+    """Carrier phasor at rfout, and every harmonic below Nyquist, from one side's drain waveform."""
     order = harmonics.order[:-1]
     drain_p = 2 * np.fft.rfft(drain)[1:-1] / POINTS
     drain_n = (-1.0) ** order * drain_p
     y = harmonics.three_port[:-1]
     load_admittance = harmonics.load_admittance[:-1]
-    load = -(y[:, 2, 0] * drain_p + y[:, 2, 1] * drain_n) / (y[:, 2, 2] + load_admittance)
+    return -(y[:, 2, 0] * drain_p + y[:, 2, 1] * drain_n) / (y[:, 2, 2] + load_admittance)
+
+
+def steady(params, point, gates, start=None):
+    """Drain waveform under these drive gates, its Newton steps, the load's harmonics and the gates as coupled."""
+    drain, steps = periodic_drain(params, point.mode.drain_capacitance, gates, point.followers,
+                                  point.derivative, point.network, point.vdrain, start)
+    coupled = [gate + follower @ drain for gate, follower in zip(gates, point.followers)]
+    return drain, steps, load_voltage(point.harmonics, drain), coupled
+
+
+def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local_rail_v=None, reflections=None,
+          mode="high"):
+    """Periodic steady state; reflections, if given, maps the harmonic orders to the load's reflection at each."""
+    params = parameters(params)
+    point = setting(params, mode, vdrain_v, rail_v, frequency_hz, gamma, reflections)
+    mode = point.mode
+
+    # gates keep their shape in phase
+    local = local_rail(params, point.rail, point.frequency, mode.name) if local_rail_v is None else float(local_rail_v)
+    phase = np.arange(POINTS) / POINTS
+    gates = mode.drive.gates(local, phase)
+    drain, steps, load, coupled = steady(params, point, gates)
+    switch_a = params.switch.current(coupled, drain)[0]
+
+    load_admittance = point.harmonics.load_admittance[:-1]
     power = np.abs(load) ** 2 * load_admittance.real / 2
     if power[0] <= 0:
         raise ModelError("no carrier reaches rfout")
@@ -660,43 +837,39 @@ def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local
 
     # supplies, both sides
     drain_dc = switch_a.mean()
-    pdrain = 2 * vdrain * drain_dc
-    prail = rail * params.drive.current(local, frequency)
+    pdrain = 2 * point.vdrain * drain_dc
+    prail = point.rail * mode.rail_current(local, point.frequency)
+    prail_moving = point.rail * mode.moving_charge(local) * point.frequency
     if pdrain <= 0:
         raise ModelError(f"the drain supply delivers {1e3 * pdrain:g} mW, not a positive power")
 
-    # turn-on, as the transistor bench reads it
-    peak = drain.max()
-    crossings = rising_middle(phase, gates[0], "segment 1's gate")
-    turn_on = float(np.mean(np.interp(crossings, phase, drain, period=1.0)))
-
     return Solution(
-        vdrain_v=vdrain,
-        rail_v=rail,
+        mode=mode.name,
+        vdrain_v=point.vdrain,
+        rail_v=point.rail,
         local_rail_v=local,
-        frequency_hz=frequency,
-        gamma=gamma,
+        frequency_hz=point.frequency,
+        gamma=point.gamma,
         pout_dbm=float(10 * np.log10(power[0] / 1e-3)),
         pout_mw=float(1e3 * power[0]),
-        h2_dbc=dbc(power[1], power[0]),
-        h3_dbc=dbc(power[2], power[0]),
         load_v=complex(load[0]),
         output_phase_deg=float(np.degrees(np.angle(load[0]))),
-        drain_admittance_s=complex(harmonics.drain_admittance[0]),
+        drain_admittance_s=complex(point.harmonics.drain_admittance[0]),
         drain_dc_ma=float(1e3 * drain_dc),
         pdrain_mw=float(1e3 * pdrain),
         prail_mw=float(1e3 * prail),
+        prail_moving_mw=float(1e3 * prail_moving),
         drain_eff_pct=float(100 * power[0] / pdrain),
         eff_pct=float(100 * power[0] / (pdrain + prail)),
-        vds_peak_v=float(peak),
-        turn_on_v=turn_on,
-        zvs_pct=float(100 * abs(turn_on) / peak),
+        vds_peak_v=float(drain.max()),
+        drain_min_v=float(drain.min()),
+        out_of_table=outside(params, mode, drain, coupled, local),
         newton_steps=steps,
-        time_s=phase / frequency,
+        time_s=phase / point.frequency,
         drain_v=drain,
         switch_a=switch_a,
-        segment1_gate_v=gates[0],
-        segments2to4_gate_v=gates[1],
+        segment1_gate_v=coupled[0],
+        segments2to4_gate_v=coupled[1],
         rfout_v=rfout_v,
     )
 
@@ -705,76 +878,72 @@ def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local
 
 @dataclass
 class Pushing:
-    rail_tone_v: float
-    am_index: float
-    pm_index_rad: float
+    carrier_v: float
+    upper_v: float
+    lower_v: float
     sideband_dbc: float
+    envelope_v: np.ndarray
+    out_of_table: str
 
 
-@dataclass
-class Chain:
-    rail_v: float
-    delay_s: float
-    high_v: float
-    delay_slope_s_per_v: float
-    high_slope: float
+def pushing(params, vdrain_v=None, frequency_hz=None, gamma=0j, reflections=None):
+    """Carrier sidebands of the rail tone, high range: the tone run's gates solved cycle by cycle.
 
-
-def chain(params, rail_v=None):
-    """Chain delay and gate high level at the local rail behind a rail, and their slopes against it."""
+    The tone run holds the rail at tone.rail_v, so the rail is not a free argument here. Each
+    carrier cycle of one tone period is taken as a periodic steady state under that cycle's
+    gates, which holds while the drain settles in a few cycles against the tone's 80. The
+    carrier phasor at the load over the period is the envelope, and its first lines either side
+    of DC are the sidebands.
+    """
     params = parameters(params)
-    rail = local_rail(params, params.vdd_v if rail_v is None else float(rail_v), params.carrier_hz)
-    drive = params.drive
-    above, below = rail + RAIL_STEP_V, rail - RAIL_STEP_V
-    span = 2 * RAIL_STEP_V
-    return Chain(
-        rail_v=rail,
-        delay_s=float(drive.at("delay_s", rail)),
-        high_v=float(drive.at("high_v", rail)),
-        delay_slope_s_per_v=float(drive.at("delay_s", above) - drive.at("delay_s", below)) / span,
-        high_slope=float(drive.at("high_v", above) - drive.at("high_v", below)) / span,
-    )
+    tone = params.tone
+    point = setting(params, "high", vdrain_v, tone.rail_v, frequency_hz, gamma, reflections)
+    phase = np.arange(POINTS) / POINTS
+    cycles = tone.segment1_v.shape[0]
 
+    envelope = np.zeros(cycles, dtype=complex)
+    reasons = []
+    drain = None
+    for cycle in range(cycles):
+        gates = tone.gates(cycle, phase)
+        drain, _, load, coupled = steady(params, point, gates, start=drain)
+        envelope[cycle] = load[0]
+        found = outside(params, point.mode, drain, coupled)
+        if found:
+            reasons.append(f"cycle {cycle}: {found}")
 
-def pushing(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j):
-    """Carrier AM and PM from the rail tone, quasi-static at the tone frequency."""
-    params = parameters(params)
-    carrier = solve(params, vdrain_v, rail_v, frequency_hz, gamma)
-    above, below = (
-        solve(params, vdrain_v, rail_v, frequency_hz, gamma, carrier.local_rail_v + sign * RAIL_STEP_V)
-        for sign in (1, -1)
-    )
-
-    # the tone reaches the local rail through the rail filter
-    tone = params.tone_v * abs(params.rail_gain)
-    span = 2 * RAIL_STEP_V
-    am = (abs(above.load_v) - abs(below.load_v)) / span / abs(carrier.load_v) * tone
-    pm = np.angle(above.load_v / below.load_v) / span * tone
-
-    level = 0.5 * np.hypot(am, pm)
+    lines = np.fft.fft(envelope) / cycles
+    carrier, upper, lower = abs(lines[0]), abs(lines[1]), abs(lines[-1])
+    if carrier <= 0:
+        raise ModelError("no carrier reaches rfout in the tone run")
+    level = max(upper, lower) / carrier
     sideband = FLOOR_DBC if level <= 0 else max(20 * np.log10(level), FLOOR_DBC)
-    return Pushing(rail_tone_v=tone, am_index=float(am), pm_index_rad=float(pm), sideband_dbc=float(sideband))
+    return Pushing(carrier_v=float(carrier), upper_v=float(upper), lower_v=float(lower),
+                   sideband_dbc=float(sideband), envelope_v=envelope, out_of_table="; ".join(reasons[:1]))
 
 
-def sideband_dbc(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j):
-    return pushing(params, vdrain_v, rail_v, frequency_hz, gamma).sideband_dbc
+def sideband_dbc(params, vdrain_v=None, frequency_hz=None, gamma=0j):
+    return pushing(params, vdrain_v, frequency_hz, gamma).sideband_dbc
 
 
 # command line
 
-# the rail filter's DC drop sets the local rail, so every figure depends on its run
-STEADY_RUNS = ("switch", "drain_capacitance", "gate_coupling", "gate", "network", "rail_filter")
+# every steady figure depends on the rail filter's run, since its DC drop sets the local rail
+STEADY = ("switch", "network", "rail_filter")
+HIGH = ("high.drain", "high.coupling", "high.gate")
+LOW = ("low.drain", "low.coupling", "low.gate")
 SOURCES = {
-    "pout_dbm": STEADY_RUNS,
-    "drain_eff_pct": STEADY_RUNS,
-    "eff_pct": STEADY_RUNS,
-    "pdrain_mw": STEADY_RUNS,
-    "prail_mw": ("gate", "rail_filter"),
-    "vds_peak_v": STEADY_RUNS,
-    "zvs_pct": STEADY_RUNS,
-    "h2_dbc": STEADY_RUNS,
-    "h3_dbc": STEADY_RUNS,
-    "sideband_dbc": STEADY_RUNS,
+    "pout_dbm": STEADY + HIGH + ("high.moving",),
+    "drain_eff_pct": STEADY + HIGH + ("high.moving",),
+    "eff_pct": STEADY + HIGH + ("high.moving",),
+    "pdrain_mw": STEADY + HIGH + ("high.moving",),
+    "prail_mw": ("high.gate", "high.moving", "rail_filter"),
+    "vds_peak_v": STEADY + HIGH + ("high.moving",),
+    "drain_min_v": STEADY + HIGH + ("high.moving",),
+    "sideband_dbc": ("switch", "network", "high.drain", "high.coupling", "tone"),
+    "pout_low_dbm": STEADY + LOW + ("low.moving",),
+    "eff_low_pct": STEADY + LOW + ("low.moving",),
+    "vds_peak_low_v": STEADY + LOW + ("low.moving",),
 }
 
 
@@ -788,9 +957,17 @@ def sources(params):
 
 
 def figures(params):
-    solution = solve(params)
-    values = {name: getattr(solution, name) for name in SOURCES if name != "sideband_dbc"}
-    values["sideband_dbc"] = sideband_dbc(params)
+    """Every figure at the corner's values; a figure whose solution leaves the tables is refused."""
+    high = solve(params)
+    low = solve(params, mode="low")
+    tone = pushing(params)
+    for name, found in (("high", high.out_of_table), ("low", low.out_of_table), ("tone", tone.out_of_table)):
+        if found:
+            raise ModelError(f"{name}: {found}")
+    values = {name: getattr(high, name) for name in
+              ("pout_dbm", "drain_eff_pct", "eff_pct", "pdrain_mw", "prail_mw", "vds_peak_v", "drain_min_v")}
+    values.update(sideband_dbc=tone.sideband_dbc, pout_low_dbm=low.pout_dbm, eff_low_pct=low.eff_pct,
+                  vds_peak_low_v=low.vds_peak_v)
     broken = [name for name, value in values.items() if not np.isfinite(value)]
     if broken:
         raise ModelError("non-finite figure " + ", ".join(broken))

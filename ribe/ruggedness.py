@@ -41,7 +41,7 @@ CSV_FIELDS = (
     "peak_p_v", "peak_n_v", "lowest_p_v", "lowest_n_v", "vds_peak_v", "pout_dbm", "carrier_dbm",
     "idrain_ma", "idd_ma", "eff_pct", "zvs_pct", "settle_db", "peak_drift_v", "settled",
     "model_carrier_dbm", "model_vds_peak_v", "model_error_db", "model_peak_error_v",
-    "model_peak_harmonics_50ohm_v", "status", "reason",
+    "model_peak_harmonics_50ohm_v", "model_out_of_table", "status", "reason",
 )
 
 
@@ -240,39 +240,48 @@ def supply_summary(rows, magnitude=1 / 3, phases=8, limit_v=PEAK_LIMIT_V):
 def model_figures(params, load):
     """The model at a load, harmonics as the line gives them, and its peak with every harmonic at 50 ohm."""
     gamma = reflection(load["gamma_mag"], load["gamma_deg"])
-    line = line_reflections(load["gamma_mag"], load["gamma_deg"])
-    solution = model.solve(params, vdrain_v=load["vdrain_v"], gamma=gamma, reflections=line)
+    solution = model_at(params, load["gamma_mag"], load["gamma_deg"], load["vdrain_v"])
     matched = model.solve(params, vdrain_v=load["vdrain_v"], gamma=gamma)
+    outside = [solution.out_of_table]
+    if matched.out_of_table:
+        outside.append(f"harmonics at 50 ohm, {matched.out_of_table}")
     return {
         "model_carrier_dbm": solution.pout_dbm,
         "model_vds_peak_v": solution.vds_peak_v,
         "model_peak_harmonics_50ohm_v": matched.vds_peak_v,
+        "model_out_of_table": "; ".join(filter(None, outside)),
     }
 
 
-def model_peak_v(params, magnitude, degrees, vdrain_v):
-    """The model's drain peak at one load behind the line."""
+def model_at(params, magnitude, degrees, vdrain_v):
+    """The model's solution at one load behind the line."""
     gamma = reflection(magnitude, degrees)
     line = line_reflections(magnitude, degrees)
-    return model.solve(params, vdrain_v=vdrain_v, gamma=gamma, reflections=line).vds_peak_v
+    return model.solve(params, vdrain_v=vdrain_v, gamma=gamma, reflections=line)
 
 
 def model_peak_map(params, vdrain_v=0.90, top_magnitude=0.55, steps=12, step_deg=10):
-    """The model's drain peak over a polar grid of loads behind the line, for the plot's contours."""
+    """The model's drain peak over a polar grid of loads behind the line, and where it leaves a table."""
     magnitudes = np.linspace(0.0, top_magnitude, steps)
     phases = np.arange(0, 360 + step_deg, step_deg, dtype=float)
     peaks = np.empty((len(magnitudes), len(phases)))
+    outside = np.zeros(peaks.shape, dtype=bool)
     for i, magnitude in enumerate(magnitudes):
         for j, degrees in enumerate(phases):
-            peaks[i, j] = model_peak_v(params, float(magnitude), float(degrees), vdrain_v)
+            solution = model_at(params, float(magnitude), float(degrees), vdrain_v)
+            peaks[i, j] = solution.vds_peak_v
+            outside[i, j] = bool(solution.out_of_table)
     grid = magnitudes[:, None] * np.exp(1j * np.radians(phases))[None, :]
-    return grid, peaks
+    return grid, peaks, outside
 
 
 def model_phase_sweep(params, magnitude=1 / 3, vdrain_v=0.90, step_deg=5):
-    """The model's highest drain peak at one magnitude over the phase in fine steps, and its phase."""
-    return max((model_peak_v(params, magnitude, float(degrees), vdrain_v), float(degrees))
-               for degrees in np.arange(0, 360, step_deg))
+    """The model's highest drain peak at one magnitude over the phase in fine steps, its phase, and
+    where that solution leaves a table."""
+    solutions = [(model_at(params, magnitude, float(degrees), vdrain_v), float(degrees))
+                 for degrees in np.arange(0, 360, step_deg)]
+    solution, degrees = max(solutions, key=lambda found: found[0].vds_peak_v)
+    return solution.vds_peak_v, degrees, solution.out_of_table
 
 
 def add_model(row, params):
@@ -339,7 +348,7 @@ def plot(path, rows, footer, model_map=None):
                           norm=TwoSlopeNorm(PEAK_LIMIT_V, low, high), edgecolors="k", linewidths=0.4)
     over = peaks > PEAK_LIMIT_V
     axis.scatter(gammas.real[over], gammas.imag[over], s=110, facecolors="none", edgecolors="tab:red",
-                 linewidths=1.0, zorder=3, label=f"over {PEAK_LIMIT_V:g} V")
+                 linewidths=1.0, zorder=3, label=f"over {PEAK_LIMIT_V:g} V" if over.any() else None)
     for gamma, peak, row in zip(gammas, peaks, measured):
         label = f"{peak:.2f}" + ("" if row.get("settled") == "yes" else " (not settled)")
         offset = 0.09 * gamma / abs(gamma)
@@ -347,16 +356,19 @@ def plot(path, rows, footer, model_map=None):
                       fontsize=6)
 
     if model_map is not None:
-        grid, model_peaks = model_map
+        grid, model_peaks, outside = model_map
         levels = [level for level in (3.0, 3.2, 3.4, 3.6, 3.8) if model_peaks.min() < level < model_peaks.max()]
         contours = axis.contour(grid.real, grid.imag, model_peaks, levels=levels, colors="0.35", zorder=2,
                                 linewidths=[1.4 if level == PEAK_LIMIT_V else 0.6 for level in levels])
         axis.clabel(contours, fmt="%.1f V", fontsize=5)
+        if outside.any():
+            axis.plot(grid.real[outside], grid.imag[outside], "+", color="0.5", markersize=3, zorder=2,
+                      label="model outside a table")
 
     bar = figure.colorbar(points, ax=axis, shrink=0.8)
     bar.set_label(f"drain peak (V), transistors; limit {PEAK_LIMIT_V:g} V at the black line")
     bar.ax.axhline(PEAK_LIMIT_V, color="k", linewidth=1.5)
-    if over.any():
+    if over.any() or (model_map is not None and model_map[2].any()):
         axis.legend(loc="lower right", fontsize=6, frameon=False)
 
     axis.set_xlim(-1.05, 1.05)
@@ -392,12 +404,17 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
     for row in rows:
         add_model(row, params)
     try:
-        sweep_peak, sweep_deg = model_phase_sweep(params)
-        sweep = (f"The model's highest drain peak at VSWR 2:1 and 0.90 V over the phase in 5 degree steps: "
-                 f"{sweep_peak:.3f} V at {sweep_deg:g} degrees.")
+        sweep_peak, sweep_deg, sweep_outside = model_phase_sweep(params)
+        model_map = model_peak_map(params)
     except model.ModelError as error:
-        print(f"ribe.ruggedness: model phase sweep: {error}", file=sys.stderr)
+        print(f"ribe.ruggedness: model phase sweep and map: {error}", file=sys.stderr)
         return 1
+    sweep = (f"The model's highest drain peak at VSWR 2:1 and 0.90 V over the phase in 5 degree steps: "
+             f"{sweep_peak:.3f} V at {sweep_deg:g} degrees"
+             + (f" (outside a table: {sweep_outside})." if sweep_outside else "."))
+    outside = model_map[2]
+    contours = (f"The plot's model contours leave a table of the parameter file at {outside.sum()} of "
+                f"{outside.size} loads, marked +; model_out_of_table names it for each run's load.")
 
     commit = commit_name(skip=(str(out_csv), str(out_png)))
     extracted = ", ".join(drawn_cells(config)) or "no cell"
@@ -413,12 +430,13 @@ def collect(runs, parameters, out_csv, out_png, config=CONFIG):
         f"settled: the carrier within {SETTLE_LIMIT_DB:g} dB and the drain peak within "
         f"{1e3 * PEAK_DRIFT_LIMIT_V:g} mV from kept cycles 80 to 120 to 360 to 400.",
         sweep,
+        contours,
         *supply_summary(rows),
     ]
     write_table(out_csv, rows, comments)
     try:
-        plot(out_png, rows, f"{GENERATOR} from {source}", model_peak_map(params))
-    except (MeasureError, model.ModelError) as error:
+        plot(out_png, rows, f"{GENERATOR} from {source}", model_map)
+    except MeasureError as error:
         print(f"ribe.ruggedness: {error}", file=sys.stderr)
         return 1
 

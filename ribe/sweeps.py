@@ -5,6 +5,7 @@ import csv
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,34 +18,69 @@ import numpy as np
 from ribe import measure, model, model_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-HIGH_BENCH = ROOT / "benches" / "high.sp"
+BENCHES = ROOT / "benches"
 TOP_LEVEL = ROOT / "cells" / "ribe.spice"
 CHECKS_FOLDER = ROOT / "build" / "checks"
 GENERATOR = "ribe/sweeps.py"
 LOAD_OHM = 50.0
 
+# transistor runs at once, each ngspice on one thread
+JOBS = 2
+
 # reflection grid at rfout
 MAGNITUDES = np.round(np.arange(0.0, 0.5001, 0.05), 3)
 PHASES_DEG = np.arange(0, 360, 5)
 
+
 # sweeps
+
+@dataclass
+class Record:
+    variable: str
+    values: np.ndarray
+    label: str
+    scale: float = 1.0
+    mode: str = "high"
+    sideband: bool = True
+
+
 VDRAIN_V = np.round(np.arange(0.70, 1.0001, 0.01), 3)
+VDRAIN_LOW_V = np.round(np.arange(0.25, 0.3501, 0.01), 3)
 RAIL_V = np.round(np.arange(1.08, 1.3201, 0.01), 3)
 FREQUENCY_HZ = np.append(np.arange(2.400e9, 2.4835e9, 2.5e6), 2.4835e9)
 SWEEPS = {
-    "vdrain": ("vdrain_v", VDRAIN_V, "drain supply (V)", 1.0),
-    "rail": ("rail_v", RAIL_V, "1.2 V rail at the pin (V)", 1.0),
-    "frequency": ("frequency_hz", FREQUENCY_HZ, "carrier (GHz)", 1e-9),
+    "vdrain": Record("vdrain_v", VDRAIN_V, "drain supply (V)"),
+    # the tone run holds the rail at the corner's value, so the model has no sideband at another rail
+    "rail": Record("rail_v", RAIL_V, "1.2 V rail at the pin (V)", sideband=False),
+    "frequency": Record("frequency_hz", FREQUENCY_HZ, "carrier (GHz)", scale=1e-9),
+    "vdrain_low": Record("vdrain_v", VDRAIN_LOW_V, "drain supply, low range (V)", mode="low", sideband=False),
 }
 
-FIGURES = ("pout_dbm", "drain_eff_pct", "eff_pct", "vds_peak_v", "zvs_pct")
-LOADPULL_COLUMNS = ("corner", "gamma_mag", "gamma_deg") + FIGURES + ("status",)
-SWEEP_COLUMNS = ("corner", "vdrain_v", "rail_v", "frequency_hz") + FIGURES + ("sideband_dbc", "status")
+HELD = {
+    "vdrain_v": "the rail and the carrier",
+    "rail_v": "the drain supply and the carrier",
+    "frequency_hz": "the drain supply and the rail",
+}
+
+FIGURES = ("pout_dbm", "drain_eff_pct", "eff_pct", "vds_peak_v", "drain_min_v")
+LOADPULL_COLUMNS = ("corner", "gamma_mag", "gamma_deg") + FIGURES + ("out_of_table", "status")
+SWEEP_COLUMNS = ("corner", "vdrain_v", "rail_v", "frequency_hz") + FIGURES + ("sideband_dbc", "out_of_table",
+                                                                              "status")
+
+CHECK_FIGURES = ("pout_dbm", "eff_pct", "drain_eff_pct", "vds_peak_v", "sideband_dbc")
+CHECK_ERRORS = {
+    "pout_error_db": "pout_dbm",
+    "eff_error_pct": "eff_pct",
+    "drain_eff_error_pct": "drain_eff_pct",
+    "vds_peak_error_v": "vds_peak_v",
+    "sideband_error_db": "sideband_dbc",
+}
 CHECK_COLUMNS = (
-    "record", "point", "vdrain_v", "rail_v", "load_ohm",
-    "model_pout_dbm", "model_eff_pct", "model_drain_eff_pct",
-    "transistor_pout_dbm", "transistor_eff_pct", "transistor_drain_eff_pct",
-    "pout_error_db", "status",
+    ("record", "point", "mode", "vdrain_v", "rail_v", "load_ohm")
+    + tuple(f"model_{name}" for name in CHECK_FIGURES)
+    + tuple(f"transistor_{name}" for name in CHECK_FIGURES)
+    + tuple(CHECK_ERRORS)
+    + ("model_drain_min_v", "out_of_table", "status")
 )
 CORNER_COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
@@ -67,13 +103,30 @@ def reflection(load_ohm):
     return (load_ohm - LOAD_OHM) / (load_ohm + LOAD_OHM)
 
 
+def joined(*found):
+    return "; ".join(part for part in found if part)
+
+
 def solved(params, **point):
-    """Figures of one model point, or its failure and the reason."""
+    """Figures of one model point with where it leaves a table, or its failure and the reason."""
     try:
         solution = model.solve(params, **point)
     except model.ModelError as error:
         return {"status": f"failed: {error}"}
-    return {**{name: getattr(solution, name) for name in FIGURES}, "status": "ok"}
+    return {**{name: getattr(solution, name) for name in FIGURES}, "out_of_table": solution.out_of_table,
+            "status": "ok"}
+
+
+def add_sideband(row, params, **point):
+    """The model's pushing sideband into a solved row; a failure keeps the row's other figures."""
+    try:
+        tone = model.pushing(params, **point)
+    except model.ModelError as error:
+        row["status"] = f"sideband failed: {error}"
+        return
+    row["sideband_dbc"] = tone.sideband_dbc
+    if tone.out_of_table:
+        row["out_of_table"] = joined(row.get("out_of_table"), f"sideband, {tone.out_of_table}")
 
 
 def loadpull_rows(params):
@@ -85,20 +138,17 @@ def loadpull_rows(params):
     return rows
 
 
-def nominal(params):
-    return {"vdrain_v": params.vdrain_v, "rail_v": params.vdd_v, "frequency_hz": params.carrier_hz}
+def nominal(params, mode="high"):
+    return {"vdrain_v": params.modes[mode].vdrain_v, "rail_v": params.vdd_v, "frequency_hz": params.carrier_hz}
 
 
-def sweep_rows(params, variable, values):
+def sweep_rows(params, record):
     rows = []
-    for value in values:
-        point = {**nominal(params), variable: float(value)}
-        row = {"corner": params.corner, **point, **solved(params, **point)}
-        if row["status"] == "ok":
-            try:
-                row["sideband_dbc"] = model.sideband_dbc(params, **point)
-            except model.ModelError as error:
-                row["status"] = f"sideband failed: {error}"
+    for value in record.values:
+        point = {**nominal(params, record.mode), record.variable: float(value)}
+        row = {"corner": params.corner, **point, **solved(params, mode=record.mode, **point)}
+        if record.sideband and row["status"] == "ok":
+            add_sideband(row, params, vdrain_v=point["vdrain_v"], frequency_hz=point["frequency_hz"])
         rows.append(row)
     return rows
 
@@ -138,6 +188,12 @@ def failure_count(rows):
     return line
 
 
+def outside_count(rows):
+    outside = [row for row in rows if row.get("out_of_table")]
+    return (f"Points outside a table of the parameter file: {len(outside)} of {len(rows)}. Their figures are "
+            "kept, and out_of_table names the table and how far the point leaves it.")
+
+
 def write_csv(path, comments, columns, rows):
     """Comment lines, then the table; a figure missing from a row stays empty."""
     path = Path(path)
@@ -165,6 +221,7 @@ def header(what, command, parameter_sets, rows, extra=()):
         *extra,
         failure_count(rows),
         "A failed point gives its reason in the status column, and the figures it lacks are left empty.",
+        outside_count(rows),
     ]
 
 
@@ -199,6 +256,11 @@ def polar_table(rows, name):
     return np.concatenate([table, table[:, :1]], axis=1)
 
 
+def on_chart(rows):
+    return ([row["gamma_mag"] * np.cos(np.radians(row["gamma_deg"])) for row in rows],
+            [row["gamma_mag"] * np.sin(np.radians(row["gamma_deg"])) for row in rows])
+
+
 def plot_loadpull(path, parameter_sets, rows):
     plt = pyplot()
     angles = np.radians(np.append(PHASES_DEG, 360))
@@ -217,7 +279,7 @@ def plot_loadpull(path, parameter_sets, rows):
             axis = axes[line, column]
             axis.plot(np.cos(circle), np.sin(circle), color="0.2", linewidth=0.8)
             axis.plot(MAGNITUDES[-1] * np.cos(circle), MAGNITUDES[-1] * np.sin(circle), ":", color="0.6",
-                    linewidth=0.6)
+                      linewidth=0.6)
             axis.axhline(0, color="0.8", linewidth=0.5)
             axis.axvline(0, color="0.8", linewidth=0.5)
 
@@ -227,10 +289,12 @@ def plot_loadpull(path, parameter_sets, rows):
                 contours = axis.contour(real, imaginary, values, levels=levels, colors=color, linewidths=0.7)
                 axis.clabel(contours, contours.levels[::stride], fontsize=5, fmt="%g", inline_spacing=1)
             failed = [row for row in corner_rows if row["status"] != "ok"]
+            outside = [row for row in corner_rows if row.get("out_of_table")]
             if failed:
-                axis.plot([row["gamma_mag"] * np.cos(np.radians(row["gamma_deg"])) for row in failed],
-                        [row["gamma_mag"] * np.sin(np.radians(row["gamma_deg"])) for row in failed],
-                        "x", color="k", markersize=3, label="failed")
+                axis.plot(*on_chart(failed), "x", color="k", markersize=3, label="failed")
+            if outside:
+                axis.plot(*on_chart(outside), "o", color="0.4", markersize=1.5, label="outside a table")
+            if failed or outside:
                 axis.legend(loc="lower right", fontsize=5, frameon=False)
 
             axis.set_xlim(-1.05, 1.05)
@@ -251,33 +315,49 @@ def plot_loadpull(path, parameter_sets, rows):
     plt.close(figure)
 
 
+def sweep_panels(record):
+    panels = [("pout_dbm", "output power (dBm)"), ("eff_pct", "efficiency (%)\nsolid overall, dashed drain"),
+              ("vds_peak_v", "peak drain voltage (V)"), ("drain_min_v", "lowest drain voltage (V)")]
+    if record.sideband:
+        panels.append(("sideband_dbc", "pushing sideband (dBc)"))
+    return panels
+
+
 def plot_sweep(path, record, parameter_sets, rows):
     plt = pyplot()
-    variable, _, label, scale = SWEEPS[record]
-    panels = (("pout_dbm", "output power (dBm)"), ("eff_pct", "efficiency (%)\nsolid overall, dashed drain"),
-              ("vds_peak_v", "peak drain voltage (V)"), ("sideband_dbc", "pushing sideband (dBc)"))
+    panels = sweep_panels(record)
+    columns = (len(panels) + 1) // 2
 
-    figure, axes = plt.subplots(2, 2, figsize=(6, 4.2), dpi=100, sharex=True)
+    figure, axes = plt.subplots(2, columns, figsize=(3 * columns, 4.2), dpi=100, sharex=True, squeeze=False)
+    used = axes.flat[:len(panels)]
+    for axis in axes.flat[len(panels):]:
+        axis.set_axis_off()
     for params in parameter_sets:
         corner_rows = [row for row in rows if row["corner"] == params.corner]
-        x = scale * np.array([row[variable] for row in corner_rows])
-        at_corner = np.isclose(x, scale * nominal(params)[variable])
+        x = record.scale * np.array([row[record.variable] for row in corner_rows])
+        at_corner = np.isclose(x, record.scale * nominal(params, record.mode)[record.variable])
+        outside = np.array([bool(row.get("out_of_table")) for row in corner_rows], dtype=bool)
         color = CORNER_COLORS.get(params.corner)
-        for axis, (name, _) in zip(axes.flat, panels):
+        for axis, (name, _) in zip(used, panels):
             y = np.array([row.get(name, np.nan) for row in corner_rows], dtype=float)
             axis.plot(x, y, color=color, linewidth=1.0, label=params.corner)
             axis.plot(x[at_corner], y[at_corner], "o", color=color, markersize=3)
+            axis.plot(x[outside], y[outside], "s", markerfacecolor="none", markeredgecolor=color, markersize=4)
             if name == "eff_pct":
                 drain = np.array([row.get("drain_eff_pct", np.nan) for row in corner_rows], dtype=float)
                 axis.plot(x, drain, "--", color=color, linewidth=1.0)
 
-    for axis, (_, ylabel) in zip(axes.flat, panels):
+    for index, (axis, (_, ylabel)) in enumerate(zip(used, panels)):
         axis.set_ylabel(ylabel)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=6)
-    for axis in axes[1]:
-        axis.set_xlabel(label)
-    axes[0, 0].legend(fontsize=6, frameon=False, title="corner (dot: its own value)", title_fontsize=5)
+        axis.ticklabel_format(axis="y", useOffset=False)
+        # sharex hides the tick labels of a panel above an empty cell, so put them back
+        if index >= len(panels) - columns:
+            axis.set_xlabel(record.label)
+            axis.tick_params(labelbottom=True)
+    axes[0, 0].legend(fontsize=6, frameon=False, title="corner (dot: its own value,\nsquare: outside a table)",
+                      title_fontsize=5)
 
     footer(figure, parameter_sets)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
@@ -291,10 +371,21 @@ def plot_sweep(path, record, parameter_sets, rows):
 class Check:
     record: str
     point: str
-    folder: str
+    name: str
+    mode: str = "high"
     vdrain_v: float = None
     rail_v: float = None
     load_ohm: float = LOAD_OHM
+
+    def benches(self):
+        """The transistor benches of this point.
+
+        The pushing bench puts its tone on the corner's rail, as the model's tone run does, so it
+        runs only where the rail is the corner's.
+        """
+        if self.mode == "low":
+            return ("low",)
+        return ("high",) if self.rail_v is not None else ("high", "pushing")
 
 
 CHECKS = (
@@ -305,29 +396,54 @@ CHECKS = (
     Check("rail", "1.32 V", "rail_1.32", rail_v=1.32),
     Check("loadpull", "150 ohm, gamma +0.5", "load_150", load_ohm=150.0),
     Check("loadpull", "16.7 ohm, gamma -0.5", "load_16.7", load_ohm=50.0 / 3),
+    Check("vdrain_low", "0.25 V", "vdrain_0.25", mode="low", vdrain_v=0.25),
+    Check("vdrain_low", "0.30 V", "vdrain_0.30", mode="low", vdrain_v=0.30),
+    Check("vdrain_low", "0.35 V", "vdrain_0.35", mode="low", vdrain_v=0.35),
 )
 
+# sources and load set in each bench; the pushing bench's vvdd carries the tone around {vdd}
+DECK_VALUES = {
+    "high": ("vvdrain", "vvdd", "rload"),
+    "low": ("vvdrain", "vvdd", "rload"),
+    "pushing": ("vvdrain", "rload"),
+}
+DECK_KEPT = {"high": (), "low": (), "pushing": ("vvdd",)}
 
-def set_value(deck, element, value):
-    """The last word of the deck's one line for this element, replaced by value."""
-    pattern = re.compile(rf"^({re.escape(element)}[ \t].*[ \t])\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
-    found = pattern.findall(deck)
+VALUE = re.compile(r"\{[^{}]*\}|[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.IGNORECASE)
+
+
+def element_line(deck, name, element):
+    """The deck's one line for this element, as a match of its last word."""
+    pattern = re.compile(rf"^({re.escape(element)}[ \t].*[ \t])(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
+    found = list(pattern.finditer(deck))
     if len(found) != 1:
-        raise CheckError(f"{HIGH_BENCH.name} has {len(found)} lines for {element}, expected one")
-    return pattern.sub(lambda match: match.group(1) + f"{value:.6g}", deck)
+        raise CheckError(f"{name} has {len(found)} lines for {element}, expected one")
+    return found[0]
 
 
-def check_deck(bench, includes, vdrain_v, rail_v, load_ohm):
-    """The high-range bench around the given netlists, with its supplies and load set."""
+def set_value(deck, element, value, name="the bench"):
+    """The last word of the deck's one line for this element, replaced by value."""
+    line = element_line(deck, name, element)
+    if not VALUE.fullmatch(line.group(2)):
+        raise CheckError(f"{name}: the line for {element} ends in '{line.group(2)}', not a plain value")
+    return deck[:line.start()] + line.group(1) + f"{value:.6g}" + deck[line.end():]
+
+
+def check_deck(bench, deck, includes, vdrain_v, rail_v, load_ohm):
+    """A transistor bench around the given netlists, with its supplies and load set."""
+    name = f"{bench}.sp"
     try:
-        deck = model_bench.high_deck(bench, includes)
+        deck = model_bench.top_level_deck(deck, includes)
     except model_bench.BenchError as error:
-        raise CheckError(str(error)) from None
+        raise CheckError(f"{name}: {error}") from None
 
     # The carrier and the range pin stay at the corner's vdd, as in the model's drive runs.
-    deck = set_value(deck, "vvdrain", vdrain_v)
-    deck = set_value(deck, "vvdd", rail_v)
-    return set_value(deck, "rload", load_ohm)
+    values = {"vvdrain": vdrain_v, "vvdd": rail_v, "rload": load_ohm}
+    for element in DECK_KEPT[bench]:
+        element_line(deck, name, element)
+    for element in DECK_VALUES[bench]:
+        deck = set_value(deck, element, values[element], name)
+    return deck
 
 
 def netlists(run):
@@ -341,17 +457,28 @@ def netlists(run):
 
 
 def ngspice(deck, userinit):
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(Path(userinit).resolve())}
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(Path(userinit).resolve()), "OMP_NUM_THREADS": "1"}
     try:
         model_bench.ngspice(deck, environment)
     except model_bench.BenchError as error:
         raise CheckError(str(error)) from None
 
 
-def transistor_figures(dat, load_ohm):
-    """pout and efficiencies of a high-bench run into load_ohm."""
+def transistor_figures(bench, dat, load_ohm):
+    """The checked figures of one transistor run into load_ohm."""
     try:
-        figures, _ = measure.read_figures("high", dat)
+        figures, _ = measure.read_figures(bench, dat)
+        if bench == "pushing":
+            # a ratio of two lines at the same load, so no scaling
+            return {"transistor_sideband_dbc": figures["sideband_dbc"]}
+        if bench == "low":
+            # ribe.measure gives the low bench neither figure
+            run = measure.Run(measure.read_wrdata(dat), measure.COLUMNS[bench])
+            if figures["pdrain_mw"] <= 0:
+                raise measure.MeasureError(f"drain supply power is {figures['pdrain_mw']:g} mW, not positive")
+            carrier_mw = 10 ** (figures["pout_dbm"] / 10)
+            figures["drain_eff_pct"] = 100 * carrier_mw / figures["pdrain_mw"]
+            figures["vds_peak_v"] = float(max(run.window("drain_p").max(), run.window("drain_n").max()))
     except measure.MeasureError as error:
         raise CheckError(f"{relative(dat)}: {error}") from None
 
@@ -361,42 +488,84 @@ def transistor_figures(dat, load_ohm):
         "transistor_pout_dbm": figures["pout_dbm"] + 10 * np.log10(scale),
         "transistor_eff_pct": figures["eff_pct"] * scale,
         "transistor_drain_eff_pct": figures["drain_eff_pct"] * scale,
+        "transistor_vds_peak_v": figures["vds_peak_v"],
     }
 
 
-def check_rows(params, userinit, folder=CHECKS_FOLDER, run_ngspice=ngspice):
-    """One row a check; a failed transistor run is recorded and named in the returned list."""
-    includes = netlists(params.path.parent)
-    bench = HIGH_BENCH.read_text()
-    rows, crashed = [], []
-    for check in CHECKS:
-        vdrain = params.vdrain_v if check.vdrain_v is None else check.vdrain_v
-        rail = params.vdd_v if check.rail_v is None else check.rail_v
-        row = {"record": check.record, "point": check.point, "vdrain_v": vdrain, "rail_v": rail,
-               "load_ohm": check.load_ohm}
+def check_point(params, check):
+    vdrain = params.modes[check.mode].vdrain_v if check.vdrain_v is None else check.vdrain_v
+    rail = params.vdd_v if check.rail_v is None else check.rail_v
+    return {"record": check.record, "point": check.point, "mode": check.mode, "vdrain_v": vdrain, "rail_v": rail,
+            "load_ohm": check.load_ohm}
 
-        model_point = solved(params, vdrain_v=vdrain, rail_v=rail, gamma=reflection(check.load_ohm))
-        if model_point["status"] == "ok":
-            row.update({"model_pout_dbm": model_point["pout_dbm"], "model_eff_pct": model_point["eff_pct"],
-                        "model_drain_eff_pct": model_point["drain_eff_pct"]})
-        status = [] if model_point["status"] == "ok" else [f"model {model_point['status']}"]
 
+def model_check(params, check, point):
+    """The model's figures at a check point, and the status words of anything it could not give."""
+    gamma = reflection(check.load_ohm)
+    row, status = {}, []
+    try:
+        solution = model.solve(params, vdrain_v=point["vdrain_v"], rail_v=point["rail_v"], gamma=gamma,
+                               mode=check.mode)
+    except model.ModelError as error:
+        return row, [f"model failed: {error}"]
+    row.update({f"model_{name}": getattr(solution, name) for name in CHECK_FIGURES if name != "sideband_dbc"})
+    row["model_drain_min_v"] = solution.drain_min_v
+    row["out_of_table"] = solution.out_of_table
+
+    if "pushing" in check.benches():
         try:
-            run = folder / check.folder
-            run.mkdir(parents=True, exist_ok=True)
-            deck = run / "high.sp"
-            deck.write_text(check_deck(bench, includes, vdrain, rail, check.load_ohm))
-            (run / "high.dat").unlink(missing_ok=True)
-            run_ngspice(deck, userinit)
-            row.update(transistor_figures(run / "high.dat", check.load_ohm))
-        except CheckError as error:
-            status.append(f"transistor failed: {error}")
-            crashed.append(check.folder)
+            tone = model.pushing(params, vdrain_v=point["vdrain_v"], gamma=gamma)
+        except model.ModelError as error:
+            return row, [f"model sideband failed: {error}"]
+        row["model_sideband_dbc"] = tone.sideband_dbc
+        if tone.out_of_table:
+            row["out_of_table"] = joined(row["out_of_table"], f"sideband, {tone.out_of_table}")
+    return row, status
 
-        if "model_pout_dbm" in row and "transistor_pout_dbm" in row:
-            row["pout_error_db"] = row["model_pout_dbm"] - row["transistor_pout_dbm"]
-        row["status"] = "; ".join(status) or "ok"
-        rows.append(row)
+
+def transistor_run(bench, check, point, includes, folder, userinit, run_ngspice):
+    """Writes one bench's deck in its own folder, runs it and reads its figures."""
+    run = folder / f"{bench}_{check.name}"
+    run.mkdir(parents=True, exist_ok=True)
+    deck = run / f"{bench}.sp"
+    text = (BENCHES / f"{bench}.sp").read_text()
+    deck.write_text(check_deck(bench, text, includes, point["vdrain_v"], point["rail_v"], check.load_ohm))
+
+    # a stale result must not pass for this run's
+    dat = run / f"{bench}.dat"
+    dat.unlink(missing_ok=True)
+    run_ngspice(deck, userinit)
+    return transistor_figures(bench, dat, check.load_ohm)
+
+
+def check_rows(params, userinit, folder=CHECKS_FOLDER, run_ngspice=ngspice, jobs=JOBS):
+    """One row a check point; a failed transistor run is recorded and its folder named in the returned list."""
+    if jobs < 1:
+        raise CheckError(f"--jobs is {jobs}, expected at least 1")
+    includes = netlists(params.path.parent)
+    points = [check_point(params, check) for check in CHECKS]
+
+    # the model solves in this thread while the transistor runs go on
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {(check.name, bench): pool.submit(transistor_run, bench, check, point, includes, folder, userinit,
+                                                 run_ngspice)
+                for check, point in zip(CHECKS, points) for bench in check.benches()}
+        models = [model_check(params, check, point) for check, point in zip(CHECKS, points)]
+
+        rows, crashed = [], []
+        for check, point, (model_row, status) in zip(CHECKS, points, models):
+            row = {**point, **model_row}
+            for bench in check.benches():
+                try:
+                    row.update(runs[check.name, bench].result())
+                except CheckError as error:
+                    status.append(f"transistor {bench} failed: {error}")
+                    crashed.append(f"{bench}_{check.name}")
+            for error, figure in CHECK_ERRORS.items():
+                if f"model_{figure}" in row and f"transistor_{figure}" in row:
+                    row[error] = row[f"model_{figure}"] - row[f"transistor_{figure}"]
+            row["status"] = "; ".join(status) or "ok"
+            rows.append(row)
     return rows, crashed
 
 
@@ -413,44 +582,71 @@ def loadpull(parameter_sets, out, command):
     return rows
 
 
+def sweep_comments(name, record):
+    values = record.values
+    lines = [f"Swept: {record.variable} from {values[0]:.6g} to {values[-1]:.6g}, {len(values)} points, "
+             f"{HELD[record.variable]} at each corner's values, load 50 ohm, {record.mode} range."]
+    if record.mode == "low":
+        lines.append("The low range switches segment 1 alone, with its own drive run and bank setting.")
+    if record.sideband:
+        lines.append("sideband_dbc is the model's pushing sideband: the gates of the tone run, which holds the "
+                     "rail at the corner's value, solved cycle by cycle over one tone period.")
+    elif name == "rail":
+        lines.append("sideband_dbc is left empty, because the tone run holds the rail at the corner's value, "
+                     "so the model has no sideband at another rail.")
+    if name == "frequency":
+        lines.append("The model interpolates the network between the touchstone's 2.400, 2.420, 2.440, "
+                     "2.460 and 2.4835 GHz.")
+    return lines
+
+
 def sweep(parameter_sets, out, command):
     written = {}
-    for record in SWEEPS:
-        variable, values, _, _ = SWEEPS[record]
-        rows = [row for params in parameter_sets for row in sweep_rows(params, variable, values)]
-        extra = [f"Swept: {variable} from {values[0]:.6g} to {values[-1]:.6g}, {len(values)} points, "
-                 "the other two at each corner's values, load 50 ohm.",
-                 "The sideband needs the model at the local rail 25 mV either side, inside the parameter "
-                 "file's gate.rail_v."]
-        if record == "frequency":
-            extra.append("The model interpolates the network between the touchstone's 2.400, 2.420, 2.440, "
-                         "2.460 and 2.4835 GHz.")
-        comments = header(f"Model sweep of {variable}", command, parameter_sets, rows, extra)
-        write_csv(out / f"sweep_{record}.csv", comments, SWEEP_COLUMNS, rows)
-        plot_sweep(out / f"sweep_{record}.png", record, parameter_sets, rows)
-        written[record] = rows
+    for name, record in SWEEPS.items():
+        rows = [row for params in parameter_sets for row in sweep_rows(params, record)]
+        what = f"Model sweep of {record.variable}" + (", low range" if record.mode == "low" else "")
+        comments = header(what, command, parameter_sets, rows, sweep_comments(name, record))
+        write_csv(out / f"sweep_{name}.csv", comments, SWEEP_COLUMNS, rows)
+        plot_sweep(out / f"sweep_{name}.png", record, parameter_sets, rows)
+        written[name] = rows
     return written
 
 
-def checks(params, out, userinit, command):
-    if not (userinit / ".spiceinit").is_file():
-        raise CheckError(f"{relative(userinit)} has no .spiceinit")
-    rows, crashed = check_rows(params, userinit)
-    extra = [
-        f"Transistor runs: {relative(HIGH_BENCH)} around the model run's header.spice and cells.spice and "
-        f"cells/ribe.spice, with the drain supply, rail or load set, in {relative(CHECKS_FOLDER)}/POINT, "
-        f"SPICE_USERINIT_DIR={relative(userinit)}.",
-        "pout_error_db is the model's output power less the transistors'. ribe.measure reads the carrier "
-        "into 50 ohm, so the transistors' power and efficiencies are scaled by 50 ohm over the load "
-        "resistor.",
+def check_comments(userinit, jobs):
+    benches = ", ".join(relative(BENCHES / f"{bench}.sp") for bench in DECK_VALUES)
+    without = [check for check in CHECKS if "pushing" not in check.benches()]
+    return [
+        f"Transistor runs: {benches} around the model run's header.spice and cells.spice and "
+        f"cells/ribe.spice, with the drain supply, rail (not in pushing.sp) and load set, each in its own "
+        f"folder {relative(CHECKS_FOLDER)}/BENCH_POINT, {jobs} at a time, SPICE_USERINIT_DIR={relative(userinit)}.",
+        "The errors are the model less the transistors. ribe.measure reads the carrier into 50 ohm, so the "
+        "transistors' power and efficiencies are scaled by 50 ohm over the load resistor. The sideband is a "
+        "ratio and is not scaled.",
+        "The low range's drain efficiency and drain peak are read from low.dat here, because ribe.measure "
+        "does not give them for that bench.",
+        f"No pushing run at {', '.join(f'{check.record} {check.point}' for check in without)}, so their "
+        "sideband columns are empty. The pushing bench puts its tone on the corner's rail, as the model's "
+        "tone run does, and it runs the high range only.",
         "At a resistive load the transistors' harmonics see that resistor, while the model's harmonics "
         "see 50 ohm.",
         "The frequency record is not checked, because the transistor benches' windows are fixed to "
         "2.44 GHz.",
     ]
-    comments = header("Model against transistor runs at tt", command, [params], rows, extra)
+
+
+def checks(params, out, userinit, command, jobs=JOBS):
+    if not (userinit / ".spiceinit").is_file():
+        raise CheckError(f"{relative(userinit)} has no .spiceinit")
+    rows, crashed = check_rows(params, userinit, jobs=jobs)
+    comments = header("Model against transistor runs at tt", command, [params], rows,
+                      check_comments(userinit, jobs))
     write_csv(out / "model_checks.csv", comments, CHECK_COLUMNS, rows)
     return rows, crashed
+
+
+def shown(row, name, unit):
+    value = row.get(name)
+    return "" if value is None else f" {value:+.2f} {unit}"
 
 
 def main(argv=None):
@@ -459,6 +655,7 @@ def main(argv=None):
     parser.add_argument("parameters", nargs="+", type=Path, help="model_parameters.json, one per corner")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--userinit", type=Path, help="SPICE_USERINIT_DIR of the model run (checks)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help=f"transistor runs at once (checks, {JOBS})")
     argv = sys.argv[1:] if argv is None else argv
     arguments = parser.parse_args(argv)
     command = command_line(argv)
@@ -479,22 +676,24 @@ def main(argv=None):
         return 0
 
     if arguments.command == "sweep":
-        for record, rows in sweep(parameter_sets, arguments.out, command).items():
-            print(f"ribe.sweeps: {arguments.out / f'sweep_{record}.csv'}: {failure_count(rows)}")
+        for name, rows in sweep(parameter_sets, arguments.out, command).items():
+            print(f"ribe.sweeps: {arguments.out / f'sweep_{name}.csv'}: {failure_count(rows)}")
         return 0
 
     if len(parameter_sets) != 1 or parameter_sets[0].corner != "tt" or arguments.userinit is None:
         print("ribe.sweeps: checks take the tt parameter file alone and --userinit", file=sys.stderr)
         return 2
+    if arguments.jobs < 1:
+        print(f"ribe.sweeps: --jobs is {arguments.jobs}, expected at least 1", file=sys.stderr)
+        return 2
     try:
-        rows, crashed = checks(parameter_sets[0], arguments.out, arguments.userinit, command)
+        rows, crashed = checks(parameter_sets[0], arguments.out, arguments.userinit, command, arguments.jobs)
     except CheckError as error:
         print(f"ribe.sweeps: {error}", file=sys.stderr)
         return 1
     for row in rows:
-        error = row.get("pout_error_db")
-        shown = "" if error is None else f"{error:+.2f} dB"
-        print(f"ribe.sweeps: {row['record']} {row['point']}: {shown} {row['status']}")
+        print(f"ribe.sweeps: {row['record']} {row['point']}:{shown(row, 'pout_error_db', 'dB')}"
+              f"{shown(row, 'sideband_error_db', 'dB sideband')} {row['status']}")
     if crashed:
         print(f"ribe.sweeps: transistor runs failed: {', '.join(crashed)}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ribe import measure, ruggedness, sweeps
+from ribe import measure, model, ruggedness, sweeps
 from ribe.spectrum import CARRIER_HZ
 from test_measure import run_module, uneven_time, write_table
 
@@ -260,3 +261,56 @@ def test_run_between_the_phases_counts_against_its_supply():
 
 def test_drawn_cells_come_from_the_included_configuration():
     assert ruggedness.drawn_cells() == ["ribe_core", "ribe_bias", "ribe_predrive"]
+
+
+# the model
+
+def fake_solve(calls):
+    """model.solve of parameter format 2: the drain peak rises towards 60 degrees, and leaves the
+    capacitance sweep there while the harmonics follow the line."""
+    def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, local_rail_v=None,
+              reflections=None, mode="high"):
+        calls.append((gamma, reflections is not None))
+        degrees = np.degrees(np.angle(gamma)) % 360
+        peak = 3.0 + vdrain_v * abs(gamma) * np.cos(np.radians(degrees - 60))
+        outside = "drain reaches 4.1 V, above the drain capacitance sweep (3.9 V)"
+        return SimpleNamespace(pout_dbm=6.0 - abs(gamma), vds_peak_v=peak, drain_min_v=-0.2,
+                               out_of_table=outside if reflections is not None and abs(degrees - 60) < 1 else "")
+    return solve
+
+
+def test_model_figures_carry_where_the_model_leaves_a_table(monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "solve", fake_solve(calls))
+    row = {"corner": "vswr2_060", "gamma_mag": 1 / 3, "gamma_deg": 60.0, "vdrain_v": 0.9, "carrier_dbm": 5.5,
+           "vds_peak_v": 3.2, "status": "ok"}
+    ruggedness.add_model(row, None)
+    assert [line for _, line in calls] == [True, False]
+    assert row["model_carrier_dbm"] == pytest.approx(6.0 - 1 / 3)
+    assert row["model_vds_peak_v"] == pytest.approx(3.3)
+    assert row["model_error_db"] == pytest.approx(0.5 - 1 / 3)
+    assert row["model_out_of_table"].startswith("drain reaches 4.1 V")
+    assert row["status"] == "ok"
+    assert "model_out_of_table" in ruggedness.CSV_FIELDS
+
+
+def test_model_phase_sweep_and_map_flag_the_tables(monkeypatch):
+    calls = []
+    monkeypatch.setattr(model, "solve", fake_solve(calls))
+    peak, degrees, outside = ruggedness.model_phase_sweep(None)
+    assert (peak, degrees) == (pytest.approx(3.3), 60.0)
+    assert outside.startswith("drain reaches 4.1 V")
+
+    grid, peaks, flagged = ruggedness.model_peak_map(None, steps=3)
+    assert grid.shape == peaks.shape == flagged.shape
+    assert np.angle(grid[1:][flagged[1:]], deg=True) == pytest.approx([60.0, 60.0])
+
+
+def test_failed_model_point_is_named_in_the_reason(monkeypatch):
+    def solve(params, **point):
+        raise model.ModelError("the drain waveform did not converge at vdrain 0.9 V")
+
+    monkeypatch.setattr(model, "solve", solve)
+    row = {"corner": "vswr2_000", "gamma_mag": 1 / 3, "gamma_deg": 0.0, "vdrain_v": 0.9, "status": "ok"}
+    ruggedness.add_model(row, None)
+    assert row["status"] == "failed" and row["reason"] == "model: the drain waveform did not converge at vdrain 0.9 V"

@@ -1,10 +1,16 @@
+import re
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ribe import model, sweeps
+from ribe import measure, model, sweeps
+from test_measure import carrier_with_envelope, write_high
+
+ROOT = Path(__file__).resolve().parents[1]
 
 HIGH_BENCH = """* Ribe high range
 .include cells/ribe.spice
@@ -14,22 +20,42 @@ vvdrain vdrain_src 0 {vdrain_high}
 xdut inp inn en range vdd vdrain rfout 0 ribe
 rload rfout 0 50
 """
+OUTSIDE = "drain reaches 4.1 V, above switch.drain_v (4 V)"
 
 
 def fake_params(corner="tt", path="build/model/tt/spec/model/tt/model_parameters.json"):
-    return SimpleNamespace(corner=corner, vdd_v=1.2, vdrain_v=0.85, carrier_hz=2.44e9, path=Path(path))
+    modes = {"high": SimpleNamespace(vdrain_v=0.85), "low": SimpleNamespace(vdrain_v=0.30)}
+    return SimpleNamespace(corner=corner, vdd_v=1.2, carrier_hz=2.44e9, path=Path(path), modes=modes)
 
 
-def fake_solve(failing):
+def fake_solve(failing, outside=lambda point: False, calls=None):
     """model.solve that fails where failing(point) holds and otherwise echoes the point."""
-    def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j):
-        point = dict(vdrain_v=vdrain_v, rail_v=rail_v, frequency_hz=frequency_hz, gamma=gamma)
+    def solve(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j, mode="high"):
+        point = dict(vdrain_v=vdrain_v, rail_v=rail_v, frequency_hz=frequency_hz, gamma=gamma, mode=mode)
+        if calls is not None:
+            calls.append(point)
         if failing(point):
             raise model.ModelError("the drain waveform did not converge")
-        return SimpleNamespace(pout_dbm=5.0 - abs(gamma), drain_eff_pct=40.0, eff_pct=20.0,
-                               vds_peak_v=2.5, zvs_pct=10.0)
+        vdrain = params.modes[mode].vdrain_v if vdrain_v is None else vdrain_v
+        return SimpleNamespace(mode=mode, pout_dbm=(5.0 if mode == "high" else -3.0) - abs(gamma),
+                               drain_eff_pct=40.0, eff_pct=20.0, vds_peak_v=3.0 * vdrain, drain_min_v=0.05,
+                               out_of_table=OUTSIDE if outside(point) else "")
     return solve
 
+
+def fake_pushing(failing=lambda point: False, outside="", calls=None):
+    """model.pushing, which takes no rail: the tone run holds it at the corner's value."""
+    def pushing(params, vdrain_v=None, frequency_hz=None, gamma=0j):
+        point = dict(vdrain_v=vdrain_v, frequency_hz=frequency_hz, gamma=gamma)
+        if calls is not None:
+            calls.append(point)
+        if failing(point):
+            raise model.ModelError("the drain waveform did not converge in cycle 12")
+        return SimpleNamespace(sideband_dbc=-40.0 - vdrain_v, out_of_table=outside)
+    return pushing
+
+
+# points
 
 def test_reflection_grid_covers_every_phase_and_the_matched_load_once():
     points = sweeps.reflection_grid()
@@ -55,6 +81,11 @@ def test_sweeps_hold_the_ends_of_their_ranges():
     assert sweeps.FREQUENCY_HZ[[0, -1]] == pytest.approx([2.400e9, 2.4835e9])
     for touchstone in (2.42e9, 2.44e9, 2.46e9):
         assert np.isclose(sweeps.FREQUENCY_HZ, touchstone).any()
+    assert sweeps.VDRAIN_LOW_V == pytest.approx(np.arange(25, 36) / 100)
+
+    low = sweeps.SWEEPS["vdrain_low"]
+    assert (low.variable, low.mode, low.sideband) == ("vdrain_v", "low", False)
+    assert [name for name, record in sweeps.SWEEPS.items() if record.sideband] == ["vdrain", "frequency"]
 
 
 def test_failed_load_point_is_recorded_with_its_reason(monkeypatch, tmp_path):
@@ -82,26 +113,87 @@ def test_failed_load_point_is_recorded_with_its_reason(monkeypatch, tmp_path):
     assert len(written) == 1 and written[0]["pout_dbm"] == "" and written[0]["gamma_mag"] == "0.5"
 
 
+def test_point_outside_a_table_keeps_its_figures_and_is_flagged(monkeypatch, tmp_path):
+    edge = fake_solve(lambda point: False, outside=lambda point: abs(point["gamma"]) > 0.475)
+    monkeypatch.setattr(model, "solve", edge)
+    params = fake_params()
+    rows = sweeps.loadpull_rows(params)
+    outside = [row for row in rows if row["out_of_table"]]
+    assert len(outside) == len(sweeps.PHASES_DEG)
+    assert all(row["status"] == "ok" and "pout_dbm" in row for row in outside)
+
+    path = tmp_path / "loadpull.csv"
+    comments = sweeps.header("Model load-pull", "python3 -m ribe.sweeps loadpull", [params], rows)
+    sweeps.write_csv(path, comments, sweeps.LOADPULL_COLUMNS, rows)
+    assert f"# Points outside a table of the parameter file: {len(outside)} of {len(rows)}." in path.read_text()
+    table = sweeps.read_csv(path)
+    assert list(table[0]) == list(sweeps.LOADPULL_COLUMNS)
+    assert {row["out_of_table"] for row in table if row["gamma_mag"] == "0.5"} == {OUTSIDE}
+    assert {row["out_of_table"] for row in table if row["gamma_mag"] != "0.5"} == {""}
+
+
 def test_sideband_failure_keeps_the_other_figures(monkeypatch):
     monkeypatch.setattr(model, "solve", fake_solve(lambda point: False))
-
-    def sideband(params, vdrain_v=None, rail_v=None, frequency_hz=None, gamma=0j):
-        if rail_v > 1.3:
-            raise model.ModelError(f"rail {rail_v + 0.025:g} V lies outside gate.rail_v")
-        return -40.0
-
-    monkeypatch.setattr(model, "sideband_dbc", sideband)
-    rows = sweeps.sweep_rows(fake_params(), "rail_v", sweeps.RAIL_V)
+    monkeypatch.setattr(model, "pushing", fake_pushing(lambda point: point["vdrain_v"] > 0.985))
+    rows = sweeps.sweep_rows(fake_params(), sweeps.SWEEPS["vdrain"])
     failed = [row for row in rows if row["status"] != "ok"]
-    assert [row["rail_v"] for row in failed] == pytest.approx([1.31, 1.32])
+    assert [row["vdrain_v"] for row in failed] == pytest.approx([0.99, 1.00])
     assert all(row["status"].startswith("sideband failed") and row["pout_dbm"] == 5.0 for row in failed)
-    assert all(row["vdrain_v"] == 0.85 and row["frequency_hz"] == 2.44e9 for row in rows)
+    assert all("sideband_dbc" not in row for row in failed)
+    assert all(row["rail_v"] == 1.2 and row["frequency_hz"] == 2.44e9 for row in rows)
     assert sweeps.failure_count(rows) == f"Failed points: 2 of {len(rows)}, of which 2 lack only the sideband"
 
 
+def test_sideband_comes_from_the_tone_run_at_each_point(monkeypatch):
+    top = fake_solve(lambda point: False, outside=lambda point: point["frequency_hz"] > 2.48e9)
+    monkeypatch.setattr(model, "solve", top)
+    calls = []
+    monkeypatch.setattr(model, "pushing", fake_pushing(outside="cycle 3: drain reaches -0.31 V", calls=calls))
+    rows = sweeps.sweep_rows(fake_params(), sweeps.SWEEPS["frequency"])
+    assert [call["frequency_hz"] for call in calls] == pytest.approx(list(sweeps.FREQUENCY_HZ))
+    assert all(call["vdrain_v"] == 0.85 for call in calls)
+    assert all(row["sideband_dbc"] == pytest.approx(-40.85) for row in rows)
+
+    # the tone's own flag joins the steady solution's
+    assert rows[0]["out_of_table"] == "sideband, cycle 3: drain reaches -0.31 V"
+    assert rows[-1]["out_of_table"] == f"{OUTSIDE}; sideband, cycle 3: drain reaches -0.31 V"
+
+
+def test_sweep_files(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model, "solve", fake_solve(lambda point: False, calls=calls))
+    monkeypatch.setattr(model, "pushing", fake_pushing())
+    written = sweeps.sweep([fake_params(), fake_params("ss_hot")], tmp_path, "python3 -m ribe.sweeps sweep")
+    assert list(written) == ["vdrain", "rail", "frequency", "vdrain_low"]
+    for name in written:
+        assert (tmp_path / f"sweep_{name}.png").stat().st_size > 1000
+        table = sweeps.read_csv(tmp_path / f"sweep_{name}.csv")
+        assert list(table[0]) == list(sweeps.SWEEP_COLUMNS)
+        assert {row["corner"] for row in table} == {"tt", "ss_hot"}
+
+    # the rail record: no sideband, and the comment says why
+    rail = (tmp_path / "sweep_rail.csv").read_text()
+    assert "the tone run holds the rail at the corner's value" in rail
+    assert {row["sideband_dbc"] for row in sweeps.read_csv(tmp_path / "sweep_rail.csv")} == {""}
+    assert all(row["sideband_dbc"] != "" for row in sweeps.read_csv(tmp_path / "sweep_vdrain.csv"))
+
+    # the low range: its own drain supply, the rail and carrier at the corner's values
+    low = sweeps.read_csv(tmp_path / "sweep_vdrain_low.csv")
+    assert [float(row["vdrain_v"]) for row in low[:11]] == pytest.approx(list(sweeps.VDRAIN_LOW_V))
+    assert {(row["rail_v"], row["frequency_hz"], row["sideband_dbc"]) for row in low} == {("1.2", "2.44e+09", "")}
+    assert {float(row["pout_dbm"]) for row in low} == {-3.0}
+    assert [call["vdrain_v"] for call in calls if call["mode"] == "low"] == pytest.approx(
+        2 * list(sweeps.VDRAIN_LOW_V))
+    comments = [line for line in (tmp_path / "sweep_vdrain_low.csv").read_text().splitlines() if line.startswith("#")]
+    assert comments[0].startswith("# Model sweep of vdrain_v, low range, generated by ribe/sweeps.py")
+    assert "# Failed points: 0 of 22" in comments
+
+
+# transistor checks
+
 def test_check_deck_sets_supplies_and_load():
     includes = ["/run/header.spice", "/run/cells.spice", "/top/ribe.spice"]
-    lines = sweeps.check_deck(HIGH_BENCH, includes, 0.7, 1.08, 50.0 / 3).splitlines()
+    lines = sweeps.check_deck("high", HIGH_BENCH, includes, 0.7, 1.08, 50.0 / 3).splitlines()
     assert lines[1:4] == [f".include {path}" for path in includes]
     assert "vvdrain vdrain_src 0 0.7" in lines
     assert "vvdd vdd_src 0 1.08" in lines
@@ -110,26 +202,149 @@ def test_check_deck_sets_supplies_and_load():
 
 
 def test_check_deck_refuses_a_bench_without_its_load():
-    with pytest.raises(sweeps.CheckError, match="rload"):
-        sweeps.check_deck(HIGH_BENCH.replace("rload rfout 0 50\n", ""), ["/a"], 0.85, 1.2, 50.0)
+    with pytest.raises(sweeps.CheckError, match="high.sp has 0 lines for rload"):
+        sweeps.check_deck("high", HIGH_BENCH.replace("rload rfout 0 50\n", ""), ["/a"], 0.85, 1.2, 50.0)
 
 
-def test_failed_transistor_run_is_recorded(monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "solve", fake_solve(lambda point: False))
+@pytest.mark.parametrize("bench", ["high", "low", "pushing"])
+def test_every_checked_bench_has_one_line_for_each_edit(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = sweeps.check_deck(bench, text, ["/run/header.spice"], 0.31, 1.08, 150.0)
+    assert re.search(r"^vvdrain vdrain_src 0 0\.31$", deck, re.MULTILINE)
+    assert re.search(r"^rload rfout 0 150$", deck, re.MULTILINE)
+    if bench == "pushing":
+        # the tone stays on the corner's rail
+        assert re.search(r"^vvdd vdd_src 0 sin\(\{vdd\} 50m \{f0/80\}\)$", deck, re.MULTILINE)
+    else:
+        assert re.search(r"^vvdd vdd_src 0 1\.08$", deck, re.MULTILINE)
+    assert ".include cells/ribe.spice" not in deck
+
+
+def test_a_source_that_is_not_a_plain_value_is_not_edited():
+    text = (ROOT / "benches" / "pushing.sp").read_text()
+    with pytest.raises(sweeps.CheckError, match="not a plain value"):
+        sweeps.set_value(text, "vvdd", 1.08, "pushing.sp")
+
+
+def test_checks_run_the_pushing_bench_only_at_the_corner_rail():
+    benches = {check.name: check.benches() for check in sweeps.CHECKS}
+    assert [name for name, found in benches.items() if found == ("high", "pushing")] == [
+        "nominal", "vdrain_0.70", "vdrain_1.00", "load_150", "load_16.7"]
+    assert [name for name, found in benches.items() if found == ("high",)] == ["rail_1.08", "rail_1.32"]
+    assert [name for name, found in benches.items() if found == ("low",)] == [
+        "vdrain_0.25", "vdrain_0.30", "vdrain_0.35"]
+
+
+def model_run(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     for name in ("header.spice", "cells.spice"):
         (run / name).write_text("* netlist\n")
+    return run / "model_parameters.json"
+
+
+def test_failed_transistor_run_is_recorded(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "solve", fake_solve(lambda point: False))
+    monkeypatch.setattr(model, "pushing", fake_pushing())
 
     def ngspice(deck, userinit):
         raise sweeps.CheckError("ngspice failed: timestep too small")
 
-    rows, crashed = sweeps.check_rows(fake_params(path=run / "model_parameters.json"), tmp_path,
+    rows, crashed = sweeps.check_rows(fake_params(path=model_run(tmp_path)), tmp_path,
                                       folder=tmp_path / "checks", run_ngspice=ngspice)
-    assert len(rows) == len(sweeps.CHECKS) and len(crashed) == len(sweeps.CHECKS)
-    assert all(row["status"].startswith("transistor failed") for row in rows)
+    runs = sum(len(check.benches()) for check in sweeps.CHECKS)
+    assert len(rows) == len(sweeps.CHECKS) and len(crashed) == runs == 15
+    assert all(row["status"].startswith("transistor") for row in rows)
     assert all("model_pout_dbm" in row and "pout_error_db" not in row for row in rows)
-    assert (tmp_path / "checks" / "load_150" / "high.sp").read_text().count("rload rfout 0 150") == 1
+    assert (tmp_path / "checks" / "high_load_150" / "high.sp").read_text().count("rload rfout 0 150") == 1
+    assert (tmp_path / "checks" / "pushing_load_150" / "pushing.sp").read_text().count("rload rfout 0 150") == 1
+    assert (tmp_path / "checks" / "low_vdrain_0.25" / "low.sp").read_text().count("vvdrain vdrain_src 0 0.25") == 1
+
+
+def test_check_rows(monkeypatch, tmp_path):
+    solves, tones = [], []
+    monkeypatch.setattr(model, "solve", fake_solve(lambda point: False, outside=lambda point: point["mode"] == "low",
+                                                   calls=solves))
+    monkeypatch.setattr(model, "pushing", fake_pushing(calls=tones))
+    lock = threading.Lock()
+    running = {"now": 0, "most": 0}
+
+    def ngspice(deck, userinit):
+        with lock:
+            running["now"] += 1
+            running["most"] = max(running["most"], running["now"])
+        text = deck.read_text()
+        vdrain = float(re.search(r"^vvdrain \S+ 0 (\S+)$", text, re.MULTILINE).group(1))
+        if deck.stem == "pushing":
+            # 2 % amplitude modulation, so each sideband is at 1 %
+            write_high(deck.with_suffix(".dat"), rfout=carrier_with_envelope(
+                lambda cycle: 0.6 * (1 + 0.02 * np.cos(2 * np.pi * cycle / 80))))
+        else:
+            write_high(deck.with_suffix(".dat"), peak_p=3 * vdrain, peak_n=2.9 * vdrain)
+        time.sleep(0.05)
+        with lock:
+            running["now"] -= 1
+
+    rows, crashed = sweeps.check_rows(fake_params(path=model_run(tmp_path)), tmp_path,
+                                      folder=tmp_path / "checks", run_ngspice=ngspice, jobs=2)
+    assert crashed == [] and running["most"] == 2
+    assert [row["status"] for row in rows] == ["ok"] * len(sweeps.CHECKS)
+    row = {row["point"]: row for row in rows}
+
+    # the transistor figures of a run into 50 ohm, as ribe.measure reads them
+    reference = write_high(tmp_path / "reference.dat", peak_p=3 * 0.85, peak_n=2.9 * 0.85)
+    at_50 = measure.read_figures("high", reference)[0]
+    nominal = row["corner values"]
+    assert (nominal["mode"], nominal["vdrain_v"], nominal["rail_v"], nominal["load_ohm"]) == ("high", 0.85, 1.2, 50.0)
+    for name in ("pout_dbm", "eff_pct", "drain_eff_pct", "vds_peak_v"):
+        assert nominal[f"transistor_{name}"] == pytest.approx(at_50[name])
+    assert nominal["transistor_vds_peak_v"] == pytest.approx(3 * 0.85, rel=1e-3)
+    assert nominal["transistor_sideband_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert nominal["model_sideband_dbc"] == pytest.approx(-40.85)
+    assert nominal["sideband_error_db"] == pytest.approx(-40.85 - nominal["transistor_sideband_dbc"])
+    assert nominal["pout_error_db"] == pytest.approx(5.0 - at_50["pout_dbm"])
+    assert nominal["vds_peak_error_v"] == pytest.approx(3 * 0.85 - nominal["transistor_vds_peak_v"])
+
+    # power and efficiencies scaled to the load resistor, the sideband and drain peak not
+    loaded = row["150 ohm, gamma +0.5"]
+    assert loaded["transistor_pout_dbm"] == pytest.approx(at_50["pout_dbm"] - 10 * np.log10(3))
+    assert loaded["transistor_eff_pct"] == pytest.approx(at_50["eff_pct"] / 3)
+    assert loaded["transistor_drain_eff_pct"] == pytest.approx(at_50["drain_eff_pct"] / 3)
+    assert loaded["transistor_vds_peak_v"] == pytest.approx(nominal["transistor_vds_peak_v"])
+    assert loaded["transistor_sideband_dbc"] == pytest.approx(nominal["transistor_sideband_dbc"])
+    assert sorted({round(tone["gamma"], 9) for tone in tones}) == pytest.approx([-0.5, 0.0, 0.5])
+
+    # no pushing run off the corner's rail, nor in the low range
+    for point in ("1.08 V", "1.32 V", "0.25 V", "0.30 V", "0.35 V"):
+        assert not any(name in row[point] for name in ("model_sideband_dbc", "transistor_sideband_dbc",
+                                                       "sideband_error_db"))
+    assert row["1.08 V"]["rail_v"] == 1.08 and row["1.08 V"]["vdrain_v"] == 0.85
+
+    # the low range: segment 1's own solve, and the figures ribe.measure leaves out of the low bench
+    low = row["0.30 V"]
+    assert (low["record"], low["mode"], low["vdrain_v"], low["rail_v"]) == ("vdrain_low", "low", 0.30, 1.2)
+    assert {(call["vdrain_v"], call["mode"]) for call in solves if call["mode"] == "low"} == {
+        (0.25, "low"), (0.30, "low"), (0.35, "low")}
+    low_reference = measure.read_figures("high", write_high(tmp_path / "low.dat", peak_p=0.9, peak_n=0.87))[0]
+    assert low["transistor_drain_eff_pct"] == pytest.approx(low_reference["drain_eff_pct"])
+    assert low["transistor_vds_peak_v"] == pytest.approx(low_reference["vds_peak_v"])
+    assert low["out_of_table"] == OUTSIDE and low["model_drain_min_v"] == 0.05
+
+    path = tmp_path / "model_checks.csv"
+    comments = sweeps.header("Model against transistor runs at tt", "python3 -m ribe.sweeps checks", [fake_params()],
+                             rows, sweeps.check_comments(tmp_path, 2))
+    sweeps.write_csv(path, comments, sweeps.CHECK_COLUMNS, rows)
+    assert "No pushing run at rail 1.08 V, rail 1.32 V, vdrain_low 0.25 V, vdrain_low 0.30 V, vdrain_low 0.35 V" in (
+        path.read_text())
+    table = sweeps.read_csv(path)
+    assert list(table[0]) == list(sweeps.CHECK_COLUMNS)
+    assert [row["sideband_error_db"] == "" for row in table] == [
+        "pushing" not in check.benches() for check in sweeps.CHECKS]
+
+
+def test_checks_need_one_job_at_least(tmp_path):
+    with pytest.raises(sweeps.CheckError, match="--jobs"):
+        sweeps.check_rows(fake_params(path=model_run(tmp_path)), tmp_path, folder=tmp_path / "checks", jobs=0)
 
 
 def test_missing_parameter_file_stops_the_command(tmp_path, capsys):

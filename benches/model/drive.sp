@@ -1,4 +1,4 @@
-* ribe pre-drivers, bias and core on an ideal local rail, drains held at the drain supply
+* ribe pre-drivers, bias and core on a local rail set by the run, drains set by the run
 
 .param f0=2.44e9 period='1/f0' edge=30p
 
@@ -8,18 +8,16 @@ rinp sinp inp 50
 vinn sinn 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rinn sinn inn 50
 
-* rail under test, both sides, from vrail (written with the deck: a staircase of the rails)
+* The run's own include (written with the deck) gives vrail (the local rail, a staircase of
+* rails or one rail), vrange (the range pin), vdp and vdn (the drains, held still or moving
+* along a given waveform) and the transient.
 rrail_p srail vlocal_p 0.2
 rrail_n srail vlocal_n 0.2
-vrange srange 0 {vdd}
 rrange srange range 1k
-ren srange en 1k
-
-* Drains are held at the supply, so the gates see their own load and
-* not the drain swing through the gate-drain capacitance.
-vdrain sdrain 0 {vdrain_high}
-rdp sdrain drain_p 0.2
-rdn sdrain drain_n 0.2
+ren sen en 1k
+ven sen 0 {vdd}
+rdp sdp drain_p 0.2
+rdn sdn drain_n 0.2
 
 xdut inp inn en range vlocal_p vlocal_n drain_p drain_n 0 ribe_drive
 
@@ -35,13 +33,14 @@ let static_current = -i(vrail)
 wrdata drive_static.dat static_current
 destroy
 
-* the staircase's transient
-save v(inp) v(xdut.xcore.g_p1) v(xdut.xcore.g_p2) v(srail) i(vrail)
+* the run's transient
+save v(inp) v(xdut.xcore.g_p1) v(xdut.xcore.g_p2) v(srail) i(vrail) v(drain_p)
 run
 let inp = v(inp)
 let gate1 = v(xdut.xcore.g_p1)
 let gate2 = v(xdut.xcore.g_p2)
 let rail = v(srail)
 let rail_current = -i(vrail)
-wrdata drive.dat inp gate1 gate2 rail rail_current
+let drain = v(drain_p)
+wrdata drive.dat inp gate1 gate2 rail rail_current drain
 .endc

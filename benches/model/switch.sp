@@ -28,13 +28,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* segment 1 alone, then segments 2 to 4
-dc vdp -0.4 4.0 0.05 vgate1 0 1.8 0.05
+* segment 1 alone, then segments 2 to 4, each with the other group's gate at 0 V; the drain
+* goes down to -1 V, where the junctions of all four segments conduct, and the gates to -0.2 V,
+* because the held-off gates ripple a few tens of millivolts below ground
+dc vdp -1.0 4.0 0.05 vgate1 -0.2 1.8 0.05
 let current = -i(vdp)
 let gate = v(vbias)
 wrdata switch_segment1.dat current gate
 destroy
-dc vdp -0.4 4.0 0.05 vgate2 0 1.8 0.05
+dc vdp -1.0 4.0 0.05 vgate2 -0.2 1.8 0.05
 let current = -i(vdp)
 let gate = v(vbias_aux)
 wrdata switch_segments2to4.dat current gate
