@@ -7,8 +7,9 @@ and the run that covers it. Runs that do not exist yet name the work that brings
 entry's figures name their run or are from the whole sign-off run of its time, with ``ribe_core``
 extracted and the other blocks as schematics. Entries 1 to 17 were written against the whole
 sign-off run of commit 67271e6, entries 30 to 36 against runs on commits 3d87fa1 to a0d9bf7
-(design note "Sleep mode" and the README), and entries 37 to 42 against the runs named in them, with
-the bias or the pre-drivers drawn.
+(design note "Sleep mode" and the README), entries 37 to 42 against the runs named in them, with
+the bias or the pre-drivers drawn, and entries 43 to 48 against the model bench at tt and the runs
+named in them, with the three blocks drawn.
 
 .. list-table::
    :header-rows: 1
@@ -425,3 +426,59 @@ whole sign-off run of commit 648dad8.
        rerun, and the cause is open.
      - ``make ruggedness`` on commit 11fa550 (design note "Ruggedness into a mismatched load",
        section "Time step").
+   * - 43
+     - The model read the output 0.33 dB high, the drain efficiency 2.7 points high and the overall
+       efficiency 2.3 points high at tt (CI's whole sign-off run of 1e6e1b1). Fed the transistors'
+       own gates it still read 0.27 dB high. The switch's drain admittance has a real part, 0.21 mS
+       at the carrier and 1.7 mS at the fourth harmonic, which the drain-capacitance run dropped.
+     - high
+     - The drain-capacitance run records the whole admittance at each harmonic, and the model adds
+       what lies beyond the fitted capacitance to the network's admittance. The output reads
+       +0.08 dB.
+     - ``model_agreement`` and the printed ``model.drain_eff_error_pct`` at tt; the known-answer
+       tests of the drain loss in ``tests/test_model.py``; design note "The model".
+   * - 44
+     - The model's rail power was 0.84 mW low at tt, because its drive run holds the drains still.
+       The drains' motion pulls charge through the switches' gate-drain capacitance and channel,
+       and it is not linear in the swing.
+     - medium
+     - A drive run with the drains moved along the model's own waveform at the corner's values
+       gives the charge per cycle that the motion adds (0.37 mA at tt), held at every operating
+       point. The overall efficiency reads 0.29 points high.
+     - ``model.eff_error_pct`` at tt; the seven transistor checks of ``make model-checks``;
+       ``test_moving_charge_adds_its_rail_power``.
+   * - 45
+     - The model's pushing sideband was quasi-static, from the carrier's change between two rails
+       25 mV apart, and nothing compared it with the pushing bench.
+     - medium
+     - A tone run puts the pushing bench's rail on the drive block with both filters in place,
+       and the model solves each carrier cycle of one tone period under that cycle's gates and
+       takes the sidebands from the envelope. It reads 0.71 dB under the pushing bench at tt.
+     - Project row ``model_sideband`` (at most 3 dB either way, tt); known-answer tests of AM and PM
+       gates; fault ``rail_ports_swapped_model``.
+   * - 46
+     - Both switch tables held every off segment's junction, so the model counted it twice, and
+       they ended at -0.4 V while ruggedness loads take the drain to -0.55 V. Newton's edge slope
+       carried a solution beyond the tables without a word.
+     - medium
+     - Segments 2 to 4 are stored as what they add above their own gate at 0 V. The drain sweep
+       reaches -1 V and the gates -0.2 V. Every solution names where it leaves a table, the
+       model's figures at the corner refuse such a solution, and every CSV row carries the drain's
+       extremes and the flag.
+     - ``test_switch_parameters_count_the_off_junction_once``; the out-of-table tests in
+       ``tests/test_model.py``; the ``out_of_table`` column of ``doc/loadpull.csv`` and the sweeps.
+   * - 47
+     - The model printed a turn-on figure (``zvs_pct``, near 0% where the transistors read 1.5 to
+       15%) and a second harmonic (``h2_dbc``) that no transistor run backed.
+     - low
+     - Both are gone from the model. The bench prints each model figure beside the transistors'
+       and the error: output power and efficiencies in both ranges, the drain peak and the
+       sideband.
+     - ``model`` bench output; design note "The model".
+   * - 48
+     - The stretch row ``drain_eff_model`` (at least 40% on the model at tt) was met at 43.9% only
+       because the model had no drain loss. With it the model reads 39.998% against the
+       transistors' 41.2%.
+     - low
+     - None: a stretch row gates nothing. It is printed, and listed on the pending list.
+     - ``drain_eff_model`` in the model bench at tt.

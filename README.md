@@ -84,7 +84,7 @@ Magic's netlist has every finger as a transistor of its own, so `make extract` m
 
 ## Results
 
-Every figure below is from the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core`, `ribe_bias` and `ribe_predrive` extracted (capacitance only, fingers merged with every device parameter kept) and the rail filters and the output network as schematics. The commits after it change the ruggedness bench, its target and documents, and CI's whole sign-off run of commit 11fa550 gave the same figure for every row to the printed digit. signoff words the status of every row as "on the schematic", because two of the five blocks are schematics. The figures without a row are the other lines that the benches print.
+Every figure below is from the whole sign-off run that CI made on a clean clone of commit 7b74a8b (`signoff run signoff/ribe.toml`, from `.ci/run`), with `ribe_core`, `ribe_bias` and `ribe_predrive` extracted (capacitance only, fingers merged with every device parameter kept) and the rail filters and the output network as schematics. The circuit has not changed since commit 1e6e1b1, and every transistor figure below reads the same as in CI's run of that commit to the printed digit. Only the model's figures moved. signoff words the status of every row as "on the schematic", because two of the five blocks are schematics. The figures without a row are the other lines that the benches print.
 
 | Figure | Row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Every figure below is from the whole sign-off run that CI made on a clean clone 
 | high.drain_eff_pct |  | 41.2 | 35.8 | 30.9 | 46.3 |
 | high.pvdd_mw |  | 10.97 | 7.88 | 8.12 | 13.53 |
 | high.h2_dbc |  | -93 | -88 | -88 | -100 |
-| high.h3_dbc | stretch, at most -30 dBc | -25.5 | -28.6 | -30.7 | -22.2 |
+| high.h3_dbc | stretch, at most -30 dBc | *-25.5* | *-28.6* | -30.7 | *-22.2* |
 | high.gate_overdrive_v |  | 0.52 | 0.46 | 0.45 | 0.54 |
 | low.pout_dbm | -8 to -4 dBm | -5.52 | -6.57 | -7.76 | -4.14 |
 | low.eff_pct | at least 6% | 6.47 | 6.87 | **5.18** | 7.13 |
@@ -128,15 +128,16 @@ Every figure below is from the whole sign-off run that CI made on a clean clone 
 | zdrain.min_real_cm_ohm | at least 0 ohm (project row) | 5.54 | 5.57 | 5.57 | 5.52 |
 | startup.error_mv | at most 5 mV (project row) | 0.017 | 0.000 | 0.025 | 0.013 |
 | startup.vbias_op_v |  | 0.880 | 0.867 | 0.931 | 0.815 |
-| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.33 |  |  |  |
-| model.drain_eff_pct (model) | stretch, at least 40% (tt) | 43.9 |  |  |  |
-| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.4 |  |  |  |
+| model.pout_error_db (model less transistors) | -0.5 to +0.5 dB (tt) | +0.08 |  |  |  |
+| model.drain_eff_pct (model) | stretch, at least 40% (tt) | *39.998* |  |  |  |
+| model.sideband_dbc (model) | at most -30 dBc (tt, project row) | -39.8 |  |  |  |
+| model.sideband_error_db (model less the pushing bench) | -3 to +3 dB (tt, project row) | -0.71 |  |  |  |
 
 `sleep.idrain_ua` is a leakage of a fraction of a nanoampere and reads slightly negative at ss_cold, which is numerical. The `sense_v` row gives the larger of the two wake benches. `pin_mw` is the power that the two carrier sources deliver into `inp` and `inn`, and `pae_pct` is the output less that power over all DC power.
 
 The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -62.9 to -40.5 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
 
-Bold figures miss their row. One row misses: `eff_low` at ss_hot (5.18% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.645 V at worst), and every phase, with the worst point between them, holds under it up to a 0.83 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too.
+Bold figures miss their row, and figures in italics miss a stretch row, which gates nothing. One row misses: `eff_low` at ss_hot (5.18% against 6%). The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.645 V at worst), and every phase, with the worst point between them, holds under it up to a 0.83 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too. Two stretch rows are missed and listed there as well: the third harmonic at three corners, and the model's drain efficiency at tt, which read 43.9% only while the model lacked the switch's drain loss (design review, entry 48).
 
 ### Core alone drawn and three blocks drawn
 
@@ -196,37 +197,48 @@ No output moved by more than 0.06 dB and no overall efficiency by more than 0.25
 
 ## Model
 
-`ribe/model.py` solves the periodic steady state of the class-E pair from the parameters of block runs at one corner: the extracted core's switch tables, drain capacitance and gate coupling, the pre-drivers' gate waveforms and rail charge against the rail, the output network as a scikit-rf three-port, and the rail filters' response in place. The `model` bench (`ribe/model_bench.py`, decks in `benches/model/`) makes those runs through signoff, writes the parameter file, runs the model, and runs the high-range transient for the comparison. The design note "The model" gives its equations and how it was brought within the specification's 0.5 dB.
+`ribe/model.py` solves the periodic steady state of the class-E pair from the parameters of block runs at one corner, in both ranges: the extracted core's switch tables, drain capacitance, the rest of its drain admittance and its gate coupling, the pre-drivers' gate waveforms and rail charge against the rail with the drains held and with them moving, the gates over one period of the pushing tone with the rail filters in place, and the output network as a scikit-rf three-port. The `model` bench (`ribe/model_bench.py`, decks in `benches/model/`) makes those runs through signoff, four ngspice runs at a time, writes the parameter file, and runs the `high`, `low` and `pushing` transients on the same netlists to print each model figure beside the transistors' and the error. The design note "The model" gives each term's equation, the block run it comes from and its known-answer test, and the failures met on the way.
 
-The figures are from the whole sign-off run of commit 1e6e1b1 in CI.
+The figures are from the model bench at tt on commit 7b74a8b (`signoff sim signoff/ribe.toml model --corner tt --samples 0 --out build/model/tt`). CI's whole sign-off run of commit 7b74a8b printed the same figures to every digit.
 
-| Figure | Row | tt |
-|---|---|---|
-| model.pout_dbm | | 6.54 |
-| model.pout_error_db | -0.5 to +0.5 dB (model_agreement) | +0.33 |
-| model.drain_eff_pct | stretch, at least 40% (drain_eff_model) | 43.9 |
-| model.eff_pct | | 22.1 |
-| model.sideband_dbc | at most -30 dBc (model_pushing, project row) | -39.4 |
+| Figure | Model | Transistors | Error | Row |
+|---|---|---|---|---|
+| Output power, high range | 6.29 dBm | 6.21 dBm | +0.08 dB | -0.5 to +0.5 dB (`model_agreement`) |
+| Drain efficiency, high range | 39.998% | 41.2% | -1.2 points | model at least 40% (`drain_eff_model`, stretch, missed) |
+| Overall efficiency, high range | 20.07% | 19.78% | +0.28 points | |
+| Peak drain voltage | 2.85 V | 2.82 V | +0.028 V | |
+| Sidebands, 50 mV at 30.5 MHz | -39.8 dBc | -39.1 dBc | -0.71 dB | model at most -30 dBc (`model_pushing`), error within 3 dB (`model_sideband`), project rows |
+| Output power, low range | -5.78 dBm | -5.52 dBm | -0.26 dB | |
+| Overall efficiency, low range | 6.09% | 6.47% | -0.38 points | |
 
-The model's load-pull and its sweeps of the drain supply, the rail and the frequency at tt, ss_hot and ff_cold are in the datasheet, with the points that were also run on transistors.
+`make model-checks` ran ten more points on transistors at tt on the same commit: the drain supply at 0.70 and 1.00 V, the rail at 1.08 and 1.32 V and loads of 150 and 16.7 ohm in the high range, with the pushing bench at the five of them on the corner's rail, and the low range's drain supply at 0.25, 0.30 and 0.35 V. The model's output is within +0.01 to +0.16 dB of the transistors in the high range and -0.23 to -0.32 dB in the low range, its overall efficiency within -0.44 to +0.76 points and its sidebands within -0.48 to -0.96 dB. The model's load-pull and its sweeps of the drain supply in both ranges, the rail and the frequency at tt, ss_hot and ff_cold are in the datasheet, with the checks and the errors at ss_hot and ff_cold.
 
 ## Sign-off
 
 The project needs the `signoff` command that is installed on the development machines. It runs every bench at the four corners and the mismatch samples, holds each figure to the specification's rows, checks the DRC and LVS of the three drawn blocks, each in its own configuration, and plants the faults listed in `signoff/ribe.toml`, `signoff/ribe_core.toml` and `signoff/ribe_bias.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows are on the pending list it ends in `SIGNOFF OPEN`.
 
-Seven planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults checks of the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (three blocks extracted).
+Seven planted faults are each applied to a copy of the project and must fail an item that passes without them. The figures below are from the faults checks of the whole sign-off run that CI made on a clean clone of commit 7b74a8b (three blocks extracted).
 
 | Fault | Slip | Item it fails |
 |---|---|---|
 | `segment1_enable_swapped` | segment 1's NANDs take the range-gated enable, so nothing switches in the low range | `pout_low`, -71.7 to -75.2 dBm at the four corners |
 | `bank_control_inverted` | the bank inverter takes `range` instead of its complement, in the bias's schematic and its layout alike, so the bank is off in the high range; the fault draws, extracts and merges the bias again | none: the peak at ff_cold reads 3.292 V against 3.276 V without it, because the bank is only 10 fF; a listed miss |
 | `rail_ports_swapped` | both local rails are placed with `vdd` and `vlocal` swapped, so nothing filters the pre-driver rail | `pushing`, -22.3 dBc at ss_cold, and past -30 dBc at three of the four corners |
-| `rail_ports_swapped_model` | the same slip as `rail_ports_swapped`, judged on the model | `model_pushing`, -28.0 dBc at tt, because the model's in-place run of the rail filters reads their gain at 30.5 MHz as about 1 |
+| `rail_ports_swapped_model` | the same slip as `rail_ports_swapped`, judged on the model | `model_pushing`, -29.1 dBc at tt (the pushing bench read -28.6 dBc in the same copy), because the model's tone run has the rail filters as the top level places them, so the tone reaches the local rails unfiltered |
 | `sleep_segment1_enabled` | segment 1's NANDs keep their enable on the local rail, as before the sleep mode, so segment 1's chain runs on while Ribe sleeps | `sleep_idd`, 1679 to 2384 uA at the four corners |
 | `bank_plate_unconnected` | the bank cap's top plate is drawn without its via to the drain spine | `lvs:ribe_core` |
 | `bank_control_inverted_drawn` | the drawn bank inverter's gates sit on `range` while the bias's schematic keeps `range_n` | `lvs:ribe_bias` |
 
-The release check, `signoff run signoff/ribe.toml --release`, was last run on a clean clone of commit 2166ac8 and was not run for this revision. At release the pending list excuses nothing, so it would fail on the listed fault above and on `eff_low`, whose out-of-reach records signoff does not accept as written (section "Results"). No release can be cut while they stand.
+The release check was run once on the clean clone of commit 7b74a8b that CI had just passed, configuration by configuration (`signoff run signoff/NAME.toml --release`). At release the pending list excuses nothing.
+
+| Configuration | Verdict | What holds the release |
+|---|---|---|
+| `ribe` | `SIGNOFF FAIL` (exit 1): spec 28 of 29 items, faults 4 of 5 | `eff_low` (5.18% at ss_hot against 6%): the locked limits mark it out of reach, but signoff reads each out-of-reach record as the path of a file and refuses the locked records, which are sentences, so the row reads as an error. `bank_control_inverted`: the planted fault moves the ff_cold peak from 3.276 to 3.292 V and fails no item (section "Results"). |
+| `ribe_bias` | `SIGNOFF PASS` | nothing |
+| `ribe_core` | `SIGNOFF PASS` | nothing |
+| `ribe_predrive` | `SIGNOFF PASS` | nothing |
+
+The project's own lines on `signoff/pending` are not rows of the specification's limits, and the release check does not judge them: the two crossings, the three margins (the output at ss_hot, the low range's window and its efficiency), the drain peak into VSWR 2:1 at ff_cold, and the two stretch rows. A release of `ribe` also waits for the two items in the table.
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
 
@@ -244,15 +256,15 @@ make modes      # range changes and sleep with the carrier running or stopped at
 make ron        # the switch's on-resistance on a resistance-and-capacitance extraction, against the schematic
 make model      # the model bench at tt, ss_hot and ff_cold into build/model/CORNER
 make loadpull   # the model's load-pull at those corners: doc/loadpull.csv and .png
-make sweep      # the model against drain supply, rail and frequency: doc/sweep_*.csv and .png
-make model-checks  # transistor runs at a few sweep points: doc/model_checks.csv
+make sweep      # the model against drain supply (both ranges), rail and frequency: doc/sweep_*.csv and .png
+make model-checks  # ten points of the sweeps on transistors (high, pushing and low benches): doc/model_checks.csv
 make plots      # the datasheet's waveform, spectrum and pushing plots from runs at tt
 make ruggedness # the high range at ff_cold into VSWR 2:1 at eight phases, 3:1 at the worst two and lower drain supplies, with the model: doc/ruggedness.csv and .png (make -j7 ruggedness, about 40 minutes)
 ```
 
-The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit 11fa550 with a copy of shared beside it and an empty HOME took 29 minutes on 8 cores, with four ruggedness simulations running beside it (the sign-off's spec check 803 s and its faults check 781 s), passed 234 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_bias`, `ribe_core` and `ribe_predrive`, and exited 0. The run of commit 1e6e1b1, which the tables quote, took 28 minutes and ended the same way. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
+The Python packages (`requirements.txt`) go into a virtual environment of the project's own, `.venv`, which `make deps` creates with the system's `python3 -m venv`, and every bench's post step runs `.venv/bin/python3`. Every make target that needs them depends on `deps`. `.ci/run` installs make, patch and Debian's python3-venv with apt where they are missing, checks for ngspice, signoff, KLayout, Magic and Netgen, and runs `make deps` and `make check`. With a PATH of the system's directories alone and an empty HOME, where Debian's own `python3` refuses `pip install` (PEP 668), `make deps` and `make test` passed on a clean clone of commit 3324dd0 (169 tests). `.ci/run` on a clean clone of commit 7b74a8b with a copy of shared beside it and an empty HOME took 42 minutes on 8 cores, with the model bench at three corners, its sweeps and its transistor checks running beside it (the sign-off's spec check 1179 s and its faults check 858 s), passed 307 tests, ended `SIGNOFF OPEN` for `ribe` and `SIGNOFF PASS` for `ribe_bias`, `ribe_core` and `ribe_predrive`, and exited 0. The tables quote that run. The benches `network`, `input` and `headroom` have no row, so the sign-off does not run them, and they are run by hand (datasheet, bias note).
 
-`make loadpull sweep` rewrites the model's CSVs and PNGs under `doc/` from the model bench at tt, ss_hot and ff_cold (on commit 648dad8, with the three model benches run side by side on a loaded machine, about 11 minutes in all; no point of either record failed). `make model-checks` runs seven transistor points at tt and takes about 15 minutes. `make ruggedness` runs 19 whole-circuit runs at ff_cold into mismatched loads and the model bench, about 24 minutes at `-j2` on commit e15f5a9, and writes `doc/ruggedness.csv` and `doc/ruggedness.png`. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
+`make model` runs the model bench at tt, ss_hot and ff_cold, each with its block runs and three transistor transients, about 14 minutes for the three corners run side by side on a clean clone of commit 7b74a8b, with CI's whole run on the same machine at the same time. `make loadpull sweep` then rewrote the model's CSVs and PNGs under `doc/` in about 5 minutes there, and no point of either failed. `make model-checks` runs 15 transistor runs at ten points, about 10 minutes with `CHECK_JOBS=6` there. `make ruggedness` runs 19 whole-circuit runs at ff_cold into mismatched loads and the model bench, about 24 minutes at `-j2` on commit e15f5a9, and writes `doc/ruggedness.csv` and `doc/ruggedness.png`. `make modes` runs the five mode changes at the four corners (20 whole-circuit runs of 250 to 350 ns, about 15 minutes at `-j6` on commit d16a1b9) and writes `doc/modes.csv`. The measurement code and the model are the package `ribe/` (`spectrum.py`, `measure.py`, `modes.py`, `model.py`, `model_bench.py` and `sweeps.py`), and their tests are in `tests/`.
 
 ## Documents
 

@@ -86,7 +86,7 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 
 The column "From" says what was simulated. "Extracted" means `ribe_core`, `ribe_bias` and `ribe_predrive` from their drawn layouts with their wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the rail filters and the output network as schematics. signoff words these figures "on the schematic" because those two blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run that CI made on a clean clone of commit 1e6e1b1 (`signoff run signoff/ribe.toml`). The commits after it change the ruggedness bench, its target and documents, and CI's run of commit 11fa550 gave the same figure for every row.
+- W: the whole sign-off run that CI made on a clean clone of commit 7b74a8b (`signoff run signoff/ribe.toml`). The circuit has not changed since commit 1e6e1b1, and CI's runs of commits 1e6e1b1, 11fa550 and 7b74a8b gave the same figure for every transistor row to the printed digit. The commits after 7b74a8b change only documents and the model's curves and tables under `doc/`, which were made on 7b74a8b.
 - P: the runs made for this datasheet on commit 1e6e1b1, each named where it is quoted.
 
 The section "Core alone drawn and three blocks drawn" below sets these figures beside those of the whole sign-off run of commit 34c342a, in which only the core was drawn.
@@ -207,55 +207,72 @@ The three plots below are made by `make plots`, which runs the benches `high`, `
 
 ## Model figures and curves
 
-The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, and runs one high-range transistor transient to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not. It covers the high range only.
+The figures and curves in this section are made by the Python model of Ribe (`ribe/model.py`, design note "The model"). The `model` bench takes the model's parameters from block runs of the extracted core, the pre-drivers, the network and the rail filters at one corner, in both ranges, and runs the `high`, `low` and `pushing` transients on the same netlists to compare against. The model then solves the periodic steady state of the class-E pair in about 30 ms, quickly enough to sweep the drain supply, the 1.2 V rail, the carrier frequency and the load, which the transistor benches do not.
 
-The figures below are from the model bench at each corner (run M: `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, as `make model` runs it, on commit 648dad8). At tt the whole sign-off run W, whose bias was resized for the wake (design note "Sleep mode"), gives the same figures to the printed digit but the overall efficiency, 22.3%. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row. At the other corners the error is printed only.
+The figures below are from the model bench at each corner (run M: `signoff sim signoff/ribe.toml model --corner CORNER --samples 0 --out build/model/CORNER`, as `make model` runs it, on commit 7b74a8b). CI's whole sign-off run of commit 7b74a8b printed the same figures at tt. Each error is the model less the transistors of the same bench run. The specification compares the model with the transistors at tt, where `model.pout_error_db` is a row, and the project holds the sideband's error within 3 dB there (`model_sideband`). At the other corners the errors are printed only.
 
 | Figure | Bench figure | tt | ss_hot | ff_cold | Unit | Limit | From |
 |---|---|---|---|---|---|---|---|
-| Output power, high range | `model.pout_dbm` | 6.55 | 4.79 | 7.47 | dBm | | model |
-| Model less transistors, output power | `model.pout_error_db` | +0.33 | +0.66 | +0.25 | dB | -0.5 to 0.5 at tt | model and extracted |
-| Drain efficiency, high range | `model.drain_eff_pct` | 44.0 | 35.1 | 48.5 | % | at least 40 at tt (stretch) | model |
-| Overall efficiency, high range | `model.eff_pct` | 22.4 | 19.1 | 23.0 | % | | model |
-| Peak drain voltage | `model.vds_peak_v` | 2.92 | 2.31 | 3.36 | V | | model |
-| Drain voltage at turn-on, share of its peak | `model.zvs_pct` | 0.1 | 3.0 | 0.0 | % | | model |
-| Sidebands from 50 mV at 30.5 MHz on `vdd` | `model.sideband_dbc` | -39.6 | -37.6 | -42.5 | dBc | at most -30 at tt (project) | model |
+| Output power, high range | `model.pout_dbm` | 6.29 | 4.37 | 7.27 | dBm | | model |
+| Model less transistors, output power | `model.pout_error_db` | +0.08 | +0.29 | +0.05 | dB | -0.5 to 0.5 at tt | model and extracted |
+| Drain efficiency, high range | `model.drain_eff_pct` | 40.0 | 31.7 | 44.2 | % | at least 40 at tt (stretch) | model |
+| Model less transistors, drain efficiency | `model.drain_eff_error_pct` | -1.2 | +0.8 | -2.0 | points | | model and extracted |
+| Overall efficiency, high range | `model.eff_pct` | 20.07 | 16.60 | 21.06 | % | | model |
+| Model less transistors, overall efficiency | `model.eff_error_pct` | +0.28 | +1.01 | -0.07 | points | | model and extracted |
+| Peak drain voltage | `model.vds_peak_v` | 2.85 | 2.22 | 3.29 | V | | model |
+| Model less transistors, peak drain voltage | `model.vds_peak_error_v` | +0.028 | +0.074 | +0.010 | V | | model and extracted |
+| Sidebands from 50 mV at 30.5 MHz on `vdd` | `model.sideband_dbc` | -39.8 | -36.0 | -43.6 | dBc | at most -30 at tt (project) | model |
+| Model less transistors, sidebands | `model.sideband_error_db` | -0.71 | -0.52 | +0.20 | dB | -3 to 3 at tt (project) | model and extracted |
+| Output power, low range | `model.pout_low_dbm` | -5.78 | -8.12 | -4.32 | dBm | | model |
+| Model less transistors, low-range output | `model.pout_low_error_db` | -0.26 | -0.36 | -0.17 | dB | | model and extracted |
+| Overall efficiency, low range | `model.eff_low_pct` | 6.09 | 4.76 | 6.83 | % | | model |
+| Model less transistors, low-range efficiency | `model.eff_low_error_pct` | -0.38 | -0.42 | -0.30 | points | | model and extracted |
+| Rail power of the drains' motion, high range | `model.prail_moving_mw` | 0.46 | 0.62 | 0.17 | mW | | model |
 
-The model reads the output power 0.25 to 0.66 dB high and the overall efficiency 1.6 to 3.3 points high, most at ss_hot, where the 10 ohm rail's droop under the moving drains is larger than the model's drive run, which holds the drains still, can see (design note "The model"). Its `zvs_pct` reads near zero at every corner, well under the transistors' 1.5 to 15%, so the model's turn-on figure is not to be trusted for the slow corners.
+The model reads the high range's output within 0.1 dB of the transistors at tt and ff_cold and 0.29 dB high at ss_hot, and the low range's 0.17 to 0.36 dB low. Its drain efficiency reads 1.2 points under the transistors' at tt, so the stretch row `drain_eff_model` (at least 40% on the model) is missed at 39.998%. It was met at 43.9% before the drain's loss was in the model (design review, entry 48). The model no longer prints a turn-on figure or harmonics, because no transistor run backed them.
 
 ### Transistor checks
 
-Seven points of the sweeps were run on transistors at tt on the circuit of commit 2166ac8, before the corner rework (`make model-checks`, which writes `doc/model_checks.csv`). They were not rerun on the present circuit, so the table below checks the model as it then stood. The frequency sweep is not checked, because the transistor benches' windows are fixed to 2.44 GHz.
+Ten points were run on transistors at tt on the circuit of commit 7b74a8b with the model bench's netlists (`make model-checks`, which writes `doc/model_checks.csv`): seven of the high range, the pushing bench at the five of those whose rail is the corner's, and three of the low range. The frequency sweep is not checked, because the transistor benches' windows are fixed to 2.44 GHz. No point left the model's tables.
 
-| Point | Model (dBm) | Transistors (dBm) | Error (dB) |
-|---|---|---|---|
-| tt as is | 6.29 | 5.99 | +0.30 |
-| drain supply 0.70 V | 4.60 | 4.37 | +0.23 |
-| drain supply 1.00 V | 7.67 | 7.32 | +0.35 |
-| rail 1.08 V | 5.78 | 5.43 | +0.35 |
-| rail 1.32 V | 6.57 | 6.29 | +0.28 |
-| 150 ohm load (reflection +0.5) | 4.91 | 4.86 | +0.06 |
-| 16.7 ohm load (reflection -0.5) | 4.53 | 4.26 | +0.26 |
+| Point | Output, model / transistors (dBm) | Error (dB) | Overall efficiency, model / transistors (%) | Error (points) | Drain efficiency error (points) | Drain peak error (V) | Sidebands, model / transistors (dBc) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| High, corner values | 6.29 / 6.21 | +0.08 | 20.07 / 19.78 | +0.28 | -1.2 | +0.028 | -39.8 / -39.1 | -0.71 |
+| High, drain supply 0.70 V | 4.63 / 4.57 | +0.06 | 16.42 / 16.17 | +0.25 | -2.0 | +0.007 | -39.7 / -39.2 | -0.48 |
+| High, drain supply 1.00 V | 7.65 / 7.55 | +0.10 | 22.88 / 22.53 | +0.35 | -0.6 | +0.059 | -39.9 / -39.0 | -0.94 |
+| High, rail 1.08 V | 5.86 / 5.70 | +0.16 | 20.52 / 19.76 | +0.76 | -0.1 | +0.061 | | |
+| High, rail 1.32 V | 6.54 / 6.49 | +0.06 | 18.96 / 18.95 | +0.01 | -1.9 | +0.010 | | |
+| High, 150 ohm load (reflection +0.5) | 3.65 / 3.57 | +0.08 | 12.87 / 12.48 | +0.39 | -1.4 | +0.051 | -40.1 / -39.1 | -0.96 |
+| High, 16.7 ohm load (reflection -0.5) | 6.35 / 6.33 | +0.01 | 16.86 / 17.08 | -0.22 | -0.5 | +0.004 | -39.2 / -38.6 | -0.56 |
+| Low, drain supply 0.25 V | -7.28 / -6.95 | -0.32 | 4.62 / 4.96 | -0.34 | -4.0 | -0.029 | | |
+| Low, drain supply 0.30 V | -5.78 / -5.52 | -0.26 | 6.09 / 6.47 | -0.38 | -3.1 | -0.029 | | |
+| Low, drain supply 0.35 V | -4.53 / -4.30 | -0.23 | 7.54 / 7.98 | -0.44 | -2.5 | -0.028 | | |
+
+The overall efficiency agrees within 0.76 points at every point. In the high range the model's drain supply power reads 0.3 to 0.6 mW high and its rail power 0.3 to 0.7 mW low at six of the seven points (0.1 mW high into 16.7 ohm), and the two nearly cancel. A likely cause, not shown by a run, is the switch's channel charge: the rail supplies it as the gate rises, the gate's fall hands part of it to the drain, and the model's constant gate-drain capacitance leaves that transfer out (design note "The model"). The pushing bench and the model's tone run hold the tone on the corner's rail, so the points at other rails have no sideband. At the load points the transistors' harmonics see the resistor while the model's see 50 ohm.
 
 ### Curves
 
-The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.py` on the parameter files of run M at tt, ss_hot and ff_cold (commit 648dad8). No point of either failed to converge.
+The curves are made by `make sweep` and `make loadpull`, which run `ribe/sweeps.py` on the parameter files of run M at tt, ss_hot and ff_cold (commit 7b74a8b). No point of either failed to converge. Each row of their CSVs carries the drain's lowest and highest values and `out_of_table`, which names the table that a point leaves. Such a point is marked in the plots and its figures are kept.
 
 ![Output power and efficiency against the drain supply](sweep_vdrain.png)
 
-*Output power, efficiency, peak drain voltage and pushing sidebands against the drain supply, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain.csv`.* From 0.70 to 1.00 V the output rises from +4.87 to +7.92 dBm at tt, about 10 dB per volt, and the peak drain voltage from 2.39 to 3.45 V. At ff_cold the model's peak reaches 3.4 V at about 0.92 V of drain supply and 3.76 V at 1.00 V (the model reads the peak at 0.90 V 0.08 V above the transistors), so the drain supply must not exceed its 0.90 V maximum at the fast corner.
+*Output power, efficiency, peak and lowest drain voltage and pushing sidebands against the drain supply, high range, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain.csv`.* From 0.70 to 1.00 V the output rises from +4.63 to +7.65 dBm at tt, about 10 dB per volt, and the peak drain voltage from 2.33 to 3.35 V. At ff_cold the model's peak reaches 3.4 V at about 0.93 V of drain supply and 3.68 V at 1.00 V (the model reads the peak at 0.90 V 0.010 V above the transistors), so the drain supply must not exceed its 0.90 V maximum at the fast corner. The sidebands move by less than 0.6 dB over the sweep at every corner.
 
 ![Output power and efficiency against the 1.2 V rail](sweep_rail.png)
 
-*The same against the 1.2 V rail, model, drain supply at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_rail.csv`.* A higher rail drives the switch harder, which raises the output by 0.66 dB at tt from 1.08 to 1.32 V but costs more pre-driver power, so the overall efficiency falls from 23.2 to 21.0%. The pushing sidebands fall from -36.6 to -42.6 dBc over the same range at tt, and read -36.6 to -37.6 dBc at 1.08 V at all three corners.
+*The same against the 1.2 V rail, high range, model, drain supply at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_rail.csv`.* A higher rail drives the switch harder, which raises the output by 0.68 dB at tt from 1.08 to 1.32 V but costs more pre-driver power, so the overall efficiency falls from 20.5 to 19.0%. The model has no sidebands at a rail other than the corner's, because its tone run holds the rail there, so this plot has no sideband panel.
 
 ![Output power and efficiency against the carrier frequency](sweep_frequency.png)
 
-*The same against the carrier frequency over the band, model. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_frequency.csv`.* The output moves by less than 0.02 dB across 2.400 to 2.4835 GHz at every corner. The model keeps the gate waveform's shape in phase at other frequencies, so it ignores the small change of the chain delay as a share of the period.
+*The same against the carrier frequency over the band, high range, model. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_frequency.csv`.* The output moves by less than 0.04 dB across 2.400 to 2.4835 GHz at every corner, the sidebands by less than 0.2 dB, and the peak drain voltage falls by 0.06 to 0.16 V from the low to the high end. The model keeps the gate waveform's shape in phase at other frequencies, so it ignores the small change of the chain delay as a share of the period, and it takes the tone run's 80 cycles as one tone period at every carrier.
+
+![Low range against the drain supply](sweep_vdrain_low.png)
+
+*Output power, efficiency and peak and lowest drain voltage against the low range's drain supply, model, rail at each corner's value. Made by `ribe/sweeps.py` (`make sweep`), data in `doc/sweep_vdrain_low.csv`.* From 0.25 to 0.35 V the low range's output rises from -7.28 to -4.53 dBm at tt, -9.12 to -6.62 dBm at ss_hot and -6.29 to -3.42 dBm at ff_cold, about 27 dB per volt, and its overall efficiency from 4.6 to 7.5% at tt. The model reads the low range 0.23 to 0.32 dB under the transistors over this sweep at tt (section "Transistor checks").
 
 ![Load-pull contours](loadpull.png)
 
-*Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), model, the harmonics at 50 ohm. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +7.2 dBm at a reflection of 0.35 at 205 degrees and falls to +3.6 dBm at 0.5 at 40 degrees. At ff_cold a reflection of 0.5 near 75 degrees raises the model's peak drain voltage to 3.84 V, above the 3.4 V stress limit.
+*Output power and overall efficiency against the load reflection at `rfout` (50 ohm reference, magnitude up to 0.5), high range, model, the harmonics at 50 ohm. Grey dots mark the loads whose drain goes below the capacitance sweep (-0.3 V), whose figures are kept but rest on the junction law beyond its points. Made by `ribe/sweeps.py` (`make loadpull`), data in `doc/loadpull.csv`.* At tt the output peaks at +6.84 dBm at a reflection of 0.35 at 210 degrees and falls to +3.40 dBm at 0.5 at 40 degrees. At ff_cold the highest peak drain voltage among the loads inside the tables is 3.46 V, and a reflection of 0.5 near 75 degrees reads 3.78 V, outside them. 63 of the 721 loads at tt (reflections of 0.35 and more, between 40 and 145 degrees) and 232 at ff_cold (0.15 and more) leave the tables, and none at ss_hot.
 
 ## Ruggedness
 
@@ -287,7 +304,7 @@ Four runs of R did not finish, and the CSV lists them as failed (design note "Ru
 
 With the drain at 0.90 V, four of the eight phases of VSWR 2:1 take the drain above the specification's 3.4 V stress limit, up to 3.645 V at 45 degrees. Three design changes were tried (design note "Ruggedness into a mismatched load", section "Attempts"), and each one that held the peak made another row miss, so the design is unchanged and the miss stays on the pending list. The model puts the worst point between the eight phases near 60 degrees, where 0.84 V reads 3.402 V. The highest drain supply at which every phase of VSWR 2:1 holds under 3.4 V at ff_cold is therefore 0.83 V, with 3.359 V at 60 degrees. A system that can meet VSWR 2:1 at the fast corner must hold the high range's drain supply at 0.83 V or below, which costs about 0.7 dB of output at every load, or protect the amplifier by other means.
 
-The model reads the drain peak 0.041 to 0.079 V high and the carrier 0.16 to 0.28 dB high at every load, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB in run R's model bench). Its peak can therefore aim a supply or a load, and the transistors confirm it.
+The model columns of this table and the plot's contours are the model as it stood at commit 11fa550, before its drain loss and the rail charge of the drains' motion (design note "The model"). That model read the drain peak 0.041 to 0.079 V high and the carrier 0.16 to 0.28 dB high at every load, the same sign and size as its error into 50 ohm at ff_cold (+0.25 dB in run R's model bench). Its peak could therefore aim a supply or a load, and the transistors confirm it. The ruggedness target was not run again on the present model, whose error into 50 ohm at ff_cold is +0.010 V on the drain peak and +0.05 dB on the carrier (run M).
 
 ![Drain peak at ff_cold into VSWR 2:1 and 3:1, drain at 0.90 V](ruggedness.png)
 
@@ -368,7 +385,7 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 
 ### Output
 
-`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.9 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold with the drain at 0.90 V, a reflection of 1/3 (VSWR 2:1) at four of eight phases drives the drain above its 3.4 V stress limit, so an antenna that can detune that far needs the drain supply held at 0.83 V or an isolator (section "Ruggedness").
+`rfout` is driven by the balun secondary through its 1.2 pF series capacitor, so it carries no DC from Ribe. It is meant for a 50 ohm load. The load that the drains see moves with the MIM corner in resistance only (148 + j100 to 173 + j109 ohm), and the crossings of the corners show what that leaves (design note "Corner crossings"). The third harmonic at the load is -22.2 to -30.5 dBc over the corners, so the antenna path needs its own filtering at 7.3 GHz. A load other than 50 ohm moves the output by about +0.55 to -2.9 dB at tt for reflections up to 0.5 (model load-pull). At ff_cold with the drain at 0.90 V, a reflection of 1/3 (VSWR 2:1) at four of eight phases drives the drain above its 3.4 V stress limit, so an antenna that can detune that far needs the drain supply held at 0.83 V or an isolator (section "Ruggedness").
 
 ## Not covered
 
