@@ -956,14 +956,19 @@ def sources(params):
     return lines
 
 
+def corner_solutions(params):
+    """The high and low ranges and the tone run at the corner's values; one that leaves the tables is refused."""
+    solved = {"high": solve(params), "low": solve(params, mode="low"), "tone": pushing(params)}
+    for name, solution in solved.items():
+        if solution.out_of_table:
+            raise ModelError(f"{name}: {solution.out_of_table}")
+    return solved
+
+
 def figures(params):
     """Every figure at the corner's values; a figure whose solution leaves the tables is refused."""
-    high = solve(params)
-    low = solve(params, mode="low")
-    tone = pushing(params)
-    for name, found in (("high", high.out_of_table), ("low", low.out_of_table), ("tone", tone.out_of_table)):
-        if found:
-            raise ModelError(f"{name}: {found}")
+    solved = corner_solutions(params)
+    high, low, tone = solved["high"], solved["low"], solved["tone"]
     values = {name: getattr(high, name) for name in
               ("pout_dbm", "drain_eff_pct", "eff_pct", "pdrain_mw", "prail_mw", "vds_peak_v", "drain_min_v")}
     values.update(sideband_dbc=tone.sideband_dbc, pout_low_dbm=low.pout_dbm, eff_low_pct=low.eff_pct,

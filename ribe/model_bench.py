@@ -628,12 +628,7 @@ COMPARED = (
 
 def comparison(parameters, transistors):
     """The model's figures at the corner's values beside the transistors', and each error."""
-    solved = {"high": model.solve(parameters), "low": model.solve(parameters, mode="low"),
-              "tone": model.pushing(parameters)}
-    for name, solution in solved.items():
-        if solution.out_of_table:
-            raise BenchError(f"the model leaves its tables at the corner's values, {name}: {solution.out_of_table}")
-
+    solved = model.corner_solutions(parameters)
     figures, beside = {}, {}
     for name, source, attribute, bench, figure, error in COMPARED:
         value = getattr(solved[source], attribute)

@@ -249,7 +249,7 @@ def model_figures(params, load):
         "model_carrier_dbm": solution.pout_dbm,
         "model_vds_peak_v": solution.vds_peak_v,
         "model_peak_harmonics_50ohm_v": matched.vds_peak_v,
-        "model_out_of_table": "; ".join(filter(None, outside)),
+        "model_out_of_table": sweeps.joined(*outside),
     }
 
 
@@ -289,7 +289,7 @@ def add_model(row, params):
         row.update(model_figures(params, row))
     except model.ModelError as error:
         row["status"] = "failed"
-        row["reason"] = "; ".join(filter(None, [row.get("reason"), f"model: {error}"]))
+        row["reason"] = sweeps.joined(row.get("reason"), f"model: {error}")
         return
     if "carrier_dbm" in row:
         row["model_error_db"] = row["model_carrier_dbm"] - row["carrier_dbm"]

@@ -502,25 +502,12 @@ def check_point(params, check):
 def model_check(params, check, point):
     """The model's figures at a check point, and the status words of anything it could not give."""
     gamma = reflection(check.load_ohm)
-    row, status = {}, []
-    try:
-        solution = model.solve(params, vdrain_v=point["vdrain_v"], rail_v=point["rail_v"], gamma=gamma,
-                               mode=check.mode)
-    except model.ModelError as error:
-        return row, [f"model failed: {error}"]
-    row.update({f"model_{name}": getattr(solution, name) for name in CHECK_FIGURES if name != "sideband_dbc"})
-    row["model_drain_min_v"] = solution.drain_min_v
-    row["out_of_table"] = solution.out_of_table
-
-    if "pushing" in check.benches():
-        try:
-            tone = model.pushing(params, vdrain_v=point["vdrain_v"], gamma=gamma)
-        except model.ModelError as error:
-            return row, [f"model sideband failed: {error}"]
-        row["model_sideband_dbc"] = tone.sideband_dbc
-        if tone.out_of_table:
-            row["out_of_table"] = joined(row["out_of_table"], f"sideband, {tone.out_of_table}")
-    return row, status
+    found = solved(params, vdrain_v=point["vdrain_v"], rail_v=point["rail_v"], gamma=gamma, mode=check.mode)
+    if found["status"] == "ok" and "pushing" in check.benches():
+        add_sideband(found, params, vdrain_v=point["vdrain_v"], gamma=gamma)
+    status = found.pop("status")
+    row = {name if name == "out_of_table" else f"model_{name}": value for name, value in found.items()}
+    return row, [] if status == "ok" else [f"model {status}"]
 
 
 def transistor_run(bench, check, point, includes, folder, userinit, run_ngspice):
