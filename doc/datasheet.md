@@ -86,7 +86,7 @@ Every figure is taken at the specification's four corners below. Typ is the tt f
 
 The column "From" says what was simulated. "Extracted" means `ribe_core`, `ribe_bias` and `ribe_predrive` from their drawn layouts with their wiring capacitance and fingers merged (every device parameter kept, so each capacitance is counted once), and the rail filters and the output network as schematics. signoff words these figures "on the schematic" because those two blocks are schematics. "Model" means `ribe/model.py`. The column "Run" names the run that made the figure:
 
-- W: the whole sign-off run that CI made on a clean clone of commit 7b74a8b (`signoff run signoff/ribe.toml`). The circuit has not changed since commit 1e6e1b1, and CI's runs of commits 1e6e1b1, 11fa550 and 7b74a8b gave the same figure for every transistor row to the printed digit. The commits after 7b74a8b change only documents and the model's curves and tables under `doc/`, which were made on 7b74a8b.
+- W: the whole sign-off run that CI made on a clean clone of commit 7b74a8b (`signoff run signoff/ribe.toml`). The circuit has not changed since commit 1e6e1b1, and CI's runs of commits 1e6e1b1, 11fa550 and 7b74a8b gave the same figure for every transistor row to the printed digit. The commits after 7b74a8b change documents, add the model's curves and tables under `doc/`, which were made on 7b74a8b, and share code between the model's command, its bench and the sweeps without changing a figure (the model's figures at tt and the model columns of `doc/model_checks.csv` were recomputed on commit c2f1351 and read the same).
 - P: the runs made for this datasheet on commit 1e6e1b1, each named where it is quoted.
 
 The section "Core alone drawn and three blocks drawn" below sets these figures beside those of the whole sign-off run of commit 34c342a, in which only the core was drawn.
