@@ -6,7 +6,7 @@ Differential class-E power amplifier for the 2.4 GHz transmitter of a wearable p
 
 Ribe turns a complementary 2.44 GHz CMOS carrier into about +6 dBm into 50 ohm in its high range and about -5.5 dBm in its low range (typical corner). Each side has a switch of four `sg13_hv_nmos` segments (136 um for segment 1, 104 um for each of segments 2 to 4, L = 0.45 um). Every segment is driven by a NAND and a last inverter on a filtered local rail, through a coupling capacitor, and its gate is returned to a bias that a constant-gm core holds about 0.2 V above the switch threshold. The drains reach the load through 8.5 nH feed coils, an L-match per side and a transformer balun with its secondary capacitor in series with the load, which present 158 + j104 ohm to each drain at the carrier and hold the reactance within 9 ohm over the MIM corner.
 
-The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. The `en` pin puts Ribe to sleep between bursts with both supplies up. Asleep, the bias is unfed and every switch is held off, so each supply draws well under 1 uA, and on waking the carrier at the load settles within 100 ns.
+The `range` pin selects the output level. In the high range all four segments switch and the drains run from 0.80 to 0.90 V. In the low range only segment 1 switches and the drains run from 0.30 V. The pre-driver and bias take their power from the patch's 1.2 V logic rail, and the drain supply comes from the patch regulator. The `en` pin puts Ribe to sleep between bursts with both supplies up. Asleep, the bias is unfed and every switch is held off, so both supplies draw leakage alone. That is well under 1 uA at the four corners, but the 1.2 V rail draws more than 1 uA with fast devices at 85 C and the rail at 1.32 V. On waking, the carrier at the load settles within 100 ns.
 
 The design notes under `doc/notes` give the reasons for each value, and the design review ("Design review") lists the cases checked and the run that covers each.
 
@@ -340,10 +340,10 @@ Each drawn block passes DRC and LVS in its own configuration in `signoff/`, and 
 
 Ribe waits between bursts asleep, with both supplies up and the carrier free to run at its inputs. The sequence below is the one that the benches `wake` and `wake_low` and the cases of `make modes` run (run W for the first two, `doc/modes.csv` for the others).
 
-1. Bring up the 1.2 V rail and the drain supply with `en` low. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst. Asleep both supplies draw under 0.06 uA at every corner.
+1. Bring up the 1.2 V rail and the drain supply with `en` low. The local rails follow with 18 ns, and no run covers the power-up itself, so allow about 100 ns (five time constants) before the first burst. Asleep both supplies draw under 0.06 uA at the four corners.
 2. Set `range` for the next burst and move the drain supply to its level (table below). Asleep this costs nothing, and the order does not matter.
 3. Raise `en` about 40 ns before the burst's first symbol. The bias starts from zero, and the carrier at the load is within 0.1 dB of its final level 12 ns (tt) to 31 ns (ss_hot) after `en` in the high range and 14 to 23 ns in the low range. The carrier may already be running when `en` rises. During the wake the drain peaks at 3.28 V at ff_cold, 8 mV above steady operation and inside the 3.4 V limit.
-4. At the end of the burst, lower `en`. With the carrier still running, the output falls 60 dB within 2.5 ns at every corner and then leaks -82 to -89 dBm to the load.
+4. At the end of the burst, lower `en`. With the carrier still running, the output falls 60 dB within 2.5 ns at every corner in `make modes` on commit d16a1b9, before the bias was drawn. The drawn bias's decode is slower, so it takes longer at the slow corners in both ranges and at tt in the high range. Asleep, the carrier then leaks -82 to -89 dBm to the load (run W).
 
 Standby, with `en` high and the carrier stopped, is the old way to wait and costs the drain supply's 12 mA at tt (section "Standby, sleep and what a burst costs"). If the carrier is stopped while `en` is high, it starts again within 0.07 dB of its final level by cycle 80 (33 ns) at every corner. The coupling capacitors block DC, so the gates return to their bias whichever level the carrier stops at.
 
@@ -369,6 +369,8 @@ With the carrier running, the output follows the drain ramp and settles as the r
 
 The rail must stay within 1.08 to 1.32 V. While transmitting in the high range it supplies 9.1 mA at tt and about 10 mA at ff_cold, and in the low range about 2.9 mA at tt (run W). When the carrier starts, this current rises from the idle 0.9 mA (tt) with the local filter's 18 ns time constant, so the rail sees a step of about 8 mA with an 18 ns rise rather than a sharp edge.
 
+In the low range the rail's power grows faster than the output, so with the rail at 1.32 V the overall efficiency also fails 6% at tt and, at 85 C, with fast and slow devices, where it is lowest.
+
 Ripple on the rail moves the switch edges and appears as carrier sidebands. 50 mV at 30.5 MHz gives -34.0 dBc at the worst corner (ss_cold) against the -30 dBc limit. For small tones the sidebands grow in proportion to the tone, so about 80 mV at 30.5 MHz would reach the limit at ss_cold (an estimate, not run). The local filter is 10 ohm and 1.85 nF, the same 18 ns as the 5 ohm and 3.7 nF before, whose rejection at 30.5 MHz the second design review put at 10.8 dB at tt and 9.3 dB at ff_cold. It rejects much less near and below its corner near 8.7 MHz, so ripple at a few megahertz reaches the chain almost whole. No tone other than 30.5 MHz has been run.
 
 Every bench feeds the rail from an ideal source through 0.2 ohm. A regulator with a higher output impedance during the burst start has not been run.
@@ -381,7 +383,7 @@ The output power follows the drain supply at about 10 dB per volt at tt (model, 
 
 ### Carrier input
 
-`inp` and `inn` take full-swing CMOS levels from the 1.2 V logic, exactly complementary. Each input presents 101 to 113 fF over the corners (section "Input capacitance"). Skew between the two inputs and a duty cycle other than 50% have not been run.
+`inp` and `inn` take full-swing CMOS levels from the 1.2 V logic, exactly complementary. Each input presents 70.6 to 75.4 fF over the corners (section "Input capacitance"). Skew between the two inputs and a duty cycle other than 50% have not been run.
 
 ### Output
 

@@ -84,4 +84,4 @@ The model bench also runs at the crossings (`signoff sim crossings/ribe_crossing
 
 ## What is done with the misses
 
-The common cause that the run at commit 67271e6 found, the network's dependence on the MIM corner, is mended: the balun's secondary capacitor sits in series with the load, so the drain's reactance holds within 9 ohm over the cap corner while its resistance still falls at cap_wcs (design note "Switching over the corners"). That closed the high range at ss_hot_bcs and the low range's window at ss_hot_bcs and ff_cold_wcs, and `crossing_ff_cold_wcs` came off the pending list. The two efficiency misses of the low range remain on `signoff/pending` (`crossing_ff_hot_lowrail`, `crossing_ss_hot_bcs`) with the figures above.
+The common cause that the run at commit 67271e6 found, the network's dependence on the MIM corner, is mended: the balun's secondary capacitor sits in series with the load, so the drain's reactance holds within 9 ohm over the cap corner while its resistance still falls at cap_wcs (design note "Switching over the corners"). That closed the high range at ss_hot_bcs and the low range's window at ss_hot_bcs and ff_cold_wcs, and `crossing_ff_cold_wcs` came off the pending list. The two efficiency misses of the low range remain on `signoff/pending` (`crossing_ff_hot_lowrail`, `crossing_ss_hot_bcs`) with the figures above. In the low range the rail's power grows faster than the output, so with the rail at 1.32 V the overall efficiency also fails 6% at tt and, at 85 C, with fast and slow devices, where it is lowest.
