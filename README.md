@@ -137,7 +137,7 @@ Every figure below is from the whole sign-off run that CI made on a clean clone 
 
 The mismatch row runs `high` with eight fixed-seed samples at tt. The second harmonic at the load read -62.9 to -40.5 dBc over the samples, so the stretch row `h2_mismatch` (at most -40 dBc) is met at every sample. The bias mirrors made the matched pair's figure worse (-93 dBc at tt against -114 dBc), which the samples do not show.
 
-Bold figures miss their row, and figures in italics miss a stretch row, which gates nothing. One row misses: `eff_low` at ss_hot (5.18% against 6%). In the low range the rail's power grows faster than the output, so with the rail at 1.32 V the overall efficiency also fails 6% at tt and, at 85 C, with fast and slow devices, where it is lowest. The locked limits mark it out of reach with three attempts' records, and it stays on `signoff/pending` with its best figure, because signoff reads each record as the path of a file and refuses the locked ones, which are sentences. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.645 V at worst), and every phase, with the worst point between them, holds under it up to a 0.83 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too. Two stretch rows are missed and listed there as well: the third harmonic at three corners, and the model's drain efficiency at tt, which read 43.9% only while the model lacked the switch's drain loss (design review, entry 48).
+Bold figures miss their row, and figures in italics miss a stretch row, which gates nothing. One row misses: `eff_low` at ss_hot (5.18% against 6%). In the low range the rail's power grows faster than the output, so with the rail at 1.32 V the overall efficiency also fails 6% at tt and, at 85 C, with fast and slow devices, where it is lowest. The locked limits mark it out of reach with three attempts' records, which are files of the project under `doc/attempts`, and it stays on `signoff/pending` with its best figure. So are the margins that the design aimed at and did not reach: the output at ss_hot (+4.08 dBm against +4.5 dBm), the low range's window (-7.76 to -4.14 dBm against -7.5 to -4.5 dBm) and its efficiency (6.5%). Every other row holds at every corner. Outside CI, `make ruggedness` runs the high range at ff_cold into a detuned load: with the 0.90 V drain, four of eight phases of VSWR 2:1 put the drain above the 3.4 V stress limit (3.645 V at worst), and every phase, with the worst point between them, holds under it up to a 0.83 V drain supply (datasheet, section "Ruggedness"). That miss is on the pending list too. Two stretch rows are missed and listed there as well: the third harmonic at three corners, and the model's drain efficiency at tt, which read 43.9% only while the model lacked the switch's drain loss (design review, entry 48).
 
 ### Core alone drawn and three blocks drawn
 
@@ -238,7 +238,7 @@ The release check was run once on the clean clone of commit 7b74a8b that CI had 
 | `ribe_core` | `SIGNOFF PASS` | nothing |
 | `ribe_predrive` | `SIGNOFF PASS` | nothing |
 
-The project's own lines on `signoff/pending` are not rows of the specification's limits, and the release check does not judge them: the two crossings, the three margins (the output at ss_hot, the low range's window and its efficiency), the drain peak into VSWR 2:1 at ff_cold, and the two stretch rows. A release of `ribe` also waits for the two items in the table.
+The project's own lines on `signoff/pending` are not rows of the specification's limits, and the release check does not judge them: the two crossings, the three margins (the output at ss_hot, the low range's window and its efficiency), the drain peak into VSWR 2:1 at ff_cold, and the two stretch rows. A release of `ribe` also waits for the two items in the table. Since that run the locked limits name `eff_low`'s three records as files of the project, and those files are now under `doc/attempts`. The release check has not been run again, so how it reads that row now is not known.
 
 In the first fault the low range's gates only ripple, so the measurement leaves out `zvs_pct` and says why, and the output is still judged. A row that reads a figure left out fails for want of a value.
 
