@@ -8,7 +8,7 @@ Segment 1's drive chain, in three steps: a lighter chain (its NAND at scale 1.1 
 
 ## Where and how it was run
 
-The lighter chain: bench `low` at ss_hot on the extracted core, on the copy of attempt 1, written down in commit 67ed959 (design note "Low range at tt", section "Efficiency at ss_hot").
+The lighter chain: bench `low` at ss_hot on a copy of the tree with the core extracted, written down in commit 67ed959 (design note "Low range at tt", section "Efficiency at ss_hot"). Its as-built row is bench `low` at ss_hot in the whole sign-off run of commit 67271e6, and the note does not name the commit of the copy.
 
 The stronger chain: bench `low`, `signoff sim signoff/ribe.toml low --corner C --samples 0`, extracted core, on copies of the tree with the constant-gm bias, the reference network of the design note "Switching over the corners" and the core's layout with the source bands. It is written down in commit 3324dd0 (design note "Low range at tt", section "Attempts on the efficiency at ss_hot"), which names the tree by those parts and not by a commit.
 
@@ -16,7 +16,7 @@ The stronger chain: bench `low`, `signoff sim signoff/ribe.toml low --corner C -
 
 | Case | pout_dbm at ss_hot | eff_pct at ss_hot |
 |---|---|---|
-| as built (tree of attempt 1) | -7.97 | 5.19 |
+| as built (commit 67271e6) | -7.97 | 5.19 |
 | NAND at scale 1.1, last inverter 12 / 28 um | -8.57 | 5.16 |
 
 | Case | pout_dbm ss_hot | eff_pct ss_hot | pout_dbm ff_cold | pout_dbm tt | eff_pct tt |
